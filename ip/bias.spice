@@ -59,11 +59,15 @@ XKR1 pmirror pcascode reference_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 a
 * outputs in 0.5 uA units, long mirror units for matching
 * The L=1 cascodes still have about 0.45 V across them with a pin at 0.85 V and vdd at 1.62 V.
 
-* op1 currents
+* op1 currents, 2 uA ib1 for its doubled first stage
 XMib1_1a ib1_1_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMib1_1b ib1_1_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMib1_1c ib1_1_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMib1_1d ib1_1_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib1_1a ib1_1 pcascode ib1_1_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib1_1b ib1_1 pcascode ib1_1_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKib1_1c ib1_1 pcascode ib1_1_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKib1_1d ib1_1 pcascode ib1_1_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMib2_1a ib2_1_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMib2_1b ib2_1_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib2_1a ib2_1 pcascode ib2_1_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
