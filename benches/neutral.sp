@@ -1,12 +1,10 @@
-neutralizer margin, ik swept until the tail node turns negative
-.include ip/ota.spice
+neutralizer of op1's amplifier, tail capacitance against ik
+.include ip/ota_neutralized.spice
 .include ip/bias.spice
+.include ip/ratio_array.spice
+.include ip/op1.spice
 
 vdd vdd 0 {vdd}
-vmidsrc vmidg 0 0.9
-rmid vmidg vmid 100
-
-* bias bank fed from vdd, op1's outputs into the ota
 ibias vdd ibias 5u
 xbias ibias ib1 ib2 ibk_bank ib1_2 ib2_2 ibk_2 ib1_3 ib2_3 ibk_3 ib1_4 ib2_4 ibk_4 vdd 0 bias
 
@@ -21,55 +19,83 @@ xib1_4 ib1_4 ib1_4 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4
 xib2_4 ib2_4 ib2_4 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xibk_4 ibk_4 ibk_4 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ik scaled at the ota's pin
-* The bank fixes ik at one 0.5 uA unit, so an ideal source adds (scale - 1) times the
-* bank's own current at the pin. The ratio is then scale itself, in every seed.
-vsense ibk_bank ibk 0
-vscale scale 0 1
-bsteer ibk 0 i = (1 - v(scale))*i(vsense)
+* chosen ik, the bank's own unit into a copy of the ota's reference
+vchosen ibk_bank ibk_copy 0
+xcopy ibk_copy ibk_copy 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* same fixture as the cmrr bench, inputs held at vmid
-vp drivep 0 0.9
-vn driven 0 0.9
-rp drivep inp 100
-rn servo inn 100
-rservo out servo 1g
-cservo servo driven 1
+* ik into the ota's pin from a bench current, swept in the control block
+iik vdd ibk 0
 
-xdut inp inn out ib1 ib2 ibk vdd 0 ota
-rload out vmid 25k
-cload out 0 0.5p
+* Both inputs follow the tail, so the pair's gate capacitance carries no current and the
+* probe sees the tail capacitance that the common mode sees. The servo on s1 holds u at
+* 0.9 V below a nanohertz and leaves the loop open at every frequency swept.
+vcm cm 0 0.9
+rtail xdut.xamp.tail tail_low 1g
+ctail tail_low 0 1
+evmid vmid cm xdut.xamp.tail tail_low 1
+rservo u u_low 1g
+cservo u_low 0 1
+es1 xdut.s1 vmid u_low cm 1
 
-* A 1 A ac current into the tail node makes 1/v(tail) its admittance, and the node's
-* capacitance is Im(Y)/omega at 1 MHz, with the pair's gates held at ac ground.
-iprobe 0 xdut.tail dc 0 ac 1
+vhi hi 0 {vdd}
+rt5 hi t5 1k
+rt4 t4 0 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+
+xdut cm u cm cm vmid t0 t1 t2 t3 t4 t5 ib1 ib2 ibk vdd 0 op1
+
+* probes into the tail and into the tail cascode's gate
+iprobe 0 xdut.xamp.tail dc 0 ac 1
+igate 0 xdut.xamp.g3 dc 0 ac 0
 
 .control
 * Each ac run opens a plot of its own, so the search state is held in variables.
-alter vscale dc=0
-ac lin 1 1meg 1meg
-let tail_cap_ik_off_ff = imag(1/v(xdut.tail))/(2*pi*1meg)*1e15
-print tail_cap_ik_off_ff
-set low = 0
-set low_cap = "$&tail_cap_ik_off_ff"
+op
+let ik_chosen = i(vchosen)
+set chosen = "$&ik_chosen"
+print ik_chosen
+
+* ik off, capacitance and the cascode gate's share of the tail current
+alter iik dc=0
+ac lin 1 500k 500k
+let tail_cap_ik_off_ff = imag(1/v(xdut.xamp.tail))/(2*pi*500k)*1e15
+let gate_ratio = mag(v(xdut.xamp.g3)/v(xdut.xamp.tail))
+set off_cap = "$&tail_cap_ik_off_ff"
+set gate_share = "$&gate_ratio"
+alter iprobe acmag=0
+alter igate acmag=1
+ac lin 1 500k 500k
+let gate_impedance = mag(v(xdut.xamp.g3))
+let cgd3_ff = $gate_share/(2*pi*500k*gate_impedance)*1e15
+set cgd3 = "$&cgd3_ff"
+alter igate acmag=0
+alter iprobe acmag=1
+
+* ik at the chosen value
+alter iik dc=$chosen
+ac lin 1 500k 500k
+let tail_cap_ik_on_ff = imag(1/v(xdut.xamp.tail))/(2*pi*500k)*1e15
+set on_cap = "$&tail_cap_ik_on_ff"
+let tail_cap_ik_off_ff = $off_cap
+let cgd3_ff = $cgd3
+let tail_cap_ratio = tail_cap_ik_off_ff/tail_cap_ik_on_ff
+let return_factor = (tail_cap_ik_off_ff - tail_cap_ik_on_ff)/cgd3_ff
+print tail_cap_ik_off_ff tail_cap_ik_on_ff cgd3_ff tail_cap_ratio return_factor
+
+* ik rises by a tenth of the chosen value each step up to four times it
+set low = 1
+set low_cap = $on_cap
 set high = 0
 set high_cap = 0
-
-* ik rises by a quarter each step from the chosen value to 20 times it
-* The bound stands as latch_ratio, with latch_found = 0, when the node stays positive.
-set bound = 20
-set scale = 1
-if $low_cap lt 0
-  set scale = 0
-end
-while $scale gt 0
-  alter vscale dc=$scale
-  ac lin 1 1meg 1meg
-  let capacitance = imag(1/v(xdut.tail))/(2*pi*1meg)*1e15
-  if $scale eq 1
-    let tail_cap_ik_chosen_ff = capacitance
-    print tail_cap_ik_chosen_ff
-  end
+set scale = 1.1
+while $scale le 4
+  let current = $scale*$chosen
+  alter iik dc=$&current
+  ac lin 1 500k 500k
+  let capacitance = imag(1/v(xdut.xamp.tail))/(2*pi*500k)*1e15
   if capacitance lt 0
     set high = $scale
     set high_cap = "$&capacitance"
@@ -77,25 +103,20 @@ while $scale gt 0
   end
   set low = $scale
   set low_cap = "$&capacitance"
-  if $scale ge $bound
-    break
-  end
-  let next = $scale*1.25
-  if next gt $bound
-    let next = $bound
-  end
+  let next = $scale + 0.1
   set scale = "$&next"
 end
 
 * bisect the last step, then interpolate across it
 if $high gt 0
   set iteration = 0
-  while $iteration lt 6
+  while $iteration lt 5
     let middle = ($low + $high)/2
     set scale = "$&middle"
-    alter vscale dc=$scale
-    ac lin 1 1meg 1meg
-    let capacitance = imag(1/v(xdut.tail))/(2*pi*1meg)*1e15
+    let current = $scale*$chosen
+    alter iik dc=$&current
+    ac lin 1 500k 500k
+    let capacitance = imag(1/v(xdut.xamp.tail))/(2*pi*500k)*1e15
     if capacitance lt 0
       set high = $scale
       set high_cap = "$&capacitance"
@@ -107,19 +128,11 @@ if $high gt 0
     set iteration = "$&next"
   end
   let latch_ratio = $low + ($high - $low)*$low_cap/($low_cap - $high_cap)
-  let latch_found = 1
+  print latch_ratio
 else
-  if $low_cap lt 0
-    echo "neutral: the tail node is negative with ik off"
-    let latch_ratio = 0
-    let latch_found = 1
-  else
-    echo "neutral: the tail node stays positive up to 20 times the chosen ik"
-    let latch_ratio = $bound
-    let latch_found = 0
-  end
+  echo "neutral: the tail capacitance stays positive up to four times the chosen ik, no latch found"
+  quit 1
 end
-print latch_ratio latch_found
 quit
 .endc
 .end
