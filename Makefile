@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test unit signoff pending chain array plots mismatch clean
+.PHONY: test unit signoff pending chain array layout plots mismatch clean
 
 # unit tests, every configuration whole, then the open items
 test: unit signoff pending
@@ -24,6 +24,21 @@ array: ip/ratio_array.spice
 
 ip/ratio_array.spice: ip/ratio_array.py
 	python3 ip/ratio_array.py
+
+# the drawn cells: layout/CELL.tcl draws CELL into build/layout/ (CELL.gds and the .mag views);
+# another cell is one more line, LAYOUTS += build/layout/CELL.gds
+PDK_ROOT ?= /opt/pdk
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS = build/layout/ratio_array.gds
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	test -s $@
+
+build/layout/ratio_array.gds: ip/ratio_array.spice
 
 # the datasheet's curves at tt, needs matplotlib
 plots:

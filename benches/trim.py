@@ -29,7 +29,7 @@ LEVELS_PREFIX = "levels_"
 # of the tie falls below the rounding of that conductance: ngspice leaves the well wherever
 # the rounding puts it (often near 0.1 V), which adds body effect to every switch. Printed so
 # that a reader sees how far the simulated well is from vmid.
-PWELL = "xdut.xop1.xarray.pw"
+PWELL = "xdut.xop1.pw"
 
 FIXTURE = """\
 Vsupply vdd 0 {vdd}

@@ -5,7 +5,11 @@
 .subckt op1 in u x s4 vmid t0 t1 t2 t3 t4 t5 ib1 ib2 ibk vdd vss
 
 xamp vmid s1 u ib1 ib2 ibk vdd vss ota
-xarray in u s1 x s4 vmid t0 t1 t2 t3 t4 t5 vdd vss ratio_array
+xarray in u s1 x s4 vmid t0 t1 t2 t3 t4 t5 vdd vss pw ratio_array
+
+* the array's switch p-well (30 by 12 um) to its deep n-well at vdd: Magic extracts this
+* junction only as a capacitance, so it is placed here on the array's pw port
+xwell pw vdd well_diode area=360 pj=84
 
 * estimated wire loads between amplifier and array
 cws1 s1 vss 15f

@@ -60,8 +60,9 @@ The tests run the unit tests of the tester procedure and the measurements, then 
 | path | contents |
 |---|---|
 | ip/ | the blocks as hand-written SPICE subcircuits, and the script that types out the ratio array |
+| layout/ | Magic scripts that draw the cells into build/layout/ (`make layout`) |
 | benches/ | ngspice decks and the command benches for loops and trim |
 | mamdera/ | the production tester procedure |
 | signoff/ | the configurations, the copy of the specification's limits, and the pending list |
 | tests/ | unit tests, with the decks they use in tests/cases/ |
-| doc/ | datasheet, design review and failure log |
+| doc/ | datasheet, design review and failure log, and the picture of the ratio array's layout with its script |
