@@ -5,7 +5,9 @@
 xbias ibias ib1_1 ib2_1 ibk_1 ib1_2 ib2_2 ibk_2 ib1_3 ib2_3 ibk_3 ib1_4 ib2_4 ibk_4 vdd vss bias
 
 * inverter, u = -vin
-xop1 vin u x s4 vmid t0 t1 t2 t3 t4 t5 ib1_1 ib2_1 ibk_1 vdd vss op1
+xop1 vin u x s4 vmid t0 t1 t2 t3 t4 t5 ib1_1 ib2_1 ibk_1 vdd vss pw op1
+* the trim switches' p-well (30 by 12 um) to its deep n-well at vdd
+xwell pw vdd well_diode area=360 pj=84
 
 * electrode a held at vin, tissue current through rf2
 xop2 vin ela x ib1_2 ib2_2 ibk_2 vdd vss ota
