@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test unit signoff pending chain array plots mismatch clean
+.PHONY: test unit signoff pending chain array plots mismatch layout clean
 
 # unit tests, every configuration whole, then the open items
 test: unit signoff pending
@@ -24,6 +24,10 @@ array: ip/ratio_array.spice
 
 ip/ratio_array.spice: ip/ratio_array.py
 	python3 ip/ratio_array.py
+
+# drawn cells, written to build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota_neutralized.tcl </dev/null
 
 # the datasheet's curves at tt, needs matplotlib
 plots:

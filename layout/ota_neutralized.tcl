@@ -1,0 +1,734 @@
+set out build/layout
+file mkdir $out
+foreach old [glob -nocomplain $out/*.mag] {file delete $old}
+drc off
+snap internal
+load ota_neutralized -silent
+
+# drawing rules in um
+set tap_height 0.8
+set tap_gap 0.7
+set track_pitch 0.8
+set device_gap 0.9
+set spacing(metal2) 0.14
+set spacing(metal3) 0.3
+set spacing(metal4) 0.3
+set conflicts 0
+set claims {}
+
+proc grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc um {value} {
+    return "[grid $value]um"
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Wires above metal 1 are claimed with their net, so that two nets that touch or come
+# too close are reported here rather than found later as a short in LVS.
+proc claim {layer net x1 y1 x2 y2} {
+    global claims conflicts spacing
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top [expr {max($y1, $y2)}]
+    set gap [expr {$spacing($layer) - 0.001}]
+    foreach other $claims {
+        lassign $other layer2 net2 l2 b2 r2 t2
+        if {$layer2 ne $layer} continue
+        if {!($left < $r2 + $gap && $l2 < $right + $gap && $bottom < $t2 + $gap && $b2 < $top + $gap)} continue
+        if {$net2 ne $net} {
+            puts "conflict on $layer between $net and $net2 at [grid $left] [grid $bottom]"
+            incr conflicts
+            continue
+        }
+        # pieces of one net that nearly touch are filled in between
+        set y1 [expr {max($bottom, $b2)}]
+        set y2 [expr {min($top, $t2)}]
+        set x1 [expr {max($left, $l2)}]
+        set x2 [expr {min($right, $r2)}]
+        if {$y2 > $y1 && $x1 > $x2} {rect $layer $x2 $y1 $x1 $y2}
+        if {$x2 > $x1 && $y1 > $y2} {rect $layer $x1 $y2 $x2 $y1}
+    }
+    lappend claims [list $layer $net $left $bottom $right $top]
+    rect $layer $left $bottom $right $top
+}
+
+# vias
+proc via1 {net x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    claim metal2 $net [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    cut via1 0.26 $x $y
+}
+
+# Cuts of one net closer than their spacing are drawn as one wider cut.
+proc cut {layer size x y} {
+    global cuts
+    set x1 [expr {$x - $size / 2.0}]
+    set x2 [expr {$x + $size / 2.0}]
+    foreach other [array names cuts $layer,*] {
+        lassign $cuts($other) ox oy
+        if {abs($oy - $y) < 0.01 && abs($ox - $x) < $size + 0.3} {
+            set x1 [expr {min($x1, $ox - $size / 2.0)}]
+            set x2 [expr {max($x2, $ox + $size / 2.0)}]
+        }
+    }
+    set cuts($layer,[array size cuts]) [list $x $y]
+    rect $layer $x1 [expr {$y - $size / 2.0}] $x2 [expr {$y + $size / 2.0}]
+}
+
+proc via2 {net x y} {
+    claim metal2 $net [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    claim metal3 $net [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    cut via2 0.28 $x $y
+}
+
+proc via3 {net x y} {
+    claim metal3 $net [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    claim metal4 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# devices
+# Each transistor is placed with the centre of its diffusion at (cx, cy). Gate contacts
+# are on the side away from the row's tap; dummies have them on the tap side.
+proc place {model params x y {orientation 0}} {
+    global generated
+    set key "$model $params"
+    if {![info exists generated($key)]} {
+        box 0 0 0 0
+        magic::gencell sky130::$model scratch {*}$params
+        set generated($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    getcell $generated($key) $orientation child 0 0 parent [um $x] [um $y]
+}
+
+proc put {name type w l nf cx cy pad {flip 0}} {
+    global D current_row
+    set model [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    set topc [expr {$pad eq "top"}]
+    # the generator centres the device with its gate contacts, not its diffusion
+    set shift [expr {$type eq "n" ? 0.155 : 0.18}]
+    set origin [expr {$topc ? $cy + $shift : $cy - $shift}]
+    place $model [list w $w l $l nf $nf guard 0 topc $topc botc [expr {!$topc}]] $cx $origin
+    foreach {key value} [list type $type w $w l $l nf $nf cx $cx cy $cy pad $pad flip $flip row $current_row] {
+        set D($name,$key) $value
+    }
+}
+
+proc footprint {l nf} {
+    return [expr {$nf * $l + ($nf + 1) * 0.29}]
+}
+
+# a device in the current row, bottom-aligned in an nmos row and top-aligned in a pmos row
+proc dev {name w l {nf 1} {flip 0}} {
+    global R current_row cursor device_gap
+    set width [footprint $l $nf]
+    set cx [expr {$cursor + $width / 2.0}]
+    if {$R($current_row,type) eq "n"} {
+        put $name n $w $l $nf $cx [expr {$R($current_row,edge) + $w / 2.0}] top $flip
+    } else {
+        put $name p $w $l $nf $cx [expr {$R($current_row,edge) - $w / 2.0}] bottom $flip
+    }
+    set cursor [expr {$cursor + $width + $device_gap}]
+}
+
+proc dummy {name w l} {
+    global R D current_row cursor device_gap
+    set width [footprint $l 1]
+    set cx [expr {$cursor + $width / 2.0}]
+    set type $R($current_row,type)
+    if {$type eq "n"} {
+        set cy [expr {$R($current_row,edge) + $w / 2.0}]
+        put $name n $w $l 1 $cx $cy bottom
+        set y1 $R($current_row,tap)
+        set y2 [expr {$cy - $w / 2.0 + 0.1}]
+    } else {
+        set cy [expr {$R($current_row,edge) - $w / 2.0}]
+        put $name p $w $l 1 $cx $cy top
+        set y1 [expr {$cy + $w / 2.0 - 0.1}]
+        set y2 $R($current_row,tap)
+    }
+    rect metal1 [expr {[strip $name 0] - 0.115}] $y1 [expr {[strip $name 1] + 0.115}] $y2
+    set cursor [expr {$cursor + $width + $device_gap}]
+}
+
+proc space {distance} {
+    global cursor
+    set cursor [expr {$cursor + $distance}]
+}
+
+proc strip {name k} {
+    global D
+    set l $D($name,l)
+    set x0 [expr {$D($name,cx) - [footprint $l $D($name,nf)] / 2.0}]
+    return [expr {$x0 + 0.145 + $k * ($l + 0.29)}]
+}
+
+proc gate_x {name k} {
+    global D
+    return [expr {[strip $name $k] + 0.145 + $D($name,l) / 2.0}]
+}
+
+# s and d are the even and odd contact strips (swapped by flip on one finger), l and r the ends
+proc terms {name which} {
+    global D
+    set nf $D($name,nf)
+    switch $which {
+        l {return [list [strip $name 0]]}
+        r {return [list [strip $name $nf]]}
+    }
+    set odd [expr {$which eq "d"}]
+    if {$D($name,flip) && $nf == 1} {set odd [expr {!$odd}]}
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == $odd} {lappend xs [strip $name $k]}
+    }
+    return $xs
+}
+
+proc pad_band {name} {
+    global D
+    set half [expr {$D($name,w) / 2.0}]
+    if {$D($name,pad) eq "top"} {
+        return [list [expr {$D($name,cy) + $half + 0.16}] [expr {$D($name,cy) + $half + 0.435}]]
+    }
+    return [list [expr {$D($name,cy) - $half - 0.435}] [expr {$D($name,cy) - $half - 0.16}]]
+}
+
+# connections
+proc rail {name which} {
+    global D R
+    set half [expr {$D($name,w) / 2.0}]
+    set tap $R($D($name,row),tap)
+    foreach x [terms $name $which] {
+        if {$D($name,type) eq "n"} {
+            rect metal1 [expr {$x - 0.115}] $tap [expr {$x + 0.115}] [expr {$D($name,cy) - $half + 0.1}]
+        } else {
+            rect metal1 [expr {$x - 0.115}] [expr {$D($name,cy) + $half - 0.1}] [expr {$x + 0.115}] $tap
+        }
+    }
+}
+
+proc track_y {channel net} {
+    global T
+    if {![info exists T($channel,$net)]} {error "no track for $net in $channel"}
+    return $T($channel,$net)
+}
+
+proc use_track {channel net x} {
+    global U
+    lappend U($channel,$net) $x
+}
+
+proc drop {net x y channel} {
+    set ty [track_y $channel $net]
+    via1 $net $x $y
+    claim metal2 $net [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+    via2 $net $x $ty
+    use_track $channel $net $x
+}
+
+proc row_channel {name dir} {
+    global D R
+    return $R($D($name,row),$dir)
+}
+
+proc stub {name which net dir} {
+    global D
+    foreach x [terms $name $which] {
+        drop $net $x $D($name,cy) [row_channel $name $dir]
+    }
+}
+
+proc gate {name net dir {dx 0}} {
+    global D
+    lassign [pad_band $name] p1 p2
+    set x0 [gate_x $name 0]
+    set x [expr {$x0 + $dx}]
+    if {$dx != 0} {rect metal1 $x0 $p1 $x $p2}
+    if {$D($name,pad) eq "top"} {
+        set y [expr {$p1 + 0.16}]
+    } else {
+        set y [expr {$p2 - 0.16}]
+    }
+    drop $net $x $y [row_channel $name $dir]
+}
+
+proc bar {first last} {
+    global D
+    lassign [pad_band $first] p1 p2
+    set x1 [expr {[gate_x $first 0] - $D($first,l) / 2.0 + 0.02}]
+    set x2 [expr {[gate_x $last [expr {$D($last,nf) - 1}]] + $D($last,l) / 2.0 - 0.02}]
+    rect metal1 $x1 $p1 $x2 $p2
+}
+
+proc diode {name which} {
+    global D
+    lassign [pad_band $name] p1 p2
+    set half [expr {$D($name,w) / 2.0}]
+    set nf $D($name,nf)
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [strip $name $k]
+        if {[lsearch -exact [terms $name $which] $x] < 0} continue
+        set g [gate_x $name [expr {$k > 0 ? $k - 1 : 0}]]
+        if {$D($name,pad) eq "top"} {
+            rect metal1 [expr {$x - 0.115}] [expr {$D($name,cy) + $half - 0.1}] [expr {$x + 0.115}] $p2
+        } else {
+            rect metal1 [expr {$x - 0.115}] $p1 [expr {$x + 0.115}] [expr {$D($name,cy) - $half + 0.1}]
+        }
+        rect metal1 [expr {min($x, $g)}] $p1 [expr {max($x, $g)}] $p2
+    }
+}
+
+# stacked long devices share a centre line; ends are joined outside the gate contacts
+proc jumper {lower upper side} {
+    global D
+    set l $D($lower,l)
+    if {$side eq "r"} {
+        set x [expr {$D($lower,cx) + $l / 2.0 + 0.2}]
+        set x2 [expr {$x + 0.23}]
+    } else {
+        set x [expr {$D($lower,cx) - $l / 2.0 - 0.2}]
+        set x2 [expr {$x - 0.23}]
+    }
+    rect metal1 $x $D($lower,cy) $x2 $D($upper,cy)
+    foreach name [list $lower $upper] {
+        set s [lindex [terms $name $side] 0]
+        rect metal1 [expr {$s - 0.115}] [expr {$D($name,cy) - 0.1}] $x2 [expr {$D($name,cy) + 0.1}]
+    }
+}
+
+proc gate_column {lower upper} {
+    global D
+    set x $D($lower,cx)
+    set y1 [lindex [pad_band $lower] 0]
+    set y2 [lindex [pad_band $upper] 1]
+    rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+# rows and channels
+proc tap_strip {type x1 x2 y1 y2} {
+    if {$type eq "n"} {
+        rect psubdiff $x1 $y1 $x2 $y2
+        rect psubdiffcont [expr {$x1 + 0.2}] [expr {($y1 + $y2) / 2.0 - 0.085}] [expr {$x2 - 0.2}] [expr {($y1 + $y2) / 2.0 + 0.085}]
+    } else {
+        rect nsubdiff $x1 $y1 $x2 $y2
+        rect nsubdiffcont [expr {$x1 + 0.2}] [expr {($y1 + $y2) / 2.0 - 0.085}] [expr {$x2 - 0.2}] [expr {($y1 + $y2) / 2.0 + 0.085}]
+    }
+    rect locali [expr {$x1 + 0.1}] [expr {($y1 + $y2) / 2.0 - 0.2}] [expr {$x2 - 0.1}] [expr {($y1 + $y2) / 2.0 + 0.2}]
+    rect viali [expr {$x1 + 0.2}] [expr {($y1 + $y2) / 2.0 - 0.085}] [expr {$x2 - 0.2}] [expr {($y1 + $y2) / 2.0 + 0.085}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# An nmos row stands on its tap at y; a pmos row hangs from its tap at y.
+proc row {name type y height down up} {
+    global R current_row cursor tap_height tap_gap row_left row_right
+    set current_row $name
+    set cursor $row_left
+    set R($name,type) $type
+    set R($name,down) $down
+    set R($name,up) $up
+    if {$type eq "n"} {
+        tap_strip n $row_left $row_right $y [expr {$y + $tap_height}]
+        rect metal1 0 $y $row_left [expr {$y + $tap_height}]
+        set R($name,tap) [expr {$y + $tap_height}]
+        set R($name,edge) [expr {$y + $tap_height + $tap_gap}]
+        return [expr {$R($name,edge) + $height + 0.6}]
+    }
+    tap_strip p $row_left $row_right [expr {$y - $tap_height}] $y
+    rect metal1 0 [expr {$y - $tap_height}] $row_left $y
+    set R($name,tap) [expr {$y - $tap_height}]
+    set R($name,edge) [expr {$y - $tap_height - $tap_gap}]
+    return [expr {$R($name,edge) - $height - 0.6}]
+}
+
+proc channel {name y nets} {
+    global T track_pitch
+    set i 0
+    foreach group $nets {
+        foreach net $group {
+            set T($name,$net) [expr {$y + 0.6 + $i * $track_pitch}]
+        }
+        incr i
+    }
+    return [expr {$y + 0.6 + ($i - 1) * $track_pitch + 0.6}]
+}
+
+proc spine {net x channels} {
+    set ys {}
+    foreach channel $channels {
+        set y [track_y $channel $net]
+        via3 $net $x $y
+        use_track $channel $net $x
+        lappend ys $y
+    }
+    claim metal4 $net [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
+}
+
+proc draw_tracks {} {
+    global U T
+    foreach key [lsort [array names U]] {
+        lassign [split $key ,] channel net
+        set xs $U($key)
+        set y $T($key)
+        claim metal3 $net [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {$y - 0.19}] [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] [expr {$y + 0.19}]
+    }
+}
+
+# floorplan
+set row_left 3.6
+set row_right 80.0
+set column_a 82.0
+set column_b [expr {$column_a + 52.5}]
+set width [expr {$column_b + 25.0}]
+
+# nmos rows from the vss rail up, each with the channel above it
+set y [row N4 n 0 5 none c_N4]
+set y [channel c_N4 $y {out tie_gate g2 bias_gate ib2 pc pb s ib1 ibk}]
+set y [row N3 n $y 8 c_N4 c_N3]
+set y [channel c_N3 $y {ibk gk s kd m4d}]
+set y [row N2 n $y 4 c_N3 c_N2]
+set y [channel c_N2 $y {tail ibk pk g3 nc}]
+set y [row N1 n $y 10 c_N2 c_N1]
+set y [channel c_N1 $y {inn inp f1 f2 m1 m2 nc o1 o2 s pk pc g3 out}]
+set well_bottom [expr {$y + 0.2}]
+set y [expr {$y + 5 + 2.1}]
+row P2 p $y 5 c_N1 c_P2
+set y [channel c_P2 $y {f1 f2 pb nc bias_gate}]
+set top [expr {$y + 4 + 2.1}]
+row P1 p $top 4 c_P2 none
+rect nwell [expr {$row_left - 0.6}] $well_bottom [expr {$row_right + 0.6}] [expr {$top + 0.2}]
+
+# tail sink, references and output sink
+set current_row N4
+set cursor $row_left
+dummy N4d1 2 2
+foreach name {XM5a XM5b XMB1 XMB2 XM5c XM5d} {dev $name 2 2}
+dummy N4d2 2 2
+dev XMB4 2 4
+dev XMB9 1 0.5
+dev XMR4 5 0.5 4
+set stack_x [expr {$cursor + 8.29}]
+set stack_y [expr {$R(N4,edge) + 0.21}]
+put XMR1 n 0.42 16 1 $stack_x $stack_y top
+put XMR2 n 0.42 16 1 $stack_x [expr {$stack_y + 1.45}] top
+put XMR3 n 0.42 16 1 $stack_x [expr {$stack_y + 2.9}] top
+space [expr {16.58 + $device_gap}]
+dev XMT2 0.42 1
+dev XMT1 2 1
+dev XMO2 4 0.5 4
+
+foreach name {XM5a XM5b XMB1 XMB2 XM5c XM5d XMB4 XMB9 XMO2} {rail $name s}
+bar XM5a XM5d
+gate XMB1 ib1 up
+diode XMB1 d
+foreach name {XM5a XM5b XM5c XM5d} {stub $name d s up}
+stub XMB2 d pb up
+stub XMB4 d pc up
+gate XMB4 ib1 up
+diode XMB9 d
+gate XMB9 ib2 up
+diode XMR4 d
+bar XMR4 XMR4
+stub XMR4 s ib2 up
+gate XMR4 bias_gate up 0.395
+jumper XMR1 XMR2 r
+jumper XMR2 XMR3 l
+gate_column XMR1 XMR3
+stub XMR1 l ib2 up
+stub XMR3 r g2 up
+gate XMR3 bias_gate up
+diode XMT2 d
+gate XMT2 tie_gate up
+stub XMT2 s ib2 up
+stub XMT1 l ib2 up
+stub XMT1 r g2 up
+gate XMT1 tie_gate up
+bar XMO2 XMO2
+stub XMO2 d out up
+gate XMO2 g2 up 1.185
+
+# neutralizer's matched row
+set current_row N3
+set cursor $row_left
+dummy N3d1 8 4
+foreach name {XM5ka XM5kb XM7 XM4 XM5kc XM5kd} {dev $name 8 4}
+dummy N3d2 8 4
+foreach name {XM5ka XM5kb XM7 XM4 XM5kc XM5kd} {rail $name s}
+foreach name {XM5ka XM5kb XM5kc XM5kd} {
+    stub $name d s up
+}
+foreach {name dx} {XM5ka 0 XM5kb -0.75 XM5kc 0 XM5kd 0} {gate $name ibk up $dx}
+stub XM7 d kd up
+gate XM7 ibk up
+stub XM4 d m4d up
+gate XM4 gk up
+
+# tail cascode
+set current_row N2
+set cursor $row_left
+dummy N2d1 4 0.5
+dev XM7c 4 0.5 1 1
+dev XM3 4 0.5 16
+dev XM4c 4 0.5
+dummy N2d2 4 0.5
+dev XM6 0.84 5.4
+dev XMB7 0.5 4
+bar XM7c XM4c
+gate XM3 g3 up -0.395
+stub XM3 d tail up
+stub XM3 s s down
+stub XM7c d ibk up
+stub XM7c s kd down
+stub XM4c d pk up
+stub XM4c s m4d down
+rail XM6 s
+diode XM6 d
+gate XM6 g3 up
+rail XMB7 s
+diode XMB7 d
+gate XMB7 nc up
+
+# input pair and nmos mirror
+set current_row N1
+set cursor $row_left
+dummy N1d1 10 2
+foreach name {XM1a XM2a XM2b XM1b} {dev $name 10 2}
+dummy N1d2 10 2
+dummy N1d3 4 4
+dev XMN1 4 4
+dev XMN2 4 4
+dummy N1d4 4 4
+dev XMN3 2 1
+dev XMN4 2 1
+foreach {name f g} {XM1a f1 inn XM2a f2 inp XM2b f2 inp XM1b f1 inn} {
+    stub $name d $f up
+    stub $name s tail down
+    gate $name $g up
+}
+rail XMN1 s
+rail XMN2 s
+stub XMN1 d m1 up
+stub XMN2 d m2 up
+bar XMN1 XMN2
+gate XMN1 o1 up 3.335
+bar XMN3 XMN4
+gate XMN3 nc up
+stub XMN3 l m1 up
+stub XMN3 r o1 up
+stub XMN4 l m2 up
+stub XMN4 r o2 up
+
+# cascodes, return mirror and output source
+set current_row P2
+set cursor $row_left
+dummy P2d1 4 4
+foreach name {XP2a XP2b XP1 XP2c XP2d} {dev $name 4 4}
+dummy P2d2 4 4
+dev XMP3 4 1
+dev XMB5 0.5 4
+dev XMP4 4 1
+dev XMB8 4 16
+dev XMO1 5 0.5 8
+foreach name {XP2a XP2b XP1 XP2c XP2d XMB5 XMB8 XMO1} {rail $name s}
+foreach name {XP2a XP2b XP2c XP2d} {stub $name d s down}
+bar XP2a XP2d
+diode XP1 d
+gate XP1 pk down
+stub XMP3 s f1 up
+stub XMP3 d o1 down
+gate XMP3 pc down
+diode XMB5 d
+gate XMB5 pc down
+stub XMP4 s f2 up
+stub XMP4 d o2 down
+gate XMP4 pc down
+stub XMB8 d g3 down
+gate XMB8 pb up
+bar XMO1 XMO1
+stub XMO1 d out down
+gate XMO1 o2 down -0.395
+
+# folding sources with their reference
+set current_row P1
+set cursor $row_left
+dummy P1d1 4 4
+foreach name {XMP1a XMP2a XMP1b XMB3 XMP2b XMP1c XMP2c} {dev $name 4 4}
+dummy P1d2 4 4
+dev XMB6 4 8
+set stack_x [expr {$cursor + 4.29}]
+set stack_y [expr {$R(P1,edge) - 0.21}]
+put XPR1 p 0.42 8 1 $stack_x $stack_y bottom
+put XPR2 p 0.42 8 1 $stack_x [expr {$stack_y - 1.45}] bottom
+foreach name {XMP1a XMP2a XMP1b XMB3 XMP2b XMP1c XMP2c XMB6} {rail $name s}
+foreach {name net} {XMP1a f1 XMP2a f2 XMP1b f1 XMP2b f2 XMP1c f1 XMP2c f2} {stub $name d $net down}
+bar XMP1a XMP2c
+diode XMB3 d
+gate XMB3 pb down
+stub XMB6 d nc down
+gate XMB6 pb down
+rail XPR1 l
+jumper XPR2 XPR1 r
+gate_column XPR2 XPR1
+stub XPR2 l bias_gate down
+gate XPR2 pb down
+
+# spines between channels
+spine ibk 7.0 {c_N2 c_N3 c_N4}
+spine f1 9.0 {c_P2 c_N1}
+spine f2 10.0 {c_P2 c_N1}
+spine pb 20.5 {c_P2 c_N4}
+spine s 24.0 {c_N1 c_N3 c_N4}
+spine pk 25.0 {c_N1 c_N2}
+spine g3 30.0 {c_N1 c_N2}
+spine pc 42.0 {c_N1 c_N4}
+spine nc 45.0 {c_P2 c_N1 c_N2}
+spine bias_gate 64.0 {c_P2 c_N4}
+spine out 70.0 {c_N1 c_N4}
+
+# passives
+# (x, y) is the lower left corner of the dielectric. The bottom plate's via column is
+# on the right, or on the left of a mirrored capacitor.
+proc cap {w l x y {mirrored 0}} {
+    set params [list w $w l $l wmax 40 lmax 40]
+    if {$mirrored} {
+        place sky130_fd_pr__cap_mim_m3_1 $params [expr {$x + $w / 2.0 - 0.73}] [expr {$y + $l / 2.0}] h
+    } else {
+        place sky130_fd_pr__cap_mim_m3_1 $params [expr {$x + $w / 2.0 + 0.73}] [expr {$y + $l / 2.0}]
+    }
+}
+
+proc resistor {length count x y} {
+    place sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $length nx $count] $x $y
+}
+
+proc strip_end {cx count k} {
+    return [expr {$cx + ($k - ($count - 1) / 2.0) * 0.83}]
+}
+
+# neutralizer's bias resistor, ten units of six strips joined end to end
+set rk_length 35.835
+set rk_strips 60
+set rk_x [expr {$column_a + 26.14}]
+set rk_y 22.05
+set rk_end [expr {$rk_length / 2.0 + 1.0}]
+resistor $rk_length $rk_strips $rk_x $rk_y
+for {set k 0} {$k < $rk_strips - 1} {incr k} {
+    set y [expr {$k % 2 ? $rk_y - $rk_end : $rk_y + $rk_end}]
+    rect metal1 [expr {[strip_end $rk_x $rk_strips $k] - 0.125}] [expr {$y - 0.4}] [expr {[strip_end $rk_x $rk_strips [expr {$k + 1}]] + 0.125}] [expr {$y + 0.4}]
+}
+set x [strip_end $rk_x $rk_strips 0]
+drop ibk $x [expr {$rk_y - $rk_end}] c_N4
+
+# return capacitor over the resistor, gk below and g3 on top
+set ck_x [expr {$column_a + 3.5}]
+set ck_y 11.0
+cap 31.6 31.6 $ck_x $ck_y
+use_track c_N3 gk [expr {$ck_x + 0.5}]
+set x [strip_end $rk_x $rk_strips [expr {$rk_strips - 1}]]
+set y [expr {$ck_y + 1.0}]
+via1 gk $x [expr {$rk_y - $rk_end}]
+claim metal2 gk [expr {$x - 0.1}] [expr {$rk_y - $rk_end}] [expr {$x + 0.1}] $y
+via2 gk $x $y
+claim metal3 gk [expr {$ck_x + 30}] [expr {$y - 0.2}] [expr {$x + 0.19}] [expr {$y + 0.2}]
+set y [track_y c_N2 g3]
+via3 g3 [expr {$column_a + 0.8}] $y
+use_track c_N2 g3 [expr {$column_a + 0.8}]
+claim metal4 g3 [expr {$column_a + 0.6}] [expr {$y - 0.2}] [expr {$ck_x + 2}] [expr {$y + 0.2}]
+
+# miller capacitor, o2 below and z on top
+set cc_x [expr {$column_a + 3.5}]
+set cc_y 44.6
+cap 37 37 $cc_x $cc_y 1
+use_track c_N1 o2 [expr {$cc_x + 0.5}]
+
+# sink coupling capacitor, g2 below and o2 on top
+set cs_x [expr {$column_b + 1.0}]
+set cs_y 11.0
+cap 20 20 $cs_x $cs_y
+use_track c_N4 g2 [expr {$cs_x + 1.0}]
+claim metal3 g2 [expr {$cs_x + 0.81}] [track_y c_N4 g2] [expr {$cs_x + 1.19}] [expr {$cs_y + 1.0}]
+set x [expr {$cs_x + 5.0}]
+set y 47.0
+claim metal4 o2 [expr {$x - 0.2}] [expr {$cs_y + 10}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+claim metal4 o2 [expr {$cc_x + 40.0}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+via3 o2 [expr {$cc_x + 40.0}] $y
+claim metal3 o2 [expr {$cc_x + 36}] [expr {$y - 0.2}] [expr {$cc_x + 40.2}] [expr {$y + 0.2}]
+
+# nulling resistor, out below and z on top
+set rz_length 15
+set rz_x [expr {$column_b + 22.5}]
+set rz_y 44.0
+set rz_end [expr {$rz_length / 2.0 + 1.0}]
+resistor $rz_length 1 $rz_x $rz_y
+drop out $rz_x [expr {$rz_y - $rz_end}] c_N4
+set y [expr {$rz_y + $rz_end}]
+via1 z $rz_x $y
+via2 z $rz_x $y
+via3 z $rz_x $y
+claim metal4 z [expr {$cc_x + 30}] [expr {$y - 0.2}] [expr {$rz_x + 0.2}] [expr {$y + 0.2}]
+
+# start-up capacitor, vdd below and tie_gate on top
+set ct_x [expr {$column_b + 1.0}]
+set ct_y 60.0
+cap 13 13 $ct_x $ct_y
+set x [expr {$column_b + 24.0}]
+set y [expr {$ct_y + 13 + 1.0}]
+via3 tie_gate $x [track_y c_N4 tie_gate]
+use_track c_N4 tie_gate $x
+claim metal4 tie_gate [expr {$x - 0.2}] [track_y c_N4 tie_gate] [expr {$x + 0.2}] [expr {$y + 0.2}]
+claim metal4 tie_gate [expr {$ct_x + 5}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+claim metal4 tie_gate [expr {$ct_x + 5}] [expr {$ct_y + 10}] [expr {$ct_x + 5.4}] [expr {$y + 0.2}]
+set x [expr {$ct_x + 8.0}]
+claim metal3 vdd [expr {$x - 0.2}] [expr {$ct_y + 12}] [expr {$x + 0.2}] [expr {$top - 0.4}]
+via2 vdd $x [expr {$top - 0.4}]
+via1 vdd $x [expr {$top - 0.4}]
+
+# ports
+foreach {net x} {ibk 1.0 ib1 1.8 ib2 2.6} {
+    use_track c_N4 $net $x
+    claim metal3 $net [expr {$x - 0.19}] 0 [expr {$x + 0.19}] [track_y c_N4 $net]
+}
+use_track c_N1 inn 0.19
+use_track c_N1 inp 0.19
+use_track c_N4 out [expr {$width - 0.19}]
+draw_tracks
+
+rect metal1 0 0 $width $tap_height
+rect metal1 0 [expr {$top - $tap_height}] $width $top
+rect metal1 0 0 0.8 $R(N1,tap)
+rect metal1 0 $R(P2,tap) 0.8 $top
+
+proc pin {net layer x1 y1 x2 y2 index} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net FreeSans 0.3 0 0 0 c $layer
+    port make $index
+}
+pin inp metal3 0 [expr {[track_y c_N1 inp] - 0.19}] 0.38 [expr {[track_y c_N1 inp] + 0.19}] 1
+pin inn metal3 0 [expr {[track_y c_N1 inn] - 0.19}] 0.38 [expr {[track_y c_N1 inn] + 0.19}] 2
+pin out metal3 [expr {$width - 0.38}] [expr {[track_y c_N4 out] - 0.19}] $width [expr {[track_y c_N4 out] + 0.19}] 3
+pin ib1 metal3 1.61 0 1.99 0.38 4
+pin ib2 metal3 2.41 0 2.79 0.38 5
+pin ibk metal3 0.81 0 1.19 0.38 6
+pin vdd metal1 0 [expr {$top - $tap_height}] $width $top 7
+pin vss metal1 0 0 $width $tap_height 8
+
+if {$conflicts > 0} {
+    puts "layout not written: $conflicts conflicts"
+    exit 1
+}
+puts "size: [grid $width] x [grid [expr {$top + 0.2}]] um"
+select top cell
+cd $out
+writeall force
+save ota_neutralized
+gds write ota_neutralized.gds
+quit -noprompt
