@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test unit signoff pending chain array plots mismatch layout clean
+.PHONY: test unit signoff pending chain array plots mismatch layout layout_image clean
 
 # unit tests, every configuration whole, then the open items
 test: unit signoff pending
@@ -28,6 +28,9 @@ ip/ratio_array.spice: ip/ratio_array.py
 # drawn cells, written to build/layout
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota_neutralized.tcl </dev/null
+
+layout_image: layout
+	klayout -zz -r doc/layout_image.py
 
 # the datasheet's curves at tt, needs matplotlib
 plots:

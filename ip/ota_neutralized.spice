@@ -130,6 +130,19 @@ XCT tie_gate vdd sky130_fd_pr__cap_mim_m3_1 W=13 L=13
 XMT2 tie_gate tie_gate ib2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMT1 ib2 tie_gate g2 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* overload tie
+* A replica of the output pmos at 1/95 of its width outruns the 1 uA copy of ib2 only
+* above six times the quiescent current. It then charges rearm, which closes a second
+* tie of the sink gate to its mirror and holds it for about 100 us after the overload
+* has gone. Without it an overload that couples the sink gate high leaves every output
+* stage at about 0.25 mA for milliseconds, because the stack pulls down at 100 pA.
+XML1 overload o2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XML2 overload ib2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML3 vdd overload rearm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCR rearm vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XML5 rearm rearm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XML4 ib2 rearm g2 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * push-pull output, sink mirrors ib2 by 16
 * Below the corner the sink gets no drive from o2, so the output stage's dc gain rests
 * on the pmos alone, and 16 units keep every dc loop gain above 80 dB.

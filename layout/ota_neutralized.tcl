@@ -160,6 +160,12 @@ proc dummy {name w l} {
     set cursor [expr {$cursor + $width + $device_gap}]
 }
 
+proc in_row {name} {
+    global current_row cursor row_left
+    set current_row $name
+    set cursor $row_left
+}
+
 proc space {distance} {
     global cursor
     set cursor [expr {$cursor + $distance}]
@@ -388,17 +394,17 @@ set row_left 3.6
 set row_right 80.0
 set column_a 82.0
 set column_b [expr {$column_a + 52.5}]
-set width [expr {$column_b + 25.0}]
+set width [expr {$column_b + 38.0}]
 
 # nmos rows from the vss rail up, each with the channel above it
 set y [row N4 n 0 5 none c_N4]
-set y [channel c_N4 $y {out tie_gate g2 bias_gate ib2 pc pb s ib1 ibk}]
+set y [channel c_N4 $y {out rearm tie_gate g2 bias_gate ib2 pc pb s ib1 ibk}]
 set y [row N3 n $y 8 c_N4 c_N3]
 set y [channel c_N3 $y {ibk gk s kd m4d}]
 set y [row N2 n $y 4 c_N3 c_N2]
-set y [channel c_N2 $y {tail ibk pk g3 nc}]
+set y [channel c_N2 $y {tail ibk pk g3 nc overload ib2 rearm g2 vdd}]
 set y [row N1 n $y 10 c_N2 c_N1]
-set y [channel c_N1 $y {inn inp f1 f2 m1 m2 nc o1 o2 s pk pc g3 out}]
+set y [channel c_N1 $y {inn inp f1 f2 m1 m2 nc o1 o2 s pk pc g3 out overload}]
 set well_bottom [expr {$y + 0.2}]
 set y [expr {$y + 5 + 2.1}]
 row P2 p $y 5 c_N1 c_P2
@@ -408,20 +414,19 @@ row P1 p $top 4 c_P2 none
 rect nwell [expr {$row_left - 0.6}] $well_bottom [expr {$row_right + 0.6}] [expr {$top + 0.2}]
 
 # tail sink, references and output sink
-set current_row N4
-set cursor $row_left
+in_row N4
 dummy N4d1 2 2
 foreach name {XM5a XM5b XMB1 XMB2 XM5c XM5d} {dev $name 2 2}
 dummy N4d2 2 2
 dev XMB4 2 4
 dev XMB9 1 0.5
 dev XMR4 5 0.5 4
-set stack_x [expr {$cursor + 8.29}]
+set stack_x [expr {$cursor + [footprint 16 1] / 2.0}]
 set stack_y [expr {$R(N4,edge) + 0.21}]
 put XMR1 n 0.42 16 1 $stack_x $stack_y top
 put XMR2 n 0.42 16 1 $stack_x [expr {$stack_y + 1.45}] top
 put XMR3 n 0.42 16 1 $stack_x [expr {$stack_y + 2.9}] top
-space [expr {16.58 + $device_gap}]
+space [expr {[footprint 16 1] + $device_gap}]
 dev XMT2 0.42 1
 dev XMT1 2 1
 dev XMO2 4 0.5 4
@@ -457,15 +462,12 @@ stub XMO2 d out up
 gate XMO2 g2 up 1.185
 
 # neutralizer's matched row
-set current_row N3
-set cursor $row_left
+in_row N3
 dummy N3d1 8 4
 foreach name {XM5ka XM5kb XM7 XM4 XM5kc XM5kd} {dev $name 8 4}
 dummy N3d2 8 4
 foreach name {XM5ka XM5kb XM7 XM4 XM5kc XM5kd} {rail $name s}
-foreach name {XM5ka XM5kb XM5kc XM5kd} {
-    stub $name d s up
-}
+foreach name {XM5ka XM5kb XM5kc XM5kd} {stub $name d s up}
 foreach {name dx} {XM5ka 0 XM5kb -0.75 XM5kc 0 XM5kd 0} {gate $name ibk up $dx}
 stub XM7 d kd up
 gate XM7 ibk up
@@ -473,8 +475,7 @@ stub XM4 d m4d up
 gate XM4 gk up
 
 # tail cascode
-set current_row N2
-set cursor $row_left
+in_row N2
 dummy N2d1 4 0.5
 dev XM7c 4 0.5 1 1
 dev XM3 4 0.5 16
@@ -497,9 +498,27 @@ rail XMB7 s
 diode XMB7 d
 gate XMB7 nc up
 
+# overload tie
+dev XML2 1 0.5
+space 0.6
+dev XML3 0.42 0.5
+dev XML5 0.42 8
+dev XML4 2 1
+rail XML2 s
+stub XML2 d overload up
+gate XML2 ib2 up -0.395
+stub XML3 l vdd up
+stub XML3 r rearm up
+gate XML3 overload up -0.895
+rail XML5 s
+diode XML5 d
+gate XML5 rearm up
+stub XML4 l ib2 up
+stub XML4 r g2 up
+gate XML4 rearm up
+
 # input pair and nmos mirror
-set current_row N1
-set cursor $row_left
+in_row N1
 dummy N1d1 10 2
 foreach name {XM1a XM2a XM2b XM1b} {dev $name 10 2}
 dummy N1d2 10 2
@@ -528,8 +547,7 @@ stub XMN4 l m2 up
 stub XMN4 r o2 up
 
 # cascodes, return mirror and output source
-set current_row P2
-set cursor $row_left
+in_row P2
 dummy P2d1 4 4
 foreach name {XP2a XP2b XP1 XP2c XP2d} {dev $name 4 4}
 dummy P2d2 4 4
@@ -556,15 +574,18 @@ gate XMB8 pb up
 bar XMO1 XMO1
 stub XMO1 d out down
 gate XMO1 o2 down -0.395
+dev XML1 0.42 0.5
+rail XML1 s
+stub XML1 d overload down
+gate XML1 o2 down -0.395
 
 # folding sources with their reference
-set current_row P1
-set cursor $row_left
+in_row P1
 dummy P1d1 4 4
 foreach name {XMP1a XMP2a XMP1b XMB3 XMP2b XMP1c XMP2c} {dev $name 4 4}
 dummy P1d2 4 4
 dev XMB6 4 8
-set stack_x [expr {$cursor + 4.29}]
+set stack_x [expr {$cursor + [footprint 8 1] / 2.0}]
 set stack_y [expr {$R(P1,edge) - 0.21}]
 put XPR1 p 0.42 8 1 $stack_x $stack_y bottom
 put XPR2 p 0.42 8 1 $stack_x [expr {$stack_y - 1.45}] bottom
@@ -593,6 +614,19 @@ spine pc 42.0 {c_N1 c_N4}
 spine nc 45.0 {c_P2 c_N1 c_N2}
 spine bias_gate 64.0 {c_P2 c_N4}
 spine out 70.0 {c_N1 c_N4}
+spine overload 72.0 {c_N1 c_N2}
+spine ib2 52.0 {c_N2 c_N4}
+spine rearm 53.2 {c_N2 c_N4}
+spine g2 54.4 {c_N2 c_N4}
+
+# vdd for the overload tie's drain, from the cascode row's tap
+set x 36.0
+set y [expr {$R(P2,tap) + 0.4}]
+via1 vdd $x $y
+via2 vdd $x $y
+via3 vdd $x $y
+spine vdd $x {c_N2}
+claim metal4 vdd [expr {$x - 0.2}] [track_y c_N2 vdd] [expr {$x + 0.2}] $y
 
 # passives
 # (x, y) is the lower left corner of the dielectric. The bottom plate's via column is
@@ -607,7 +641,7 @@ proc cap {w l x y {mirrored 0}} {
 }
 
 proc resistor {length count x y} {
-    place sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $length nx $count] $x $y
+    place sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $length nx $count viagb 100] $x $y
 }
 
 proc strip_end {cx count k} {
@@ -625,12 +659,14 @@ for {set k 0} {$k < $rk_strips - 1} {incr k} {
     set y [expr {$k % 2 ? $rk_y - $rk_end : $rk_y + $rk_end}]
     rect metal1 [expr {[strip_end $rk_x $rk_strips $k] - 0.125}] [expr {$y - 0.4}] [expr {[strip_end $rk_x $rk_strips [expr {$k + 1}]] + 0.125}] [expr {$y + 0.4}]
 }
+set y [expr {$rk_y - $rk_length / 2.0 - 2.6}]
+rect metal1 [expr {$rk_x - 20}] $tap_height [expr {$rk_x + 20}] $y
 set x [strip_end $rk_x $rk_strips 0]
 drop ibk $x [expr {$rk_y - $rk_end}] c_N4
 
 # return capacitor over the resistor, gk below and g3 on top
 set ck_x [expr {$column_a + 3.5}]
-set ck_y 11.0
+set ck_y 12.0
 cap 31.6 31.6 $ck_x $ck_y
 use_track c_N3 gk [expr {$ck_x + 0.5}]
 set x [strip_end $rk_x $rk_strips [expr {$rk_strips - 1}]]
@@ -646,13 +682,13 @@ claim metal4 g3 [expr {$column_a + 0.6}] [expr {$y - 0.2}] [expr {$ck_x + 2}] [e
 
 # miller capacitor, o2 below and z on top
 set cc_x [expr {$column_a + 3.5}]
-set cc_y 44.6
+set cc_y 46.0
 cap 37 37 $cc_x $cc_y 1
 use_track c_N1 o2 [expr {$cc_x + 0.5}]
 
 # sink coupling capacitor, g2 below and o2 on top
 set cs_x [expr {$column_b + 1.0}]
-set cs_y 11.0
+set cs_y 12.0
 cap 20 20 $cs_x $cs_y
 use_track c_N4 g2 [expr {$cs_x + 1.0}]
 claim metal3 g2 [expr {$cs_x + 0.81}] [track_y c_N4 g2] [expr {$cs_x + 1.19}] [expr {$cs_y + 1.0}]
@@ -691,6 +727,20 @@ set x [expr {$ct_x + 8.0}]
 claim metal3 vdd [expr {$x - 0.2}] [expr {$ct_y + 12}] [expr {$x + 0.2}] [expr {$top - 0.4}]
 via2 vdd $x [expr {$top - 0.4}]
 via1 vdd $x [expr {$top - 0.4}]
+
+# overload tie's capacitor, vss below and rearm on top
+set cr_x [expr {$column_b + 26.0}]
+set cr_y 20.0
+cap 10 10 $cr_x $cr_y
+set x [expr {$column_b + 30.0}]
+via3 rearm $x [track_y c_N4 rearm]
+use_track c_N4 rearm $x
+claim metal4 rearm [expr {$x - 0.2}] [track_y c_N4 rearm] [expr {$x + 0.2}] [expr {$cr_y + 1.0}]
+set x [expr {$cr_x + 11.4}]
+claim metal4 vss [expr {$x - 0.2}] 0.4 [expr {$x + 0.2}] [expr {$cr_y + 0.5}]
+via3 vss $x 0.4
+via2 vss $x 0.4
+via1 vss $x 0.4
 
 # ports
 foreach {net x} {ibk 1.0 ib1 1.8 ib2 2.6} {
