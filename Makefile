@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test unit signoff pending chain array layout plots mismatch clean
+.PHONY: test unit signoff pending chain array layout layout_images plots mismatch clean
 
 # unit tests, every configuration whole, then the open items
 test: unit signoff pending
@@ -25,11 +25,10 @@ array: ip/ratio_array.spice
 ip/ratio_array.spice: ip/ratio_array.py
 	python3 ip/ratio_array.py
 
-# the drawn cells: layout/CELL.tcl draws CELL into build/layout/ (CELL.gds and the .mag views);
-# another cell is one more line, LAYOUTS += build/layout/CELL.gds
+# the drawn cells, each drawn by layout/CELL.tcl into build/layout/ (CELL.gds and the .mag views)
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS = build/layout/ratio_array.gds
+LAYOUTS = build/layout/ratio_array.gds build/layout/ota_neutralized.gds
 
 layout: $(LAYOUTS)
 
@@ -39,6 +38,11 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@
 
 build/layout/ratio_array.gds: ip/ratio_array.spice
+
+# the datasheet's pictures of the layouts
+layout_images: layout
+	klayout -zz -r doc/layout_png.py -rd gds=build/layout/ratio_array.gds -rd png=doc/ratio_array_layout.png
+	LAYOUT_GDS=build/layout/ota_neutralized.gds LAYOUT_PNG=doc/ota_neutralized_layout.png klayout -zz -r doc/layout_image.py
 
 # the datasheet's curves at tt, needs matplotlib
 plots:
