@@ -126,7 +126,8 @@ meas tran late_supply avg i(vddc) from=350u to=400u
 meas tran normal_supply avg i(vddb) from=350u to=400u
 let vmid_late_supply_ua = -late_supply*1e6
 let normal_supply_ua = -normal_supply*1e6
-print settle_vmid_late_us vmid_late_tissue_ua vmid_late_supply_ua normal_supply_ua
+let vmid_late_supply_excess_pct = 100*(vmid_late_supply_ua - normal_supply_ua)/normal_supply_ua
+print settle_vmid_late_us vmid_late_tissue_ua vmid_late_supply_ua normal_supply_ua vmid_late_supply_excess_pct
 print vmid_first_ua settle_vmid_first_us settle_bias_late_us excursion_bias_late_mv
 quit
 .endc

@@ -29,6 +29,9 @@ cm mid elb 3500p
 
 .control
 tran 0.1u 300u 0 0.1u uic
+meas tran end_supply avg i(vdd) from=280u to=300u
+let end_supply_ua = -end_supply*1e6
+set end_supply_value = "$&end_supply_ua"
 linearize v(xdut.u) v(xdut.x) v(xdut.y) v(vout) v(vmid)
 
 * last sample of any output outside 50 mV of vmid
@@ -45,7 +48,8 @@ let last = vecmax(outside*position)
 let settle_us = (time[last] + 0.1u - 9u)*1e6
 let settle_us = (settle_us + abs(settle_us))/2
 let final_mv = worst[samples - 1]*1e3
-print settle_us final_mv
+let end_supply_ua = $end_supply_value
+print settle_us final_mv end_supply_ua
 quit
 .endc
 .end

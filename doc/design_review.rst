@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before any design work, by working concrete cases through it. The table keeps each fault found, its severity, the fix taken into the design and the run that covers it. Rows named in the last column are judged by ``signoff run`` on ``signoff/mamdera.toml`` (the specification's rows) or on ``signoff/review.toml`` (the project's own rows).
+The plan of the macro was reviewed before any design work, by working concrete cases through it (DR rows). The first cut was then reviewed against its netlists, benches and runs (FC rows), and the plan updated from it was reviewed again (PR rows). The table keeps each fault found, its severity, the fix taken into the design and the run that covers it. Rows named in the last column are judged by ``signoff run`` on ``signoff/mamdera.toml`` (the specification's rows) or on ``signoff/review.toml`` (the project's own rows).
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The plan of the macro was reviewed before any design work, by working concrete c
    * - DR8
      - A p-well tied to the input pair's common source puts 50 to 75 fF of junction on the tail node, so the neutralizer has nothing to cancel and its latch is never found.
      - blocks neutralizer_margin
-     - Input pair in the substrate, a wide tail cascode, a bounded I_K sweep that reports its bound, and the deep n-well diode of the trim switches instantiated.
+     - Input pair in the substrate and the deep n-well diode of the trim switches instantiated. The wide tail cascode and the bounded sweep of the first fix are withdrawn (FC1). The sweep must now find the latch, and the cascode's width is chosen with the return factor (PR3).
      - neutral bench (neutralizer_margin, 20 seeds) and cmrr bench (cmrr_bandwidth)
    * - DR9
      - The start-up bench ran with the excitation on, so nothing settled to vmid. When vmid arrives before vdd, the switch p-well forward-biases its deep n-well and draws milliamperes.
@@ -65,8 +65,73 @@ The plan of the macro was reviewed before any design work, by working concrete c
    * - DR11
      - The specification judges CMRR and the trimmed gain of OP1 on its extracted layout, but the plan draws only ota and ratio_array, leaves OP1 a netlist and judges every row on schematics. Series wiring of 40 Ohm in R4b alone would move the trimmed error from 0.15 % to 0.23 % and the schematic would not show it.
      - blocks cmrr_20k and op1_gain_error as the specification states them
-     - OP1 is to be drawn as one cell holding ota and ratio_array, with its own analog configuration, and the cmrr and trim benches are to run on its extracted netlist. Not built yet.
-     - listed open in signoff/pending under op1_layout until the cell is drawn
+     - OP1 is drawn as one cell holding its amplifier and the ratio array, with its own analog configuration, and the cmrr, neutral and trim benches run on its extracted netlist (FC7).
+     - ``signoff/op1.toml`` (DRC, LVS and the row op1_gain); cmrr_20k and op1_gain_error on the extracted cell
+   * - FC1
+     - The first neutralizer returned less than the Cgd3 current (return factor 0.73), because the sinks under the tail cascode sat at 94 mV and absorbed the return. Its bench probed the tail with the gates held, read the wrong sign, found no latch and passed at its sweep bound.
+     - blocks the technique, and a binding row could not fail
+     - A new neutralizer in OP1's own amplifier cell. The return gain is K = 4 gm4/gm6 with the auxiliary device biased at I_K, the sinks in weak inversion above 0.10 V, and the latch found where the tail capacitance seen by the common mode reaches zero. A sweep without a crossing fails the bench. A 1 pC kick at the chosen I_K must decay.
+     - neutral bench, rows neutralizer_margin (20 seeds), tail_capacitance_ratio and tail_kick_decay
+   * - FC2
+     - The OTA's CMRR corner is set by the single-ended conversion of the first stage, not by the tail, so no tail neutralizer moves the nominal bandwidth ratio far.
+     - cmrr_bandwidth (stretch) out of reach as measured
+     - The cmrr bench compares I_K on and off in one netlist and one draw through the ibk pin and prints the nominal ratio. The tail path's own ratio is the tail capacitance ratio of the neutral bench.
+     - cmrr bench (stretch row cmrr_bandwidth, printed) and the row tail_capacitance_ratio
+   * - FC3
+     - The output noise of the first cut was 57.1 and 56.6 dB below the signal at 27 and 70 C, mostly flicker noise of the input pairs and NMOS mirrors, and its white part alone exceeded what 66 dB allows.
+     - blocks dynamic_range
+     - A noise and current budget per OTA, then more first-stage current, long load devices, the summer's gain split and a pole across R4f, as the datasheet's design notes give.
+     - noise bench at 27 and 70 C, loop benches at every corner
+   * - FC4
+     - After an overload that holds the first-stage output low for more than about 10 us, the AC-coupled sink gate came back high and was pulled down at 100 pA, leaving each output stage near 0.25 mA for milliseconds.
+     - degrades power and recovery
+     - A replica of the sink at 1/38 of its width detects more than about five times the quiescent current and closes a second tie of the sink gate to its mirror, held for about 100 us. A sequencing case with vmid 50 us late checks settling, the DC tissue current and the supply current after recovery.
+     - sequencing bench, rows vmid_late_settling, vmid_late_tissue_current and vmid_late_supply
+   * - FC5
+     - The start-up rows saw only the outputs reach vmid. The neutralizer's gate sat behind a teraohm pseudo-resistor that neither settled in the start-up time nor held at 70 C.
+     - hides wrong bias states
+     - The auxiliary gate is fed from the ibk reference through 2 MOhm of poly with 2 pF of coupling, which settles within about 25 us at every temperature. The start-up bench prints the supply current at its end.
+     - startup bench, row startup_supply; kick bench starts from a supply ramp
+   * - FC6
+     - The cmrr and neutral benches scaled I_K with a behavioural source between the bias bank and the OTA.
+     - an ideal element between blocks
+     - The chosen I_K is the bank's own unit, read in a copy of the reference, and the sweep and the off state reach the amplifier through its ibk pin from a bench current.
+     - cmrr and neutral benches
+   * - FC7
+     - OP1 stayed a netlist of its amplifier and the array, so its wiring was never drawn, checked or extracted, and 40 Ohm more in R4b than in R4a would pass unseen.
+     - blocks cmrr_20k and op1_gain_error as specified
+     - OP1 is drawn by layout/op1.tcl with the wiring of R4a and R4b matched, checked by its analog configuration, and simulated from its extraction in every bench.
+     - ``signoff/op1.toml``; cmrr, neutral and trim benches on the extracted cell
+   * - PR1
+     - CMRR taken as 2 vcm over the output error with the array's far ends driven reads the array's poly-to-body capacitance, about 50 dB with an ideal amplifier.
+     - would fail cmrr_20k whatever the amplifier
+     - The cmrr bench solves u = Ad (vmid - s1) + Acm (vmid + s1)/2 from a common-mode and a differential run, with s1 read inside the cell.
+     - cmrr bench, row cmrr_20k
+   * - PR2
+     - A return DC-coupled as a copy of the gate diode gives no reference amplifier and no sweep that crosses the latch.
+     - neutralizer_margin and the bandwidth row unmeasurable
+     - The auxiliary device is AC-coupled to the cascode gate and biased at I_K from the ibk diode, and the DC sink of the return is four units of that diode, so I_K at zero removes both and leaves the tail current unchanged.
+     - neutral bench (return_factor, tail capacitance with I_K at zero), cmrr bench
+   * - PR3
+     - A narrow tail cascode is wrong once the return factor is above about 3.6, because each micron then lowers the neutralized capacitance.
+     - blocks the tail capacitance row
+     - The cascode is sixteen W 4 L 0.5 units with a return factor of about 5.5, chosen together. Its low current density also sets the sinks' headroom.
+     - row tail_capacitance_ratio, power
+   * - PR4
+     - At ss, 0 C and a common mode of 0.80 V the tail stack of OP2 and OP3 has no room for a saturated return.
+     - latch or distortion risk in OP2 and OP3
+     - Only OP1, whose inputs sit at vmid, gets I_K. OP2, OP3 and OP4 carry no neutralizer, so vmid stays at 0.9 V.
+     - neutral bench on OP1; chain at ss_cold
+   * - PR5
+     - The white noise of the amplifiers had to fall by about half, which more pair current alone could not pay for under 400 uW.
+     - blocks dynamic_range or power
+     - The budget per OTA and the levers taken are in the datasheet's design notes.
+     - noise bench at 27 and 70 C, power, chain at ss_hot
+   * - PR6
+     - A large input pair raises the tail capacitance through its source-to-bulk capacitance and lowers the CMRR corner.
+     - threatens cmrr_20k over seeds
+     - OP1's pair is W 20 L 2 a side, whose source-to-bulk capacitance the neutralizer can cancel. The other amplifiers take the noise budget.
+     - cmrr bench at every corner and 20 seeds on the extracted OP1
 
 Crossings of the ranges
 -----------------------
@@ -76,4 +141,4 @@ Beyond the four corners of the specification, the project's own configuration ru
 Changes after the review
 ------------------------
 
-Two changes to the OTA were made during design and are not part of the reviewed plan. The output sink is biased by a stack of gate-biased long NMOS devices from a replica with a start-up tie, in place of the pseudo-resistor, and it mirrors 16 times ib2. The nulling resistor is about 28 kOhm. Both are described with their causes in the failure log. They have not been given a review of their own. The runs that cover them are the chain, loop, power and startup benches at every corner and the sequencing bench with ibias arriving late.
+The sink bias stack and the nulling resistor of the first cut were read in the review of the first cut, from which FC4 and FC5 came. Three changes were made after the review of the updated plan and have not been given a review of their own. OP1's amplifier is a cell of its own with the return-gain neutralizer, a doubled first stage and a wide tail cascode. Every OTA carries the overload tie of its sink gate. The noise changes of the datasheet's design notes split the summer's gain and add a pole across R4f. The failure log gives the runs behind each, and the rows named above cover them.

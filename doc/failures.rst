@@ -20,7 +20,7 @@ With a 3.7 kOhm nulling resistor, the OP2 and OP3 followers of the lifted-electr
 Well diode model shorted the p-well
 -----------------------------------
 
-The kit's combined p-well to deep n-well diode model carries a series resistance given per area, which for a diode of 360 um2 came out as about 4e11 S. The p-well of the trim switches sat at 0.1 to 0.15 V instead of vmid, and the power-sequencing transient stalled at ff_cold. The array now instantiates the kit's diode model without the series resistor through a small wrapper subcircuit, and signoff takes the array's netlist as it is, because the schematic path would turn the D element into a subcircuit call.
+The kit's combined p-well to deep n-well diode model carries a series resistance given per area, which for a diode of 360 um2 came out as about 4e11 S. The p-well of the trim switches sat at 0.1 to 0.15 V instead of vmid, and the power-sequencing transient stalled at ff_cold. The kit's diode model without the series resistor is used through a small wrapper subcircuit in ip/well_diode.spice. Magic extracts the junction only as a capacitance, so the p-well is a port of the array and of OP1, and ip/mamdera.spice places the junction on it.
 
 R4 ratio mismatch above its budget
 ----------------------------------
@@ -45,17 +45,53 @@ pair W 40 L 2, loads W 4 L 4                691, 253, 103, 60 nV/rtHz        52 
 
 Every change that lowers the flicker noise enough adds input and load capacitance that costs phase margin below the 55 degrees that every loop needs. The row stays open with its best figure of 57.1 dB.
 
-CMRR bench drive error
-----------------------
+CMRR bench drive
+----------------
 
-The first CMRR bench drove the differential gain with 1 V across the inputs and the common-mode gain with 0.5 V on each input, which read 6 dB high. Both are now driven with a unit source.
+The first CMRR bench drove each input with 0.5 V, in antiphase for the differential run and in phase for the common-mode run, and divided the two outputs with a factor of 0.5. An earlier note here said that both runs had been changed to a unit source, which the bench never did. That bench is replaced. The cmrr bench now solves the amplifier's own differential and common-mode gains at its pins from a common-mode and a differential run of OP1 in its loop.
 
 Neutralizer does not reach its latch
 ------------------------------------
 
-The neutral bench sweeps I_K up to its bound of 20 times the chosen value and finds no latch at any corner. The neutralizer cancels about 3 fF of the roughly 136 fF on the tail node, because the cascode gate bias couples through the same node and the return device is near triode at the source voltage of about 0.1 V. The CMRR bandwidth ratio is about 1.07 against the stretch goal of 2.5. CMRR itself is limited by mismatch in the first-stage mirror. A trial with longer mirror devices (W 4 L 8) gave a worst seed of 74.9 dB, and it has not been merged into the OTA. This weakness is open.
+The neutral bench sweeps I_K up to its bound of 20 times the chosen value and finds no latch at any corner. The neutralizer cancels about 3 fF of the roughly 136 fF on the tail node, because the sinks under the tail cascode sat at about 94 mV, near triode, and absorbed the returned current, and the bench's probe with the gates held read the wrong sign. The CMRR bandwidth ratio is about 1.07 against the stretch goal of 2.5. CMRR itself is limited by mismatch in the first-stage mirror. A trial with longer mirror devices (W 4 L 8) gave a worst seed of 74.9 dB, and it has not been merged into the OTA. The neutralizer was redesigned, as the next entries describe.
 
 Crossing bench clipped
 ----------------------
 
 The first crossing bench returned the OTA's resistive load to vmid. The AC-coupled sink cannot carry a DC load current, so the output clipped. The load is now returned to the common-mode node of the bench.
+
+Neutralizer return against the corners
+--------------------------------------
+
+OP1's new neutralizer returns K = 4 gm4/gm6 times the Cgd3 current into the tail sink's drain. The latch ratio must stay above 1.2 at every corner and seed while the tail capacitance ratio stays above 2.5, which holds only while I_K over its latch value lies between 0.6 and 0.83. Four trials were run with the tail capacitance bench at 1 MHz on the schematic (ib1 of 2 uA, pair W 20 L 2 a side).
+
+=========================================================  ===============================================
+trial                                                      result
+=========================================================  ===============================================
+cascode W 32, gate diode W 0.42 L 4, auxiliary W 8 L 2     latch at 0.59 to 0.79 uA over the corners, a
+                                                           spread of 1.34 that leaves no room for mismatch
+auxiliary and references W 0.84 L 8, return of eight       the references sat at 0.12 V near triode and the
+                                                           capacitance hardly fell
+gate diode W 2 L 4 in weak inversion                       the tail sinks fell to 0.04 V and absorbed the
+                                                           return
+cascode W 64, gate diode W 0.84 L 5, auxiliary W 8 L 2     latch at 0.72 to 0.79 uA, a spread of 1.10
+=========================================================  ===============================================
+
+The gate diode in moderate inversion made K follow the process, because gm6 there depends on the specific current while gm4 in weak inversion does not. With the cascode four times wider the diode runs at six times its current density in near weak inversion, so K follows the ratio of the two currents. The gate diode is now W 0.84 L 5.4.
+
+Neutralizer measured above its internal poles
+---------------------------------------------
+
+With the references and the return mirror enlarged for matching (W 8 L 4 and W 4 L 4), the tail capacitance at 1 MHz fell 40 % less than before. The return lagged by about 40 degrees at 1 MHz, from the gate node, the return mirror's node and the coupling. The coupling became 2 MOhm of poly and 2 pF, a corner near 40 kHz, and the tail capacitance is taken at 500 kHz, where the lags add to about 14 degrees.
+
+CMRR at the amplifier's pins
+----------------------------
+
+The cmrr bench reads OP1's amplifier at its own pins inside the cell. Rf1 joins s1, one of the pins, to the output, so the output impedance of the open amplifier times the current through Rf1 appears in the solved common-mode gain. At tt this sets a flat common-mode gain near -24 dB above 5 kHz, and the CMRR corner follows the amplifier's dominant pole near 5 kHz with I_K on and off alike. The CMRR at 20 kHz is 69.8 dB at tt (schematic, no mismatch), and the stretch row cmrr_bandwidth reads 1.0. The tail path's own bandwidth ratio is the tail capacitance ratio of the neutral bench.
+
+Overload of the output stage
+----------------------------
+
+With vmid 50 us after vdd and vin already at 0.9 V, the sink gates were left high and the supply drew 450 uA, against 137 uA after a normal start, 300 us after vmid arrived (sequencing bench, tt). Three fixes were tried.
+
+A replica of the output PMOS lifted the start-up tie's gate above six times the quiescent current. The tie's gate discharges into ib2, so the lifting current raised the mirror and with it the sink, which held the overload (230 uA at the end). The same detection on a separate hold capacitor discharged to vss dropped the hold within a microsecond, and OP4 stayed overloaded (454 uA). The fix is a replica of the sink at 1/38 of its width against a copy of the PMOS reference, which lifts a separate hold node that discharges through two diodes in series and closes a second tie of the sink gate to its mirror. The supply is 4.6 to 12.9 % above a normal start at the end of the run over the four corners, where the sink gates' stack still carries the rest of the recovery.

@@ -28,9 +28,10 @@ def run(circuit, control):
     return result, {name: float(value) for name, value in figures.items()}
 
 
-@unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")
 class ChainMeasurement(unittest.TestCase):
     def setUp(self):
+        # a measurement that cannot run is a failure, not a skip
+        self.assertIsNotNone(shutil.which("ngspice"), "ngspice is not installed")
         self.circuit = CASE.read_text()
         self.control = control_block()
 
