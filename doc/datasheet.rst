@@ -126,6 +126,53 @@ Changes from the plan
 
 The plan drew the output sink's DC bias as a pseudo-resistor from its mirror. That node settled in seconds, so the sink is now biased by a stack of three long gate-biased NMOS devices fed 50 to 60 nA by a replica, with a start-up tie that holds the sink gate at the replica voltage after power-up. The sink mirrors 16 times ib2 to keep OP2's DC loop gain above 80 dB at ff_cold, and the OTA's nulling resistor is about 28 kOhm for the followers with lifted electrodes. The failure log gives the runs behind both changes.
 
+Design notes
+------------
+
+The dynamic range is set by the first stages of the four amplifiers. The noise bench of the first cut (tt, schematic) gave 325.6 uV rms at 27 C and 353.4 uV at 70 C. Taken apart by device, the input pairs carried 50 % of it and the NMOS mirrors 40 %, both mostly flicker noise, and the white part alone was 141 uV at 27 C and 164 uV at 70 C. For 67 dB at 70 C the output noise must fall to about 104 uV, which the budget below shares out. Each share is of the output noise power at 70 C, and the current drawn is each amplifier's supply current with its bias outputs at 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - amplifier
+     - first-stage current, first cut and budget
+     - pair, first cut and budget
+     - share before
+     - budget after
+     - current drawn, first cut and budget
+   * - OP1
+     - 4 uA, 8 uA
+     - W 20 L 1, W 40 L 2
+     - 19.9 %
+     - 27 %
+     - 35.1 uA, 42 uA
+   * - OP2
+     - 4 uA, 8 uA
+     - W 20 L 1, W 80 L 4
+     - 33.3 %
+     - 27 %
+     - 35.1 uA, 40 uA
+   * - OP3
+     - 4 uA, 8 uA
+     - W 20 L 1, W 80 L 4
+     - 12.0 %
+     - 15 %
+     - 35.1 uA, 40 uA
+   * - OP4
+     - 8 uA, 16 uA
+     - W 20 L 1, W 80 L 4
+     - 33.3 %
+     - 20 %
+     - 46.7 uA, 57 uA
+   * - resistors and bias
+     -
+     -
+     - 1.5 %
+     - 11 %
+     - 18 uA, 17 uA
+
+The first-stage current is the tail current of the pair. The budget doubles it in OP1, OP2, OP3 and OP4, and the neutralizer stays in OP1 alone, which returns its auxiliary current to the others. The summer's gain moves partly into Rf2 and Rf3, and a pole near 40 kHz across R4f limits the band of OP4's output noise. OP1's pair is held at W 40 L 2 because a larger pair lowers its CMRR bandwidth.
+
 Open items
 ----------
 
