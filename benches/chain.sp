@@ -1,5 +1,7 @@
 chain with the tissue at 1500 and 3500 pF
 .include ip/ota.spice
+.include ip/ota_summer.spice
+.include ip/ota_neutralized.spice
 .include ip/bias.spice
 .include ip/ratio_array.spice
 .include ip/op1.spice

@@ -1,5 +1,5 @@
 common-mode rejection of op1's amplifier, neutralizer on and off
-.include ip/ota.spice
+.include ip/ota_neutralized.spice
 .include ip/bias.spice
 
 vdd vdd 0 {vdd}
@@ -8,18 +8,15 @@ rmid vmidg vmid 100
 
 * bias bank fed from vdd, op1's outputs into the ota
 ibias vdd ibias 5u
-xbias ibias ib1 ib2 ibk_bank ib1_2 ib2_2 ibk_2 ib1_3 ib2_3 ibk_3 ib1_4 ib2_4 ibk_4 vdd 0 bias
+xbias ibias ib1 ib2 ibk_bank ib1_2 ib2_2 ib1_3 ib2_3 ib1_4 ib2_4 vdd 0 bias
 
 * other amplifiers' inputs, diodes sized as the ota's own references
 xib1_2 ib1_2 ib1_2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib2_2 ib2_2 ib2_2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xibk_2 ibk_2 ibk_2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib1_3 ib1_3 ib1_3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib2_3 ib2_3 ib2_3 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xibk_3 ibk_3 ibk_3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib1_4 ib1_4 ib1_4 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib2_4 ib2_4 ib2_4 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xibk_4 ibk_4 ibk_4 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ik steered at the ota's pin
 * The bank fixes ik at one 0.5 uA unit, so an ideal sink takes (1 - scale) of the
@@ -38,7 +35,7 @@ rn servo inn 100
 rservo out servo 1g
 cservo servo driven 1
 
-xdut inp inn out ib1 ib2 ibk vdd 0 ota
+xdut inp inn out ib1 ib2 ibk vdd 0 ota_neutralized
 
 * rf1 and r4b to their virtual grounds, wires, op3's gate and the array's poly
 rload out vmid 25k

@@ -8,7 +8,7 @@ rmid vmidg vmid 100
 
 * bias bank fed from vdd, op2's outputs into the ota
 ibias vdd ibias 5u
-xbias ibias ib1_1 ib2_1 ibk_1 ib1 ib2 ibk ib1_3 ib2_3 ibk_3 ib1_4 ib2_4 ibk_4 vdd 0 bias
+xbias ibias ib1_1 ib2_1 ibk_1 ib1 ib2 ib1_3 ib2_3 ib1_4 ib2_4 vdd 0 bias
 
 * other amplifiers' inputs, diodes sized as the ota's own references
 xib1_1 ib1_1 ib1_1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -16,10 +16,8 @@ xib2_1 ib2_1 ib2_1 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd
 xibk_1 ibk_1 ibk_1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib1_3 ib1_3 ib1_3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib2_3 ib2_3 ib2_3 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xibk_3 ibk_3 ibk_3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib1_4 ib1_4 ib1_4 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib2_4 ib2_4 ib2_4 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xibk_4 ibk_4 ibk_4 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * open loop with a dc servo, inputs at the common mode under test, 50 ohm sources
 vcm common 0 0.8
@@ -33,10 +31,10 @@ cservo servo driven 1
 * op2's load, rf2 into the electrode's virtual ground and its pad
 * The load returns to the common mode, since the output sits there and the ac-coupled
 * sink carries no dc load current.
-rload out common 4.3k
+rload out common 5.73k
 cload out 0 10p
 
-xdut inp inn out ib1 ib2 ibk vdd 0 ota
+xdut inp inn out ib1 ib2 vdd 0 ota
 
 .control
 * lowest common mode of op2 and op3, then the middle of their range

@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +13,8 @@ TARGETS = {
 }
 
 OTA_OUTPUT = 3
-FIGURES = ("dc_db", "lg10k_db", "pm_deg")
+FIGURES = ("dc_db", "lg10k_db", "pm_deg", "gm_db")
+LOOP_GAIN = "loop_gain.txt"
 
 
 def break_loop(netlist, instance):
@@ -36,26 +36,93 @@ def break_loop(netlist, instance):
 def tian_control(node, vprobe, iprobe):
     return f"""
 .control
-ac dec 20 1 1g
+ac dec 40 1 1g
 alter {vprobe} acmag=0
 alter {iprobe} acmag=1
-ac dec 20 1 1g
+ac dec 40 1 1g
 let a = ac1.v({node})
 let d = ac2.i({vprobe})
 let t = (d - a)/(1 + a - d)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
-meas ac dc_db find tdb at=1
-meas ac lg10k_db find tdb at=10k
-meas ac phase_at_unity find tph when tdb=0
-meas ac phase_at_dc find tph at=1
-* a loop that starts near 180 degrees feeds back positively and gets no margin
-let wrap = 360*(phase_at_dc gt 90)
-let pm_deg = 180 + phase_at_unity - wrap
-print pm_deg
+wrdata {LOOP_GAIN} tdb tph
 quit
 .endc
 """
+
+
+def read_loop_gain(path):
+    """Frequency, gain in dB and continuous phase in degrees from the wrdata file."""
+    if not path.is_file():
+        raise RuntimeError(f"{path.name} was not written")
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise RuntimeError(f"unparsed line in {path.name}: {line!r}")
+        try:
+            frequency, gain, _, phase = (float(field) for field in fields)
+        except ValueError:
+            raise RuntimeError(f"unparsed line in {path.name}: {line!r}") from None
+        rows.append((frequency, gain, phase))
+    if len(rows) < 2:
+        raise RuntimeError(f"{path.name} holds {len(rows)} points")
+    return rows
+
+
+def _between(rows, index, value, column):
+    """Log-frequency interpolation of every column where column crosses value between index and index + 1."""
+    low, high = rows[index], rows[index + 1]
+    share = (value - low[column]) / (high[column] - low[column])
+    frequency = low[0] * (high[0] / low[0]) ** share
+    return frequency, low[1] + share * (high[1] - low[1]), low[2] + share * (high[2] - low[2])
+
+
+def crossings(rows, value, column):
+    """Every point where a column crosses value, in rising frequency."""
+    found = []
+    for index in range(len(rows) - 1):
+        below = rows[index][column] - value
+        above = rows[index + 1][column] - value
+        if below == 0 or below * above < 0:
+            found.append(_between(rows, index, value, column))
+    return found
+
+
+def at_frequency(rows, frequency):
+    for index in range(len(rows) - 1):
+        if rows[index][0] <= frequency <= rows[index + 1][0]:
+            return _between(rows, index, frequency, 0)[1]
+    raise RuntimeError(f"{frequency:g} Hz lies outside the sweep")
+
+
+def loop_figures(rows):
+    """DC gain, gain at 10 kHz, phase margin at the last 0 dB crossing and gain margin.
+
+    A loop that starts near 180 degrees feeds back positively, so its phase is taken
+    360 degrees lower. The gain margin is the smallest of the margins at the -180 degree
+    crossings that lie above the last 0 dB crossing. A missing crossing raises.
+    """
+    wrap = 360 if rows[0][2] > 90 else 0
+    rows = [(frequency, gain, phase - wrap) for frequency, gain, phase in rows]
+
+    unity = crossings(rows, 0, 1)
+    if not unity:
+        raise RuntimeError("the loop gain never crosses 0 dB")
+    unity_frequency, _, unity_phase = unity[-1]
+
+    phase_crossings = [row for row in crossings(rows, -180, 2) if row[0] > unity_frequency]
+    if not phase_crossings:
+        raise RuntimeError("the loop phase never crosses -180 degrees above the last 0 dB crossing")
+
+    return {
+        "dc_db": rows[0][1],
+        "lg10k_db": at_frequency(rows, 10e3),
+        "pm_deg": 180 + unity_phase,
+        "gm_db": min(-gain for _, gain, _ in phase_crossings),
+    }
 
 
 def fixture(tissue):
@@ -112,14 +179,10 @@ def simulate(deck_text, folder, name):
 
 
 def run(deck_text, folder, name):
-    output = simulate(deck_text, folder, name)
-    figures = {}
-    for figure in FIGURES:
-        match = re.search(rf"^{figure}\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
-        if not match:
-            raise RuntimeError(f"{figure} missing from {name}")
-        figures[figure] = float(match.group(1))
-    return figures
+    result = folder / LOOP_GAIN
+    result.unlink(missing_ok=True)
+    simulate(deck_text, folder, name)
+    return loop_figures(read_loop_gain(result))
 
 
 def main():

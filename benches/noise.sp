@@ -1,5 +1,7 @@
 dynamic range from the output amplitude over the integrated output noise
 .include ip/ota.spice
+.include ip/ota_summer.spice
+.include ip/ota_neutralized.spice
 .include ip/bias.spice
 .include ip/ratio_array.spice
 .include ip/op1.spice
@@ -34,12 +36,18 @@ ac lin 1 10k 10k
 let amplitude = mag(v(vout))
 let signal_rms = amplitude/sqrt(2)
 
-noise v(vout) vexc dec 20 100 100k 
+* The last argument keeps every device's integrated noise in noise2, which
+* benches/noise_shares.py reads back from the raw file.
+noise v(vout) vexc dec 20 100 100k 1
 setplot noise2
 let noise_uv = onoise_total*1e6
 let dr_db = 20*log10(ac1.signal_rms/onoise_total)
 let signal_mv = ac1.signal_rms*1e3
 print signal_mv noise_uv dr_db
+
+* per-device contributions for the shares
+set filetype=ascii
+write noise_contributions.raw all
 quit
 .endc
 .end

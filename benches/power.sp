@@ -1,5 +1,7 @@
 idle power with the excitation off
 .include ip/ota.spice
+.include ip/ota_summer.spice
+.include ip/ota_neutralized.spice
 .include ip/bias.spice
 .include ip/ratio_array.spice
 .include ip/op1.spice

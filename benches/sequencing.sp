@@ -1,5 +1,7 @@
 power sequencing, vmid before vdd and ibias late
 .include ip/ota.spice
+.include ip/ota_summer.spice
+.include ip/ota_neutralized.spice
 .include ip/bias.spice
 .include ip/ratio_array.spice
 .include ip/op1.spice

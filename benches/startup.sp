@@ -1,5 +1,7 @@
 start-up with the excitation held at vmid
 .include ip/ota.spice
+.include ip/ota_summer.spice
+.include ip/ota_neutralized.spice
 .include ip/bias.spice
 .include ip/ratio_array.spice
 .include ip/op1.spice

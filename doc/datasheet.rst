@@ -1,13 +1,15 @@
 Mamdera datasheet
 =================
 
-Mamdera is a skin-impedance front end for a wearable dermatology sensor, a hard macro on SKY130. It applies an excitation v to electrode A and its inverted copy u to electrode B, so the tissue between them sees twice the excitation. The tissue current flows through the 4.3 kOhm feedback networks of OP2 and OP3, and OP4 sums OP2's output x with u. The sum cancels the excitation and leaves an output proportional to the tissue current:
+Mamdera is a skin-impedance front end for a wearable dermatology sensor, a hard macro on SKY130. It applies an excitation v to electrode A and its inverted copy u to electrode B, so the tissue between them sees twice the excitation. The tissue current flows through the 5.73 kOhm feedback networks of OP2 and OP3, and OP4 sums OP2's output x with u at a gain of 1.5. The sum cancels the excitation and leaves an output proportional to the tissue current:
 
    vout = vmid - 8.6 kOhm x I
 
-All four amplifiers are the same OTA, a two-stage folded cascode with an NMOS input pair in weak inversion, Miller compensation with a nulling resistor and a push-pull output stage. Its tail cascode is neutralized by an auxiliary device biased at I_K, which returns part of the cascode's gate-drain current into its source to extend the CMRR bandwidth. A bias block mirrors the 5 uA ibias into the three bias currents of each OTA. OP1 inverts the excitation through a common-centroid resistor array that also holds OP4's two input resistors and a 6-bit trim of OP1's gain.
+A 53 pF capacitor across OP4's 75 kOhm feedback resistor places a pole at 40 kHz, which limits the band of the output noise and lowers the output amplitude at 10 kHz by 0.26 dB.
 
-Every figure below is from the schematic with estimated wire loads, from ``signoff run signoff/mamdera.toml`` unless another run is named. No block has been drawn, so no figure comes from an extracted layout, and the Python model has not been built.
+The four amplifiers are two-stage folded cascodes with an NMOS input pair in weak inversion, Miller compensation with a nulling resistor and a push-pull output stage. They come in three cells. ``ota`` serves OP2 and OP3, ``ota_summer`` serves OP4 with twice the first-stage current and its own compensation, and ``ota_neutralized`` serves OP1. The tail cascode of OP1's amplifier is neutralized by an auxiliary device biased at I_K, which returns part of the cascode's gate-drain current into its source to extend the CMRR bandwidth. A bias block mirrors the 5 uA ibias into the bias currents of each amplifier (ib1, ib2, and ibk for OP1 alone). OP1 inverts the excitation through a common-centroid resistor array that also holds OP4's two input resistors and a 6-bit trim of OP1's gain.
+
+Every figure below is from the schematic with estimated wire loads. The characteristics and the design notes come from single benches run by ``signoff sim`` on the present netlists, and the other sections from ``signoff run signoff/mamdera.toml`` on the first cut, unless another run is named. A figure marked as not rerun has not been measured since the noise change. No block has been drawn, so no figure comes from an extracted layout, and the Python model has not been built.
 
 Pins
 ----
@@ -27,13 +29,13 @@ t0 to t5    input     static gain-trim code of OP1, CMOS levels, t5 the most sig
 Operation
 ---------
 
-The tissue is modelled as R1 of 2 kOhm in series with RE of 8 kOhm parallel to the membrane capacitance CM. At 10 kHz and 100 mV peak excitation, a CM of 1500 pF gives about 25 uA of tissue current and 0.21 V peak at vout, and 3500 pF gives about 38 uA and 0.33 V peak. The change of the output amplitude with CM is the sensitivity, 58.28 uV/pF at tt. The tissue current stays far below the 350 uA safety limit.
+The tissue is modelled as R1 of 2 kOhm in series with RE of 8 kOhm parallel to the membrane capacitance CM. At 10 kHz and 100 mV peak excitation, a CM of 1500 pF gives about 25 uA of tissue current and 0.21 V peak at vout, and 3500 pF gives about 38 uA and 0.33 V peak. The change of the output amplitude with CM is the sensitivity, 56.35 uV/pF at tt (chain bench, schematic). The tissue current stays far below the 350 uA safety limit.
 
 .. figure:: chain_tt.png
 
    Output of the chain at tt for both tissues, schematic, drawn by ``make plots``.
 
-Each electrode carries 10 pF to vss. Cf2 and Cf3 of 10 pF across Rf2 and Rf3 place a zero on the pole that this capacitance makes with the tissue, so OP2 and OP3 stay stable on skin and with the electrodes lifted, when both become followers.
+Each electrode carries 10 pF to vss. Cf2 and Cf3 of 10 pF across Rf2 and Rf3 place a zero near the pole that this capacitance makes with the tissue, so OP2 and OP3 stay stable on skin and with the electrodes lifted, when both become followers. At 3500 pF and ss_hot, x swings 337 mV from vmid (chain deck at ss_hot with x's peak added, schematic).
 
 Characteristics
 ---------------
@@ -43,33 +45,35 @@ The worst value is over the corners tt (1.80 V, 27 C), ss_cold and ss_hot (ss, 1
 =================================== ============ ============ ============ ============ ==================
 parameter                           tt           ss_cold      ss_hot       ff_cold      specification
 =================================== ============ ============ ============ ============ ==================
-THD at vout, CM 1500 pF (dBc)       -90.0        -94.9        -92.0        -87.6        at most -60
-THD at vout, CM 3500 pF (dBc)       -84.2        -89.6        -86.1        -82.3        at most -60
-sensitivity (uV/pF)                 58.28                                               at least 40 at tt
-proportionality error (%)           0.029        0.035        0.036        0.020        at most 1
-OTA CMRR at 20 kHz, 20 seeds (dB)   see below                                           at least 60
-CMRR bandwidth ratio                1.06         1.06         1.12         1.11         at least 2.5, stretch
-DC loop gain, worst loop (dB)       84.1 (OP2)   86.1 (OP2)   84.4 (OP2)   82.2 (OP2)   at least 80
-loop gain at 10 kHz, worst (dB)     44.6 (OP4)   44.2 (OP4)   42.8 (OP4)   46.0 (OP4)   at least 40
-phase margin, worst loop (degrees)  94.7 (OP2)   101.8 (OP1)  100.7 (OP1)  86.1 (OP2)   at least 55
-start-up settling (us)              1.3          1.0          0.6          1.1          at most 100
-quiescent power (uW)                303.8                                               at most 400 at tt
+THD at vout, CM 1500 pF (dBc)       -94.4        not rerun    -96.7        not rerun    at most -60
+THD at vout, CM 3500 pF (dBc)       -89.1        not rerun    -92.1        not rerun    at most -60
+sensitivity (uV/pF)                 56.35                                               at least 40 at tt
+proportionality error (%)           0.030        not rerun    0.035        not rerun    at most 1
+dynamic range, 27 and 70 C (dB)     68.3, 67.6                                          at least 66 at tt
+OTA CMRR at 20 kHz, 20 seeds (dB)   66.7         67.2         66.7         66.9         at least 60
+CMRR bandwidth ratio                1.13         not rerun    not rerun    not rerun    at least 2.5, stretch
+DC loop gain, worst loop (dB)       88.8 (OP1)   91.5 (OP1)   89.3 (OP1)   86.0 (OP1)   at least 80
+loop gain at 10 kHz, worst (dB)     43.5 (OP4)   43.3 (OP4)   41.9 (OP4)   44.9 (OP4)   at least 40
+phase margin, worst loop (degrees)  69.1 (OP4)   76.7 (OP4)   76.3 (OP4)   60.2 (OP4)   at least 55
+gain margin, worst loop (dB)        12.5 (OP4)   10.1 (OP3)   11.7 (OP3)   12.7 (OP4)   reported only
+start-up settling (us)              not rerun                                           at most 100
+quiescent power (uW)                333.5                                               at most 400 at tt
 =================================== ============ ============ ============ ============ ==================
 
 .. figure:: loop_op2_tt.png
 
    Loop gain of OP2 at tt on skin and with the electrodes lifted, schematic, drawn by ``make plots`` from the loop bench's deck.
 
-The phase margins include OP2 and OP3 with both electrodes lifted, which is the worst case at tt and ff_cold. The worst CMRR at 20 kHz over all corners and seeds is 63.2 dB (ss_hot). The specification requires this figure on the extracted OP1, which does not exist yet.
+The margins include OP2 and OP3 with both electrodes lifted. Each phase margin is taken at the last 0 dB crossing of the loop gain, and the gain margin is the smallest margin at a -180 degree crossing above it. OP4 has the lowest phase margin, because the capacitor across R4f raises its feedback factor to about 0.9 above 1 MHz. The worst CMRR of OP1's amplifier at 20 kHz over the four corners and 20 seeds is 66.7 dB (ss_hot, cmrr bench). The specification requires this figure on the extracted OP1, which does not exist yet.
 
-The dynamic range is 57.1 dB at 27 C and 56.6 dB at 70 C (tt) against the specification's 66 dB. It is a .noise estimate, the rms output amplitude at CM 3500 pF over the output noise integrated from 100 Hz to 100 kHz. The output noise is dominated by the flicker noise of the OTA's input stage, and this row is open.
+The dynamic range is a .noise estimate, the rms output amplitude at CM 3500 pF over the output noise integrated from 100 Hz to 100 kHz. At tt it is 68.3 dB at 27 C and 67.6 dB at 70 C, with 86.8 and 96.9 uV rms of output noise (noise bench, schematic).
 
 Gain trim
 ---------
 
 OP1's gain must match the ratio R4b/R4a for the excitation to cancel at vout. Rf1 is 126 units of the array against 125 for Rin1, so code 0 gives a gain 0.8 % high, code 32 about unity and code 63 0.8 % low, in steps of about 0.025 %. The ladder steers its legs into OP1's summing node or to vmid, and both throws sit at vmid potential, so the switch on-resistance changes no ratio to first order.
 
-In production, an 8 kOhm and then a 100 kOhm resistor (0.05 %, four-wire) replace the tissue at 27 C and 1.8 V with the code at 32. The tester measures the output phasor referred to the excitation at 10 kHz for each resistor. The two points separate the excitation feed-through from the transimpedance, and ``mamdera/tester.py`` returns the code that nulls the feed-through. It refuses a missing or non-numeric measurement and a transimpedance of the wrong sign. The tester resistors keep x, y and vout within 216 mV of vmid (tester_points bench of ``signoff run signoff/review.toml`` at tt).
+In production, an 8 kOhm and then a 100 kOhm resistor (0.05 %, four-wire) replace the tissue at 27 C and 1.8 V with the code at 32. The tester measures the output phasor referred to the excitation at 10 kHz for each resistor. The two points separate the excitation feed-through from the transimpedance, and ``mamdera/tester.py`` returns the code that nulls the feed-through. It refuses a missing or non-numeric measurement and a transimpedance of the wrong sign. The tester resistors keep x, y and vout within 243 mV of vmid (tester_points bench of ``signoff sim signoff/review.toml`` at tt).
 
 .. list-table::
    :header-rows: 1
@@ -124,56 +128,64 @@ vdd, vmid and ibias may ramp together, and the macro settles within 1.3 us of vd
 Changes from the plan
 ---------------------
 
-The plan drew the output sink's DC bias as a pseudo-resistor from its mirror. That node settled in seconds, so the sink is now biased by a stack of three long gate-biased NMOS devices fed 50 to 60 nA by a replica, with a start-up tie that holds the sink gate at the replica voltage after power-up. The sink mirrors 16 times ib2 to keep OP2's DC loop gain above 80 dB at ff_cold, and the OTA's nulling resistor is about 28 kOhm for the followers with lifted electrodes. The failure log gives the runs behind both changes.
+The plan drew the output sink's DC bias as a pseudo-resistor from its mirror. That node settled in seconds, so the sink is now biased by a stack of three long gate-biased NMOS devices fed 50 to 60 nA by a replica, with a start-up tie that holds the sink gate at the replica voltage after power-up. The sink mirrors 16 times ib2 to keep OP2's DC loop gain above 80 dB at ff_cold. The nulling resistor of OP2 and OP3 is about 14 kOhm for the followers with lifted electrodes (28 kOhm on the first cut, halved with the doubled first stage and compensation capacitor), and OP4's is about 5.4 kOhm. The plan had one OTA cell for all four amplifiers. The noise budget gives OP4 and OP1 other internal ratios, so there are three cells, and only OP1 keeps the neutralizer. The failure log gives the runs behind these changes.
 
 Design notes
 ------------
 
-The dynamic range is set by the first stages of the four amplifiers. The noise bench of the first cut (tt, schematic) gave 325.6 uV rms at 27 C and 353.4 uV at 70 C. Taken apart by device, the input pairs carried 50 % of it and the NMOS mirrors 40 %, both mostly flicker noise, and the white part alone was 141 uV at 27 C and 164 uV at 70 C. For 67 dB at 70 C the output noise must fall to about 104 uV, which the budget below shares out. Each share is of the output noise power at 70 C, and the current drawn is each amplifier's supply current with its bias outputs at 1.8 V.
+The dynamic range is set by the first stages of the four amplifiers. On the first cut the noise bench (tt, schematic) gave 325.6 uV rms at 27 C and 353.4 uV at 70 C. Taken apart by device, the input pairs carried 50 % of it and the NMOS mirrors 40 %, both mostly flicker noise, and the white part alone was 141 uV at 27 C and 164 uV at 70 C. For 67 dB at 70 C the output noise must fall to about 104 uV. The budget below shared that out before the circuit changed, and the last shares are those that the noise bench now prints. Each share is of the output noise power at 70 C. The current drawn is each amplifier's supply current with its own bias outputs, from an operating point at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - amplifier
-     - first-stage current, first cut and budget
-     - pair, first cut and budget
+     - first-stage current, first cut and now
+     - pair, first cut and now
      - share before
-     - budget after
-     - current drawn, first cut and budget
+     - budget
+     - share after
+     - current drawn, first cut and now
    * - OP1
      - 4 uA, 8 uA
      - W 20 L 1, W 40 L 2
      - 19.9 %
      - 27 %
-     - 35.1 uA, 42 uA
+     - 41.4 %
+     - 35.1 uA, 43.9 uA
    * - OP2
      - 4 uA, 8 uA
      - W 20 L 1, W 80 L 4
      - 33.3 %
      - 27 %
-     - 35.1 uA, 40 uA
+     - 25.4 %
+     - 35.1 uA, 39.9 uA
    * - OP3
      - 4 uA, 8 uA
      - W 20 L 1, W 80 L 4
      - 12.0 %
      - 15 %
-     - 35.1 uA, 40 uA
+     - 11.0 %
+     - 35.1 uA, 39.9 uA
    * - OP4
      - 8 uA, 16 uA
-     - W 20 L 1, W 80 L 4
+     - W 20 L 1, W 160 L 4
      - 33.3 %
      - 20 %
-     - 46.7 uA, 57 uA
-   * - resistors and bias
+     - 15.0 %
+     - 46.7 uA, 51.7 uA
+   * - resistors, bias and bench
      -
      -
      - 1.5 %
      - 11 %
-     - 18 uA, 17 uA
+     - 7.2 %
+     - 7.0 uA, 7.0 uA
 
-The first-stage current is the tail current of the pair. The budget doubles it in OP1, OP2, OP3 and OP4, and the neutralizer stays in OP1 alone, which returns its auxiliary current to the others. The summer's gain moves partly into Rf2 and Rf3, and a pole near 40 kHz across R4f limits the band of OP4's output noise. OP1's pair is held at W 40 L 2 because a larger pair lowers its CMRR bandwidth.
+The first-stage current is the tail current of the pair. It is doubled in every amplifier, and OP4 doubles it again inside its own cell. The folding sources are long, and the NMOS mirrors are W 4 L 8, which cuts their flicker noise and lowers their gm at the cost of a pole that still sits clear of every crossover. The neutralizer and its 0.5 uA ibk remain in OP1 alone, which pays for part of the current. Part of the summer's gain moves into Rf2 and Rf3 (summer gain 1.5, Rf2 and Rf3 of 5.73 kOhm), which lowers OP4's noise gain from 5 to 4, and the pole at 40 kHz across R4f removes most of the noise between 40 and 100 kHz. OP1's pair is held at W 40 L 2 because a larger pair lowers its CMRR bandwidth, so OP1 now carries the largest share (its pair 21 %, folding sources 10 %, mirror 10 %).
+
+The noise bench prints these shares as op1_share_pct to op4_share_pct, resistor_share_pct (the macro's poly resistors outside the amplifiers), fixture_share_pct (the bench's tissue and source resistors) and other_share_pct, with flicker_share_pct for the flicker part of the whole. They come from the integrated noise of each device that ngspice keeps when ``.noise`` is given its points-per-summary argument. At 70 C the flicker part is 45 % of the output noise power, and the white part alone is 72 uV.
 
 Open items
 ----------
 
-The open items are listed in ``signoff/pending``. They are the dynamic range, the Python model and its agreement row, the layouts of ota, ratio_array and OP1 (with the extracted cmrr and trim runs), the planted faults, and the neutralizer's bandwidth ratio.
+The open items are listed in ``signoff/pending``. They are the Python model and its agreement row, the layouts of ota, ratio_array and OP1 (with the extracted cmrr and trim runs), the planted faults, and the neutralizer's bandwidth ratio.

@@ -68,6 +68,31 @@ The plan of the macro was reviewed before any design work, by working concrete c
      - OP1 is to be drawn as one cell holding ota and ratio_array, with its own analog configuration, and the cmrr and trim benches are to run on its extracted netlist. Not built yet.
      - listed open in signoff/pending under op1_layout until the cell is drawn
 
+Review of the noise changes
+---------------------------
+
+The dynamic range needed two changes to the architecture: part of the summer's gain moved into Rf2 and Rf3, and a band-limiting capacitor across R4f. Their failing cases were worked from the noise, loop, chain and tester_points benches on the present netlists and are listed below with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR12
+     - Moving the summer's gain into Rf2 and Rf3 raises x and y with it. All of it (Rf2 of 8.6 kOhm) takes x past the 0.40 V swing budget at ss_hot and 3500 pF. Rf2 of 5.73 kOhm with 10 pF across it also moves the zero from 3.7 to 2.8 MHz, below the electrode pole, and the tester's null then weighs u by 1.5 rather than 2.
+     - degrades THD margin and swing; a wrong weight moves the trim code
+     - Summer gain 1.5 with Rf2 and Rf3 of 5.73 kOhm, so the transimpedance stays 8.6 kOhm and OP4's noise gain falls from 5 to 4. x peaks at 337 mV at ss_hot in a copy of the chain deck that also measures x. Cf2 and Cf3 stay 10 pF, since the lifted-electrode loops keep 64.6 degrees at the worst crossing. The tester weighs u by R4f/R4b of 1.5.
+     - chain at ss_hot (x's peak is not a printed figure yet); rows tester_8k_x_swing and tester_8k_y_swing; loop_op2, loop_op3, loop_open and loop_dry; tests/test_tester.py
+   * - DR13
+     - The 53 pF capacitor across R4f raises OP4's feedback factor from 0.26 to about 0.9 above 1 MHz, which lifts the nulling resistor's gain shelf above 0 dB. OP4 with a doubled first stage and 14 kOhm crossed 0 dB last near 30 MHz at -205 degrees and oscillated, and a loop bench that takes the first 0 dB crossing can pass such a loop. The pole also turns the excitation feed-through at the tester by 14 degrees, so a real weight moves the code by about 6 % of its distance from mid.
+     - blocks op4_phase_margin; moves the trim code
+     - OP4 in its own cell with Rz of about 5.4 kOhm and three capacitor units. The loop bench takes the phase margin at the last 0 dB crossing, prints the gain margin, and fails when a crossing is missing. The tester divides the feed-through by OP4's complex gain from u at 10 kHz.
+     - loop_op4 at every corner; tests/test_loop_measure.py (cases with three 0 dB crossings and with a known gain margin); tests/test_tester.py (pole cases)
+
 Crossings of the ranges
 -----------------------
 
@@ -76,4 +101,4 @@ Beyond the four corners of the specification, the project's own configuration ru
 Changes after the review
 ------------------------
 
-Two changes to the OTA were made during design and are not part of the reviewed plan. The output sink is biased by a stack of gate-biased long NMOS devices from a replica with a start-up tie, in place of the pseudo-resistor, and it mirrors 16 times ib2. The nulling resistor is about 28 kOhm. Both are described with their causes in the failure log. They have not been given a review of their own. The runs that cover them are the chain, loop, power and startup benches at every corner and the sequencing bench with ibias arriving late.
+Two changes to the OTA were made during design and are not part of the reviewed plan. The output sink is biased by a stack of gate-biased long NMOS devices from a replica with a start-up tie, in place of the pseudo-resistor, and it mirrors 16 times ib2. The nulling resistor is about 28 kOhm on the first cut, and about 14 kOhm since the first stage and the compensation capacitor were doubled. Both are described with their causes in the failure log. They have not been given a review of their own. The runs that cover them are the chain, loop, power and startup benches at every corner and the sequencing bench with ibias arriving late.

@@ -43,7 +43,7 @@ pair W 40 L 2, loads W 2 L 2                943, 351, 139, 70 nV/rtHz        56 
 pair W 40 L 2, loads W 4 L 4                691, 253, 103, 60 nV/rtHz        52 degrees
 ==========================================  ===============================  ===============
 
-Every change that lowers the flicker noise enough adds input and load capacitance that costs phase margin below the 55 degrees that every loop needs. The row stays open with its best figure of 57.1 dB.
+Every change that lowers the flicker noise enough adds input and load capacitance that costs phase margin below the 55 degrees that every loop needs. The row stayed open with its best figure of 57.1 dB until the changes in the datasheet's design notes, which give 67.6 dB at 70 C.
 
 CMRR bench drive error
 ----------------------
@@ -59,3 +59,36 @@ Crossing bench clipped
 ----------------------
 
 The first crossing bench returned the OTA's resistive load to vmid. The AC-coupled sink cannot carry a DC load current, so the output clipped. The load is now returned to the common-mode node of the bench.
+
+Folding sources at the edge of saturation after the first stage was doubled
+---------------------------------------------------------------------------
+
+Doubling the first-stage current with the PMOS cascodes still one W 4 L 1 device left the folding sources with 0.215 V across them and the mirror drains at 0.15 V, because the cascodes' gate-source voltage rose while the reference diodes still carried 1 uA. The DC loop gain fell to 62.7 dB (OP1) and 63.8 dB (OP4), and OP2 had 78.2 dB at ff_cold (loop benches). The cascodes are now repeated units at the first cut's current density, and the NMOS cascode gate comes from two long diode units in series, which lifts the mirror drains to about 0.26 V. The DC loop gains are now 86.0 dB or more at every corner.
+
+Summer reference diodes in strong inversion
+-------------------------------------------
+
+OP4 first took the doubled OTA with 2 uA of ib1. Its cascode gate diodes are narrow and long and do not scale with current, so the NMOS cascode gate rose to 1.18 V and the PMOS cascode gate fell to 0.29 V. The PMOS cascodes turned off and the folding node fell to 0.72 V (operating point at tt). Fed 1 uA like OP2 and OP3, OP4 had a loop gain of only 41.0 dB at 10 kHz at tt and 29 % of the output noise. OP4 now has its own cell, ota_summer, in which the first stage is twice that of ota at the same 1 uA of ib1, and every reference diode keeps its current density.
+
+Summer oscillated with the capacitor across R4f
+-----------------------------------------------
+
+With the 53 pF capacitor across R4f, OP4's feedback factor rises from 0.26 at 10 kHz to about 0.9 above 1 MHz. The nulling resistor's gain shelf, gm1 (Rz - 1/gm2), then lay above 0 dB, and OP4's loop gain crossed 0 dB last near 30 MHz at -205 degrees. The power bench read 458.7 uW at tt because OP4 oscillated. The loop bench took the first 0 dB crossing, so a corner that lifted the shelf only slightly would have been passed. It now takes the phase margin at the last crossing, prints the gain margin, and fails when a crossing is missing. The compensation of ota_summer was then chosen from these runs of loop_op4.
+
+==============================  ==================  ==================  ==================
+Cc units, Rz (W 0.35)           tt                  ff_cold             ss_hot
+==============================  ==================  ==================  ==================
+2, L 6 (about 6.3 kOhm)         58.0 deg, 6.2 dB    49.8 deg, 6.7 dB    65.2 deg, 5.9 dB
+2, L 4 (about 4.5 kOhm)         53.0 deg, 8.3 dB    43.7 deg, 7.7 dB    61.0 deg, 8.6 dB
+3, L 6                          79.8 deg, 7.0 dB    71.8 deg, 8.1 dB    86.4 deg, 6.5 dB
+3, L 4                          72.8 deg, 10.2 dB   64.2 deg, 10.7 dB   79.7 deg, 9.9 dB
+3, L 5 (about 5.4 kOhm)         77.3 deg, 8.5 dB    68.5 deg, 9.4 dB    84.3 deg, 8.1 dB
+==============================  ==================  ==================  ==================
+
+Each entry is the phase margin and the gain margin. Two capacitor units give 45.4 dB of loop gain at 10 kHz at ss_hot and three give 41.9 dB. Three units with L 5 are in the cell. With the W 4 L 8 mirrors added afterwards, OP4 has 60.2 degrees and 12.7 dB at ff_cold, its worst corner.
+
+Loop bench runs sharing one folder
+----------------------------------
+
+Three ``signoff sim`` runs of loop_op4 at different corners, started at once, printed only the ss_hot figures. Runs of one bench share its run folder under build/signoff, so the corners of one bench are run one after another, and only different benches run at the same time.
+

@@ -61,14 +61,13 @@ def chain_plot(loop, folder, header_path):
 # loop gain of op2 at tt, on skin and lifted
 def loop_plot(loop, folder, header_path):
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {ROOT}/ip/{cell}.spice\n" for cell in ("ota", "bias", "ratio_array")))
+    netlist.write_text("".join(f".include {ROOT}/ip/{cell}.spice\n" for cell in ("ota", "ota_summer", "ota_neutralized", "bias", "ratio_array")))
     os.environ["SIGNOFF_HEADER"] = str(header_path)
     os.environ["SIGNOFF_NETLIST"] = str(netlist)
 
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(5, 4), sharex=True)
     for tissue, label in (("normal", "on skin, CM 3500 pF"), ("open", "electrodes lifted")):
-        deck = loop.deck("op2", tissue, ROOT)
-        deck = deck.replace("meas ac dc_db", f"wrdata loop_{tissue}.txt tdb tph\nquit\nmeas ac dc_db")
+        deck = loop.deck("op2", tissue, ROOT).replace(loop.LOOP_GAIN, f"loop_{tissue}.txt")
         loop.simulate(deck, folder, f"loop_{tissue}")
         data = numpy.loadtxt(folder / f"loop_{tissue}.txt")
         frequency = data[:, 0]

@@ -1,4 +1,4 @@
-.subckt bias ibias ib1_1 ib2_1 ibk_1 ib1_2 ib2_2 ibk_2 ib1_3 ib2_3 ibk_3 ib1_4 ib2_4 ibk_4 vdd vss
+.subckt bias ibias ib1_1 ib2_1 ibk_1 ib1_2 ib2_2 ib1_3 ib2_3 ib1_4 ib2_4 vdd vss
 
 * input diode, ten 0.5 uA units, long for matching
 * The cascodes hold every lower unit near 0.2 V drain, so the reference sink copies exactly
@@ -59,11 +59,15 @@ XKR1 pmirror pcascode reference_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 a
 * outputs in 0.5 uA units, long mirror units for matching
 * The L=1 cascodes still have about 0.45 V across them with a pin at 0.85 V and vdd at 1.62 V.
 
-* op1 currents
+* op1 currents, 2 uA ib1 for its doubled first stage, and the neutralizer's ibk
 XMib1_1a ib1_1_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMib1_1b ib1_1_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMib1_1c ib1_1_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMib1_1d ib1_1_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib1_1a ib1_1 pcascode ib1_1_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib1_1b ib1_1 pcascode ib1_1_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKib1_1c ib1_1 pcascode ib1_1_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKib1_1d ib1_1 pcascode ib1_1_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMib2_1a ib2_1_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMib2_1b ib2_1_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib2_1a ib2_1 pcascode ib2_1_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -80,8 +84,6 @@ XMib2_2a ib2_2_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.5
 XMib2_2b ib2_2_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib2_2a ib2_2 pcascode ib2_2_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib2_2b ib2_2 pcascode ib2_2_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMibk_2a ibk_2_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKibk_2a ibk_2 pcascode ibk_2_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * op3 currents
 XMib1_3a ib1_3_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -92,23 +94,15 @@ XMib2_3a ib2_3_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.5
 XMib2_3b ib2_3_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib2_3a ib2_3 pcascode ib2_3_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib2_3b ib2_3 pcascode ib2_3_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMibk_3a ibk_3_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKibk_3a ibk_3 pcascode ibk_3_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* op4 currents, 2 uA ib1 for its doubled first stage
+* op4 currents
 XMib1_4a ib1_4_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMib1_4b ib1_4_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMib1_4c ib1_4_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMib1_4d ib1_4_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib1_4a ib1_4 pcascode ib1_4_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib1_4b ib1_4 pcascode ib1_4_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKib1_4c ib1_4 pcascode ib1_4_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKib1_4d ib1_4 pcascode ib1_4_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMib2_4a ib2_4_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMib2_4b ib2_4_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib2_4a ib2_4 pcascode ib2_4_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib2_4b ib2_4 pcascode ib2_4_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMibk_4a ibk_4_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKibk_4a ibk_4 pcascode ibk_4_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends bias

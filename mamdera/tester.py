@@ -8,8 +8,14 @@ LAST_CODE = 63
 # one code step lowers OP1's gain by this much
 CODE_STEP = 2.5e-4
 
-# OP4's gain from u, R4f/R4b
-U_WEIGHT = 100e3 / 50e3
+# OP4's gain from u at the test frequency, R4f/R4b with the pole of C4f across R4f
+# (75 kOhm and 53.2 pF, 39.9 kHz). The pole turns the excitation feed-through by 14
+# degrees, so the code is taken from the feed-through divided by this complex weight.
+TEST_FREQUENCY = 10e3
+R4F = 75e3
+R4B = 50e3
+C4F = 53.2e-12
+U_WEIGHT = (R4F / R4B) / complex(1, 2 * math.pi * TEST_FREQUENCY * R4F * C4F)
 
 
 class Trim(NamedTuple):
@@ -43,11 +49,11 @@ def trim_code(h_low, h_high, r_low=8e3, r_high=100e3, u_weight=U_WEIGHT, step=CO
     b = (h_low - h_high) / (1 / r_low - 1 / r_high)
     a = h_low - b / r_low
 
-    # B = -(R4f/R4a) Rf2 (1 + g) is negative whatever the code
+    # B = -(R4f/R4a) Rf2 (1 + g) times the summer's pole is negative whatever the code
     if b.real >= 0:
         raise ValueError(f"transimpedance {b.real:.4g} Ohm is not negative, so the reference has the wrong sign")
 
-    # A = -R4f/R4a + g R4f/R4b, and each code step lowers g by step
-    ideal_code = MID_CODE + a.real / (u_weight * step)
+    # A = (-R4f/R4a + g R4f/R4b) times the pole, and each code step lowers g by step
+    ideal_code = MID_CODE + (a / (u_weight * step)).real
     code = min(max(math.floor(ideal_code + 0.5), 0), LAST_CODE)
     return Trim(code, ideal_code, a, b)

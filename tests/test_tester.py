@@ -7,8 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mamdera.tester import CODE_STEP, MID_CODE, trim_code
 
-R4F = 100e3
-RF2 = 4.3e3
+R4F = 75e3
+C4F = 53.2e-12
+RF2 = 5.73e3
 CF2 = 10e-12
 OMEGA = 2 * math.pi * 10e3
 R_LOW = 8e3
@@ -16,16 +17,17 @@ R_HIGH = 100e3
 TOLERANCE = 5e-4
 
 
-def response(rt, gain, r4a=50e3, r4b=50e3):
+def response(rt, gain, r4a=50e3, r4b=50e3, c4f=C4F):
     zf2 = RF2 / (1 + 1j * OMEGA * RF2 * CF2)
-    a = -R4F * (1 / r4a - gain / r4b)
-    b = -(R4F / r4a) * zf2 * (1 + gain)
+    pole = 1 / (1 + 1j * OMEGA * R4F * c4f)
+    a = -R4F * (1 / r4a - gain / r4b) * pole
+    b = -(R4F / r4a) * zf2 * (1 + gain) * pole
     return a + b / rt
 
 
 def gain_for(ideal_code, r4a=50e3, r4b=50e3):
-    # the procedure takes R4f/R4b as 2, and OP1 lags slightly at 10 kHz
-    return r4b / r4a + 2 * CODE_STEP * (ideal_code - MID_CODE) * r4b / R4F - 2e-4j
+    # the procedure takes R4f/R4b as 1.5, and OP1 lags slightly at 10 kHz
+    return r4b / r4a + 1.5 * CODE_STEP * (ideal_code - MID_CODE) * r4b / R4F - 2e-4j
 
 
 class KnownCode(unittest.TestCase):
@@ -45,8 +47,26 @@ class KnownCode(unittest.TestCase):
     def test_transimpedance(self):
         gain = gain_for(32)
         trim = trim_code(response(R_LOW, gain), response(R_HIGH, gain), R_LOW, R_HIGH)
-        self.assertAlmostEqual(trim.transimpedance.real, -2 * RF2 * 2, delta=1.0)
+        expected = response(R_LOW, gain) - response(R_HIGH, gain)
+        self.assertAlmostEqual(trim.transimpedance.real, (expected / (1 / R_LOW - 1 / R_HIGH)).real, delta=1.0)
+        self.assertLess(trim.transimpedance.real, -1.5 * RF2 * 2 * 0.9)
         self.assertEqual(trim.code, 32)
+
+    def test_far_below_mid_through_the_summer_pole(self):
+        # a real weight of 1.5 would read 13.5 here, since the pole turns the feed-through
+        gain = gain_for(12.3)
+        trim = trim_code(response(R_LOW, gain), response(R_HIGH, gain), R_LOW, R_HIGH)
+        self.assertEqual(trim.code, 12)
+        self.assertAlmostEqual(trim.ideal_code, 12.3, delta=0.01)
+
+    def test_pole_off_by_a_corner(self):
+        # a pole 35 % lower, as with resistors and capacitors both 16 % high, costs at most a step
+        for ideal in (9.4, 54.6):
+            gain = gain_for(ideal)
+            low = response(R_LOW, gain, c4f=C4F * 1.16**2)
+            high = response(R_HIGH, gain, c4f=C4F * 1.16**2)
+            with self.subTest(ideal=ideal):
+                self.assertLessEqual(abs(trim_code(low, high, R_LOW, R_HIGH).code - round(ideal)), 1)
 
     def test_clamped_both_ends(self):
         for ideal, code in ((70.2, 63), (-5.4, 0)):
