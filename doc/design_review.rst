@@ -67,6 +67,16 @@ The plan of the macro was reviewed before any design work, by working concrete c
      - blocks cmrr_20k and op1_gain_error as the specification states them
      - OP1 is drawn as one cell holding its amplifier and the ratio array, with its own analog configuration, and the cmrr, neutral and trim benches run on its extracted netlist (FC7).
      - ``signoff/op1.toml`` (DRC, LVS and the row op1_gain); cmrr_20k and op1_gain_error on the extracted cell
+   * - DR12
+     - Moving the summer's gain into Rf2 and Rf3 raises x and y with it. All of it (Rf2 of 8.6 kOhm) takes x past the 0.40 V swing budget at ss_hot and 3500 pF. Rf2 of 5.73 kOhm with 10 pF across it also moves the zero from 3.7 to 2.8 MHz, below the electrode pole, and the tester's null then weighs u by 1.5 rather than 2.
+     - degrades THD margin and swing; a wrong weight moves the trim code
+     - Summer gain 1.5 with Rf2 and Rf3 of 5.73 kOhm, so the transimpedance stays 8.6 kOhm and OP4's noise gain falls from 5 to 4. x peaks at 337 mV at ss_hot in a copy of the chain deck that also measures x. Cf2 and Cf3 stay 10 pF, since the lifted-electrode loops keep 64.6 degrees at the worst crossing. The tester weighs u by R4f/R4b of 1.5.
+     - chain at ss_hot (x's peak is not a printed figure yet); rows tester_8k_x_swing and tester_8k_y_swing; loop_op2, loop_op3, loop_open and loop_dry; tests/test_tester.py
+   * - DR13
+     - The 53 pF capacitor across R4f raises OP4's feedback factor from 0.26 to about 0.9 above 1 MHz, which lifts the nulling resistor's gain shelf above 0 dB. OP4 with a doubled first stage and 14 kOhm crossed 0 dB last near 30 MHz at -205 degrees and oscillated, and a loop bench that takes the first 0 dB crossing can pass such a loop. The pole also turns the excitation feed-through at the tester by 14 degrees, so a real weight moves the code by about 6 % of its distance from mid.
+     - blocks op4_phase_margin; moves the trim code
+     - OP4 in its own cell with Rz of about 5.4 kOhm and three capacitor units. The loop bench takes the phase margin at the last 0 dB crossing, prints the gain margin, and fails when a crossing is missing. The tester divides the feed-through by OP4's complex gain from u at 10 kHz.
+     - loop_op4 at every corner; tests/test_loop_measure.py (cases with three 0 dB crossings and with a known gain margin); tests/test_tester.py (pole cases)
    * - FC1
      - The first neutralizer returned less than the Cgd3 current (return factor 0.73), because the sinks under the tail cascode sat at 94 mV and absorbed the return. Its bench probed the tail with the gates held, read the wrong sign, found no latch and passed at its sweep bound.
      - blocks the technique, and a binding row could not fail
