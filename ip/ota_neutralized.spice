@@ -5,11 +5,11 @@ XMB1 ib1 ib1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.5
 * pmos reference for the folding sources, 1:1 from ib1
 XMB2 pb ib1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pmos cascode gate, about 1 uA, long device drops about 0.15 V more than the cascodes
-XMB4 pc ib1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pmos cascode gate, 2 uA, long device drops about 0.15 V more than the cascodes
+XMB4 pc ib1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB5 pc pc vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* nmos cascode gate, about 1 uA from the pmos reference
-XMB6 nc pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nmos cascode gate, 2 uA from the pmos reference
+XMB6 nc pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB7 nc nc vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tail cascode gate, about 0.5 uA
