@@ -1,6 +1,16 @@
 set out build/layout
 file mkdir $out
-foreach old [glob -nocomplain $out/*.mag] {file delete $old}
+
+# views of the last build, the cell and the device cells that it used
+set old $out/ota_neutralized.mag
+if {[file exists $old]} {
+    set file [open $old]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^use (\S+) } $line -> child]} {file delete $out/$child.mag}
+    }
+    close $file
+    file delete $old
+}
 drc off
 snap internal
 load ota_neutralized -silent
@@ -402,13 +412,14 @@ set y [channel c_N4 $y {out rearm tie_gate g2 bias_gate ib2 pc pb s ib1 ibk}]
 set y [row N3 n $y 8 c_N4 c_N3]
 set y [channel c_N3 $y {ibk gk s kd m4d}]
 set y [row N2 n $y 4 c_N3 c_N2]
-set y [channel c_N2 $y {tail ibk pk g3 nc overload ib2 rearm g2 vdd}]
+set y [channel c_N2 $y {tail ibk pk g3 nc overload ib2 rearm g2}]
 set y [row N1 n $y 10 c_N2 c_N1]
-set y [channel c_N1 $y {inn inp f1 f2 m1 m2 nc o1 o2 s pk pc g3 out overload}]
+# Nets in braces share one track, at spans that do not overlap.
+set y [channel c_N1 $y {{inn rearm} inp f1 f2 m1 m2 nc o1 o2 s pk pc g3 out overload}]
 set well_bottom [expr {$y + 0.2}]
 set y [expr {$y + 5 + 2.1}]
 row P2 p $y 5 c_N1 c_P2
-set y [channel c_P2 $y {f1 f2 pb nc bias_gate}]
+set y [channel c_P2 $y {f1 f2 pb nc {bias_gate overload}}]
 set top [expr {$y + 4 + 2.1}]
 row P1 p $top 4 c_P2 none
 rect nwell [expr {$row_left - 0.6}] $well_bottom [expr {$row_right + 0.6}] [expr {$top + 0.2}]
@@ -498,21 +509,21 @@ rail XMB7 s
 diode XMB7 d
 gate XMB7 nc up
 
-# overload tie
-dev XML2 1 0.5
+# overload tie, its nmos half
+dev XML1 0.42 0.5
 space 0.6
-dev XML3 0.42 0.5
+dev XML6 0.42 8
 dev XML5 0.42 8
 dev XML4 2 1
-rail XML2 s
-stub XML2 d overload up
-gate XML2 ib2 up -0.395
-stub XML3 l vdd up
-stub XML3 r rearm up
-gate XML3 overload up -0.895
-rail XML5 s
+rail XML1 s
+stub XML1 d overload up
+gate XML1 g2 up -0.395
+rail XML6 s
+diode XML6 d
 diode XML5 d
 gate XML5 rearm up
+# XML5's source onto XML6's drain
+rect metal1 [expr {[strip XML6 1] - 0.115}] [expr {$D(XML6,cy) - 0.1}] [expr {[strip XML5 0] + 0.115}] [expr {$D(XML6,cy) + 0.1}]
 stub XML4 l ib2 up
 stub XML4 r g2 up
 gate XML4 rearm up
@@ -574,10 +585,12 @@ gate XMB8 pb up
 bar XMO1 XMO1
 stub XMO1 d out down
 gate XMO1 o2 down -0.395
-dev XML1 0.42 0.5
-rail XML1 s
-stub XML1 d overload down
-gate XML1 o2 down -0.395
+
+# overload tie, its switch onto rearm
+dev XML3 0.42 0.5
+rail XML3 s
+stub XML3 d rearm down
+gate XML3 overload down -0.395
 
 # folding sources with their reference
 in_row P1
@@ -602,6 +615,13 @@ gate_column XPR2 XPR1
 stub XPR2 l bias_gate down
 gate XPR2 pb down
 
+# overload tie, its copy of the pmos reference
+space [expr {[footprint 8 1] + $device_gap}]
+dev XML2 4 4
+rail XML2 s
+stub XML2 d overload down
+gate XML2 pb down
+
 # spines between channels
 spine ibk 7.0 {c_N2 c_N3 c_N4}
 spine f1 9.0 {c_P2 c_N1}
@@ -615,18 +635,11 @@ spine nc 45.0 {c_P2 c_N1 c_N2}
 spine bias_gate 64.0 {c_P2 c_N4}
 spine out 70.0 {c_N1 c_N4}
 spine overload 72.0 {c_N1 c_N2}
+spine overload 76.8 {c_P2 c_N1}
+spine rearm 79.4 {c_N1 c_N2}
 spine ib2 52.0 {c_N2 c_N4}
 spine rearm 53.2 {c_N2 c_N4}
 spine g2 54.4 {c_N2 c_N4}
-
-# vdd for the overload tie's drain, from the cascode row's tap
-set x 36.0
-set y [expr {$R(P2,tap) + 0.4}]
-via1 vdd $x $y
-via2 vdd $x $y
-via3 vdd $x $y
-spine vdd $x {c_N2}
-claim metal4 vdd [expr {$x - 0.2}] [track_y c_N2 vdd] [expr {$x + 0.2}] $y
 
 # passives
 # (x, y) is the lower left corner of the dielectric. The bottom plate's via column is
