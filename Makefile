@@ -28,7 +28,7 @@ ip/ratio_array.spice: ip/ratio_array.py
 # the drawn cells, each drawn by layout/CELL.tcl into build/layout/ (CELL.gds and the .mag views)
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS = build/layout/ratio_array.gds build/layout/ota_neutralized.gds
+LAYOUTS = build/layout/ratio_array.gds build/layout/ota_neutralized.gds build/layout/op1.gds
 
 layout: $(LAYOUTS)
 
@@ -38,11 +38,13 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@
 
 build/layout/ratio_array.gds: ip/ratio_array.spice
+build/layout/op1.gds: build/layout/ratio_array.gds build/layout/ota_neutralized.gds
 
 # the datasheet's pictures of the layouts
 layout_images: layout
 	klayout -zz -r doc/layout_png.py -rd gds=build/layout/ratio_array.gds -rd png=doc/ratio_array_layout.png
 	LAYOUT_GDS=build/layout/ota_neutralized.gds LAYOUT_PNG=doc/ota_neutralized_layout.png klayout -zz -r doc/layout_image.py
+	LAYOUT_GDS=build/layout/op1.gds LAYOUT_PNG=doc/op1_layout.png klayout -zz -r doc/layout_image.py
 
 # the datasheet's curves at tt, needs matplotlib
 plots:
