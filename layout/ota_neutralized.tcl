@@ -429,7 +429,7 @@ in_row N4
 dummy N4d1 2 2
 foreach name {XM5a XM5b XMB1 XMB2 XM5c XM5d} {dev $name 2 2}
 dummy N4d2 2 2
-dev XMB4 2 4
+dev XMB4 2 2
 dev XMB9 1 0.5
 dev XMR4 5 0.5 4
 set stack_x [expr {$cursor + [footprint 16 1] / 2.0}]
@@ -492,7 +492,7 @@ dev XM7c 4 0.5 1 1
 dev XM3 4 0.5 16
 dev XM4c 4 0.5
 dummy N2d2 4 0.5
-dev XM6 0.84 5.4
+dev XM6 0.84 5
 dev XMB7 0.5 4
 bar XM7c XM4c
 gate XM3 g3 up -0.395
@@ -597,7 +597,7 @@ in_row P1
 dummy P1d1 4 4
 foreach name {XMP1a XMP2a XMP1b XMB3 XMP2b XMP1c XMP2c} {dev $name 4 4}
 dummy P1d2 4 4
-dev XMB6 4 8
+dev XMB6 4 4
 set stack_x [expr {$cursor + [footprint 8 1] / 2.0}]
 set stack_y [expr {$R(P1,edge) - 0.21}]
 put XPR1 p 0.42 8 1 $stack_x $stack_y bottom

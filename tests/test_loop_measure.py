@@ -49,8 +49,11 @@ def last_unity(function, low, high):
     return low
 
 
-@unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")
 class TianLoopGain(unittest.TestCase):
+    def setUp(self):
+        # a measurement that cannot run is a failure, not a skip
+        self.assertIsNotNone(shutil.which("ngspice"), "ngspice is not installed")
+
     def test_voltage_driven_loop(self):
         rows = loop_gain(CASE.read_text())
         self.assertAlmostEqual(rows[0][1], 20 * math.log10(abs(one_pole(100, 100, 1))), delta=0.01)
