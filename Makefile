@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: test unit signoff pending chain array layout layout_images plots mismatch clean
 
 # unit tests, every configuration whole, then the open items
-test: unit signoff pending
+test: unit layout signoff pending
 
 unit:
 	python3 -m unittest discover -s tests
