@@ -4,13 +4,17 @@ import subprocess
 import sys
 from pathlib import Path
 
-# netlist file, instance, and where its output net sits in the macro
+# subcircuit, instance, and where its output net sits in the macro
 TARGETS = {
-    "op1": ("ip/op1.spice", "xamp", "xdut.u", "v.xdut.xop1.vprobe", "i.xdut.xop1.iprobe"),
-    "op2": ("ip/mamdera.spice", "xop2", "xdut.x", "v.xdut.vprobe", "i.xdut.iprobe"),
-    "op3": ("ip/mamdera.spice", "xop3", "xdut.y", "v.xdut.vprobe", "i.xdut.iprobe"),
-    "op4": ("ip/mamdera.spice", "xop4", "vout", "v.xdut.vprobe", "i.xdut.iprobe"),
+    "op1": ("op1", "xamp", "xdut.u", "v.xdut.xop1.vprobe", "i.xdut.xop1.iprobe"),
+    "op2": ("mamdera", "xop2", "xdut.x", "v.xdut.vprobe", "i.xdut.iprobe"),
+    "op3": ("mamdera", "xop3", "xdut.y", "v.xdut.vprobe", "i.xdut.iprobe"),
+    "op4": ("mamdera", "xop4", "vout", "v.xdut.vprobe", "i.xdut.iprobe"),
 }
+
+# OP1's amplifier and its load share the net u inside the drawn cell
+OP1_OUTPUT = "u"
+OP1_COMPENSATION = "xamp_z"
 
 OTA_OUTPUT = 3
 FIGURES = ("dc_db", "lg10k_db", "pm_deg", "gm_db")
@@ -29,6 +33,55 @@ def break_loop(netlist, instance):
             lines.insert(number + 2, f"iprobe 0 {net} dc 0 ac 0")
             return "\n".join(lines) + "\n"
     raise ValueError(f"instance {instance} not found")
+
+
+def break_extracted(subcircuit):
+    """Moves the amplifier's side of OP1's output net onto the probe in a flat extraction.
+
+    The amplifier's side is every transistor on the net and the nulling resistor, whose
+    other end is the compensation node. The array's resistors and the wiring stay on u.
+    """
+    lines = subcircuit.splitlines()
+    moved = 0
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        model = next((index for index, field in enumerate(fields) if field.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            continue
+        terminals = fields[1:model]
+        amplifier = "fet_" in fields[model] or ("res_" in fields[model] and OP1_COMPENSATION in terminals)
+        if amplifier and OP1_OUTPUT in terminals:
+            fields[1:model] = ["loop_break" if net == OP1_OUTPUT else net for net in terminals]
+            lines[number] = " ".join(fields)
+            moved += 1
+    if moved == 0:
+        raise ValueError(f"no device of OP1's amplifier found on {OP1_OUTPUT}")
+    end = max(number for number, line in enumerate(lines) if line.lower().startswith(".ends"))
+    lines[end:end] = [f"vprobe {OP1_OUTPUT} loop_break dc 0 ac 1", f"iprobe 0 {OP1_OUTPUT} dc 0 ac 0"]
+    return "\n".join(lines) + "\n"
+
+
+def subcircuit_of(netlist, name):
+    """The text of one .subckt in a netlist, from its line to its .ends."""
+    lines = netlist.splitlines()
+    starts = [number for number, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise ValueError(f"expected one subcircuit {name} in the netlist, found {len(starts)}")
+    for end in range(starts[0], len(lines)):
+        if lines[end].lower().startswith(".ends"):
+            return "\n".join(lines[starts[0]:end + 1]) + "\n"
+    raise ValueError(f"subcircuit {name} has no .ends")
+
+
+def broken_op1(netlist):
+    """OP1 with its amplifier's output broken, from the schematic or from the drawn cell."""
+    op1 = subcircuit_of(netlist, "op1")
+    instances = [line.split()[0].lower() for line in op1.splitlines() if line.strip()]
+    if "xamp" in instances:
+        return break_loop(op1, "xamp")
+    return break_extracted(op1)
 
 
 # Tian's method from two .ac runs: a is the load-side voltage of the voltage
@@ -153,15 +206,22 @@ def fixture(tissue):
 
 
 def deck(amplifier, tissue, root):
-    path, instance, node, vprobe, iprobe = TARGETS[amplifier]
-    texts = {name: (root / name).read_text() for name in ("ip/op1.spice", "ip/mamdera.spice")}
-    texts[path] = break_loop(texts[path], instance)
+    level, instance, node, vprobe, iprobe = TARGETS[amplifier]
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    macro = (root / "ip/mamdera.spice").read_text()
+
+    # ngspice keeps the first copy of a subcircuit, so a broken op1 goes before the netlist's own
+    broken = ""
+    if level == "op1":
+        broken = broken_op1(netlist.read_text())
+    else:
+        macro = break_loop(macro, instance)
     return (
         f"loop of {amplifier}, tissue {tissue}\n"
         f".include {os.environ['SIGNOFF_HEADER']}\n"
-        f".include {os.environ['SIGNOFF_NETLIST']}\n"
-        + texts["ip/op1.spice"]
-        + texts["ip/mamdera.spice"]
+        + broken
+        + f".include {netlist}\n"
+        + macro
         + fixture(tissue)
         + tian_control(node, vprobe, iprobe)
         + ".end\n"

@@ -45,6 +45,11 @@ rt0 t0 0 1k
 xdut cm u cm cm vmid t0 t1 t2 t3 t4 t5 ib1 ib2 ibk vdd 0 pw op1
 xwell pw vdd well_diode area=360 pj=84
 
+* The switch p-well follows vmid through its tie, and in the drawn cell it couples to the ibk
+* line. vmid is a quiet reference in use and moves here only to carry the probe's common mode,
+* so the p-well is held at AC ground as it is in use.
+cpw pw 0 1
+
 * probes into the tail and into the tail cascode's gate
 iprobe 0 xdut.xamp.tail dc 0 ac 1
 igate 0 xdut.xamp.g3 dc 0 ac 0

@@ -63,10 +63,18 @@ def device(name):
     return tokens[0][0], tuple(tokens)
 
 
+# The drawn OP1 is flat, so its amplifier's transistors are counted by kind. Its array's
+# resistors are counted with the resistors, and its trim switches, whose noise is small,
+# fall with the amplifier.
+DRAWN_OP1 = ("xdut", "xop1")
+
+
 def group(kind, path):
     for amplifier, prefix in AMPLIFIERS:
         if path[: len(prefix)] == prefix:
             return amplifier
+    if kind == "m" and path[: len(DRAWN_OP1)] == DRAWN_OP1:
+        return "op1"
     if path[0] != "xdut":
         return "fixture"
     return "resistor" if kind == "r" else "other"

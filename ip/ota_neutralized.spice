@@ -16,7 +16,7 @@ XMB7 nc nc vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1
 * The diode runs at about six times the current density of the tail cascode, so the
 * tail sinks keep 0.10 to 0.13 V. Its small current makes a large return gain.
 XMB8 g3 pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6 g3 g3 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM6 g3 g3 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * tail sink, four units of ib1
 XM5a s ib1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

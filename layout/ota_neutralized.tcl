@@ -492,7 +492,7 @@ dev XM7c 4 0.5 1 1
 dev XM3 4 0.5 16
 dev XM4c 4 0.5
 dummy N2d2 4 0.5
-dev XM6 0.84 5
+dev XM6 0.84 4.5
 dev XMB7 0.5 4
 bar XM7c XM4c
 gate XM3 g3 up -0.395

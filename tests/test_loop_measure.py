@@ -103,6 +103,29 @@ class TianLoopGain(unittest.TestCase):
             loop_bench.break_loop(CASE.read_text(), "xnone")
 
 
+class ExtractedBreak(unittest.TestCase):
+    def setUp(self):
+        self.cell = (CASES / "op1_extracted.spice").read_text()
+
+    def test_amplifier_side_moves_to_the_probe(self):
+        lines = {line.split()[0]: line.split() for line in loop_bench.broken_op1(self.cell).splitlines() if line.strip()}
+        self.assertEqual(lines["X1"][3], "loop_break")
+        self.assertEqual(lines["X2"][1], "loop_break")
+        self.assertEqual(lines["X3"][2], "loop_break")
+        self.assertEqual(lines["X4"][2], "u")
+        self.assertEqual(lines["X5"][2], "u")
+        self.assertEqual(lines["Cw1"][1], "u")
+        self.assertEqual(lines["vprobe"][1:3], ["u", "loop_break"])
+
+    def test_cell_without_amplifier_on_u_fails(self):
+        with self.assertRaises(ValueError):
+            loop_bench.broken_op1(self.cell.replace(" u ", " w ").replace(" u\n", " w\n"))
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(ValueError):
+            loop_bench.broken_op1(self.cell.replace(".subckt op1", ".subckt op9"))
+
+
 class LoopFiguresFromRows(unittest.TestCase):
     def rows(self, function, low=1.0, high=1e9, points=2000):
         rows = []

@@ -65,6 +65,16 @@ class Shares(unittest.TestCase):
         self.assertAlmostEqual(figures["flicker_share_pct"], 100 * 9 / (power * 1e12), places=6)
         self.assertAlmostEqual(sum(figures[f"{name}_share_pct"] for name in noise_shares.GROUPS), 100, places=6)
 
+    def test_drawn_op1_splits_by_kind(self):
+        drawn = {
+            "onoise_total.m.xdut.xop1.x12.msky130_fd_pr__nfet_01v8": 3e-6,
+            "onoise_total_r.xdut.xop1.x40": 4e-6,
+        }
+        power = sum(value**2 for value in drawn.values())
+        figures = self.read(raw({"onoise_total": math.sqrt(power), **drawn}))
+        self.assertAlmostEqual(figures["op1_share_pct"], 36, places=6)
+        self.assertAlmostEqual(figures["resistor_share_pct"], 64, places=6)
+
     def test_total_that_the_devices_do_not_rebuild_fails(self):
         with self.assertRaises(ValueError):
             self.read(raw(vectors(total=4e-6)))
