@@ -1,28 +1,8 @@
-# Layout of the ratio array, drawn from ip/ratio_array.spice with the kit's device generators.
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ratio_array.tcl
-# It writes build/layout/ratio_array.gds (and the .mag views beside it).
-#
-# Floor plan (um, the strips' centre line at y = 0, every port on the left edge at x = 0):
-#   x 0 to 230     the trim: the R-2R ladder as horizontal strips, below it the thirteen switches in
-#                  one p-well (30 by 12) in deep n-well with an n-well ring at vdd, below them the
-#                  twelve inverters, and the pins' tracks
-#   x 236 on       the unit row: every strip at one pitch, in the order of the netlist's placement
-#                  comment, two dummies at each end, inside a p-tap ring at vss
-# Wiring of the row: each resistor's units are joined in the netlist's order. A link between
-# neighbours is first metal across the heads; a link over other strips runs along the head row,
-# second metal for Rin1 (A) and third metal for Rf1 (B), which keeps the two from overlapping where
-# the single centre unit of Rin1 turns its links to the other side. R4a (C) and R4b (D) each take one track above the row
-# and one below, on third metal 4 um wide: C the inner one above and the outer one below, D the
-# reverse, so that each has ten stubs to an inner track and ten to an outer one, each stub with the
-# same vias. x and u leave both at x = 0 and their tracks meet for s4 at one point right of the row,
-# so that each route holds the same length of track.
-
 set netlist ip/ratio_array.spice
 set out build/layout
 file mkdir $out
 
-# ---------------------------------------------------------------- drawing helpers
+# drawing helpers
 
 proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
 proc um {v} { return [format %.3fum [g $v]] }
@@ -75,7 +55,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# ---------------------------------------------------------------- the netlist
+# netlist
 
 set text [read [open $netlist]]
 set order ""
@@ -94,7 +74,7 @@ set dummies [expr {$dummies / 2}]
 if {[string length $order] != [llength $units]} { error "placement comment and units disagree" }
 foreach u $units { lassign $u slot a b w l; set unitof($slot) $u }
 
-# ---------------------------------------------------------------- devices
+# devices
 
 set short_l 0; set long_l 0
 foreach u $units { lassign $u slot a b w l; if {$l > $long_l} { set long_l $l }; if {$short_l == 0 || $l < $short_l} { set short_l $l } }
@@ -114,7 +94,7 @@ cellname create ratio_array
 load ratio_array
 box values 0 0 0 0
 
-# ---------------------------------------------------------------- the unit row
+# unit row
 
 set P [expr {$unit_w + 0.48}]           ;# strip pitch, the generator's own spacing of 0.48 um
 set X0 238.16                            ;# centre of the first dummy
@@ -306,7 +286,7 @@ tap psd $xr2 -$ring_out [expr {$xr2 + 0.5}] $ring_out
 
 puts "row: $nslots strips at pitch $P from x [xs 0] to [xs [expr {$nslots - 1}]]"
 
-# ---------------------------------------------------------------- the trim
+# trim
 
 # The ladder: horizontal strips at a 2 um pitch, every one starting at x = XH. Each row names its
 # device and which node lies at its left end; nodes that repeat on one side in neighbouring rows
@@ -548,7 +528,7 @@ tap psd [expr {$xr1 - 1.0}] [lindex $VSS 0] $xr1 [lindex $VSS 1]
 V via1 [expr {$xr1 - 0.8}] [expr {[lindex $VSS 0] + 0.2}] [expr {$xr1 - 0.2}] [expr {[lindex $VSS 1] - 0.2}]
 V via2 [expr {$xr1 - 0.8}] [expr {[lindex $VSS 0] + 0.2}] [expr {$xr1 - 0.2}] [expr {[lindex $VSS 1] - 0.2}]
 
-# ---------------------------------------------------------------- ports, all on the left edge
+# ports on the left edge
 # third metal at x = 0, in the netlist's order
 set PIN(s1) $BUS(s1); set PIN(in) $BUS(in); set PIN(s4) $BUS(s4)
 set PIN(u) $T(D,bot); set PIN(x) $T(C,bot); set PIN(vmid) [list [expr {$YS - 3.3}] [expr {$YS - 1.7}]]
@@ -560,7 +540,7 @@ foreach p $portlist {
     puts [format "pin %-5s third metal, x 0 to 1, y %7.2f to %7.2f" $p {*}$PIN($p)]
 }
 
-# ---------------------------------------------------------------- write
+# write
 foreach c $::cuts { R {*}$c }
 select top cell
 lassign [box values] bx1 by1 bx2 by2
