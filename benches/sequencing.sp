@@ -1,4 +1,4 @@
-power sequencing, vmid before vdd, ibias late and vmid late
+power sequencing, vmid before vdd and ibias late
 .include ip/ota.spice
 .include ip/ota_summer.spice
 .include ip/ota_neutralized.spice
@@ -26,23 +26,7 @@ ibiasb vddb ibiasb pwl(0 0 50u 0 60u 5u)
 rgenb vmidgb vinb 50
 vhib hib 0 pwl(0 0 10u {vdd})
 
-* case c, vdd and ibias ramp together, vmid arrives 50 us later with vin already at 0.9 V
-vddc vsc 0 pwl(0 0 10u {vdd})
-rsc vsc vddc 1
-vmidc vmidgc 0 pwl(0 0 50u 0 60u 0.9)
-rmidc vmidgc vmidc 100
-ibiasc vddc ibiasc pwl(0 0 10u 5u)
-vinc vingc 0 pwl(0 0 10u 0.9)
-rgenc vingc vinc 50
-vhic hic 0 pwl(0 0 10u {vdd})
-
 * trim at code 32, pins through 1 kohm
-rt5c hic t5c 1k
-rt4c t4c 0 1k
-rt3c t3c 0 1k
-rt2c t2c 0 1k
-rt1c t1c 0 1k
-rt0c t0c 0 1k
 rt5a hia t5a 1k
 rt4a t4a 0 1k
 rt3a t3a 0 1k
@@ -57,7 +41,6 @@ rt1b t1b 0 1k
 rt0b t0b 0 1k
 
 xa vdda 0 vina vmida ibiasa elaa elba outa t0a t1a t2a t3a t4a t5a mamdera
-xc vddc 0 vinc vmidc ibiasc elac elbc outc t0c t1c t2c t3c t4c t5c mamdera
 xb vddb 0 vinb vmidb ibiasb elab elbb outb t0b t1b t2b t3b t4b t5b mamdera
 
 * electrodes, tissue at 3500 pF and output loads
@@ -73,17 +56,10 @@ r1b elab mb 2k
 reb mb elbb 8k
 cmb mb elbb 3500p
 cob outb 0 5p
-cele elac 0 10p
-celf elbc 0 10p
-vtissue elac tc 0
-r1c tc mc 2k
-rec mc elbc 8k
-cmc mc elbc 3500p
-coc outc 0 5p
 
 .control
 tran 0.1u 400u 0 0.1u uic
-linearize v(xa.u) v(xa.x) v(xa.y) v(outa) v(vmida) v(xb.u) v(xb.x) v(xb.y) v(outb) v(vmidb) i(vmida) v(xc.u) v(xc.x) v(xc.y) v(outc) v(vmidc) i(vtissue) i(vddc) i(vddb)
+linearize v(xa.u) v(xa.x) v(xa.y) v(outa) v(vmida) v(xb.u) v(xb.x) v(xb.y) v(outb) v(vmidb) i(vmida)
 
 * current drawn from the mid-rail while vdd is still off
 * A source's current is positive into its plus node, so the drawn current is its negative.
@@ -115,21 +91,6 @@ let settle_bias_late_us = (settle_bias_late_us + abs(settle_bias_late_us))/2
 let late = time ge 50u
 let excursion_bias_late_mv = vecmax(worst*late)*1e3
 
-let worst = abs(v(xc.u) - v(vmidc))
-let worst = worst + (abs(v(xc.x) - v(vmidc)) - worst)*(abs(v(xc.x) - v(vmidc)) gt worst)
-let worst = worst + (abs(v(xc.y) - v(vmidc)) - worst)*(abs(v(xc.y) - v(vmidc)) gt worst)
-let worst = worst + (abs(v(outc) - v(vmidc)) - worst)*(abs(v(outc) - v(vmidc)) gt worst)
-let last = vecmax((worst gt 0.05)*position)
-let settle_vmid_late_us = (time[last] + 0.1u - 59u)*1e6
-let settle_vmid_late_us = (settle_vmid_late_us + abs(settle_vmid_late_us))/2
-let waiting = (time ge 10u)*(time le 50u)
-let vmid_late_tissue_ua = vecmax(abs(i(vtissue))*waiting)*1e6
-meas tran late_supply avg i(vddc) from=350u to=400u
-meas tran normal_supply avg i(vddb) from=350u to=400u
-let vmid_late_supply_ua = -late_supply*1e6
-let normal_supply_ua = -normal_supply*1e6
-let vmid_late_supply_excess_pct = 100*(vmid_late_supply_ua - normal_supply_ua)/normal_supply_ua
-print settle_vmid_late_us vmid_late_tissue_ua vmid_late_supply_ua normal_supply_ua vmid_late_supply_excess_pct
 print vmid_first_ua settle_vmid_first_us settle_bias_late_us excursion_bias_late_mv
 quit
 .endc

@@ -94,7 +94,7 @@ Overload of the output stage
 
 With vmid 50 us after vdd and vin already at 0.9 V, the sink gates were left high and the supply drew 450 uA, against 137 uA after a normal start, 300 us after vmid arrived (sequencing bench, tt). Three fixes were tried.
 
-A replica of the output PMOS lifted the start-up tie's gate above six times the quiescent current. The tie's gate discharges into ib2, so the lifting current raised the mirror and with it the sink, which held the overload (230 uA at the end). The same detection on a separate hold capacitor discharged to vss dropped the hold within a microsecond, and OP4 stayed overloaded (454 uA). The fix is a replica of the sink at 1/38 of its width against a copy of the PMOS reference, which lifts a separate hold node that discharges through two diodes in series and closes a second tie of the sink gate to its mirror. The supply is 4.6 to 12.9 % above a normal start at the end of the run over the four corners, where the sink gates' stack still carries the rest of the recovery.
+A replica of the output PMOS lifted the start-up tie's gate above six times the quiescent current. The tie's gate discharges into ib2, so the lifting current raised the mirror and with it the sink, which held the overload (230 uA at the end). The same detection on a separate hold capacitor discharged to vss dropped the hold within a microsecond, and OP4 stayed overloaded (454 uA). The fix is a replica of the sink at 1/38 of its width against a copy of the PMOS reference, which lifts a separate hold node that discharges through two diodes in series and closes a second tie of the sink gate to its mirror. On the three-case sequencing deck the supply came out 4.6 to 12.9 % above the case with ibias late over the four corners. The vmid_late bench now compares the late case with a normal start in its own deck, and the row vmid_late_supply holds the difference.
 
 Folding sources at the edge of saturation after the first stage was doubled
 ---------------------------------------------------------------------------
@@ -128,3 +128,12 @@ Loop bench runs sharing one folder
 
 Three ``signoff sim`` runs of loop_op4 at different corners, started at once, printed only the ss_hot figures. Runs of one bench share its run folder under build/signoff, so the corners of one bench are run one after another, and only different benches run at the same time.
 
+Neutralizer on the extracted OP1
+--------------------------------
+
+On the extracted cell the neutral bench first gave a tail capacitance ratio of 1.74 and a return factor of 2.8 at tt, against 3.0 and 5.3 on the schematic. Removing the extracted wiring capacitance net by net traced it to the ibk line, which runs beside the switch p-well (16.7 fF) and the ib1 line (21 fF). The p-well follows vmid through its tie, and the bench moves vmid with the probe to bootstrap the pair's gates, so the DC sink of the return moved with the probe. vmid is a quiet reference in use, so the bench now holds the p-well at AC ground, and the ratio is 3.67 at tt. With the gate diode at L 5 the worst of 20 seeds then had a latch ratio of 1.199 at ss_cold, and the diode is now L 4.5 (1.32 at ss_cold, extracted).
+
+Sequencing deck that stalled
+----------------------------
+
+The sequencing deck with three macros (vmid first, ibias late and vmid late) ran for more than 20 minutes at ss_hot in one CI run, while each case alone took 12 s. The cases share one time step, and the slowest one sets it for all. The vmid-late case is now the deck benches/vmid_late.sp, with a normal start as its reference, and the sequencing deck keeps its first two cases.
