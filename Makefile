@@ -38,7 +38,8 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@
 
 build/layout/ratio_array.gds: ip/ratio_array.spice
-build/layout/op1.gds: build/layout/ratio_array.gds build/layout/ota_neutralized.gds
+build/layout/op1.gds: build/layout/ratio_array.gds build/layout/ota_neutralized.gds layout/paint.tcl
+build/layout/ota_neutralized.gds: layout/paint.tcl
 
 # the datasheet's pictures of the layouts
 layout_images: layout

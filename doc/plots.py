@@ -61,7 +61,7 @@ def chain_plot(loop, folder, header_path):
 # loop gain of op2 at tt, on skin and lifted
 def loop_plot(loop, folder, header_path):
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {ROOT}/ip/{cell}.spice\n" for cell in ("ota", "ota_summer", "ota_neutralized", "bias", "ratio_array")))
+    netlist.write_text("".join(f".include {ROOT}/ip/{cell}.spice\n" for cell in ("op1", "ota", "ota_summer", "ota_neutralized", "bias", "ratio_array")))
     os.environ["SIGNOFF_HEADER"] = str(header_path)
     os.environ["SIGNOFF_NETLIST"] = str(netlist)
 
