@@ -107,16 +107,16 @@ XMB9 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2
 * sink gate ac from o2 through the mim capacitor
 XCS o2 g2 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
-* replica current, 50 to 60 nA from the pmos reference
+* replica current from the pmos reference
 * Two L=8 units in series, because narrow L=20 devices of the kit fail at ss.
 XPR1 bias_source pb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPR2 bias_gate pb bias_source vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * replica diode on the mirror node
 * It is wide, so the long stack below carries about 100 pA at the same gate voltage.
 XMR4 bias_gate bias_gate ib2 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* sink gate dc from its mirror, gate-biased pseudo-resistor of 250 to 650 MOhm
-* With XCS and the sink's gate this puts the corner at 0.3 to 0.7 kHz, and at up to
-* 1.1 kHz in OP4, whose doubled ib1 doubles the replica current.
+* sink gate dc from its mirror, gate-biased pseudo-resistor
+* On the first cut, with 1 uA of ib1, it was 250 to 650 MOhm, a corner of 0.3 to 0.7 kHz
+* with XCS. Here ib1 and with it the replica current are doubled, which about halves it.
 XMR1 ib2 bias_gate bias_middle1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMR2 bias_middle1 bias_gate bias_middle2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMR3 bias_middle2 bias_gate g2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -151,8 +151,8 @@ XMO2 out g2 vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=2.32 pd=1
 XMO1 out o2 vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=43.5 ps=43.5
 
 * miller compensation with nulling resistor
-* About 28 kOhm puts the zero below the output stage's pole, which a follower with
-* a 10 pF electrode needs. At 3.7 kOhm the lifted-electrode loops had 40 degrees at ff_cold.
+* The capacitor and the first stage are both doubled, so about 14 kOhm keeps the zero
+* below the output stage's pole, where the first cut's 28 kOhm had it.
 XRZ out z vss sky130_fd_pr__res_high_po W=0.35 L=15
 XCC z o2 sky130_fd_pr__cap_mim_m3_1 W=37 L=37
 

@@ -15,31 +15,33 @@ Mamdera is a skin-impedance front end for a wearable dermatology sensor, built a
 
 ## Results
 
-Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_cold (and over 20 mismatch seeds where a seed count is given), simulated on the schematic with estimated wire loads. Figures marked first cut come from `signoff run signoff/mamdera.toml` on the circuit before the noise change and have not been rerun since. The others come from `signoff sim` runs of single benches on the present circuit, at the corners named in the datasheet. No block is drawn yet, so no figure comes from an extracted layout, and the model has not been built.
+The figures below come from one run of `.ci/run` in a clean clone, that is `signoff run` on `signoff/mamdera.toml` (the specification's rows), `signoff/op1.toml` (OP1's layout) and `signoff/review.toml` (the project's own rows). Each is the worst over the corners tt, ss_cold, ss_hot and ff_cold, and over 20 mismatch seeds where a seed count is given. Every bench simulates transistors: OP1 from the netlist that Magic extracts from its layout, and the bias bank and the amplifiers OP2 to OP4 from their schematics with estimated wire loads between blocks. signoff's report calls such a run "on the schematic", because not every block is drawn. The model has not been built.
 
 | row | figure | limit | worst corner | source |
 |---|---|---|---|---|
-| THD at vout, CM 1500 pF | -94.4 dBc | at most -60 dBc | tt (ss_cold and ff_cold not rerun) | schematic |
-| THD at vout, CM 3500 pF | -89.1 dBc | at most -60 dBc | tt (ss_cold and ff_cold not rerun) | schematic |
-| sensitivity at tt | 56.35 uV/pF | at least 40 uV/pF | tt | schematic |
-| proportionality error | 0.035 % | at most 1 % | ss_hot (ss_cold and ff_cold not rerun) | schematic |
-| dynamic range | 67.6 dB | at least 66 dB | tt at 70 C | schematic, .noise estimate |
-| OTA CMRR at 20 kHz, 20 seeds | 66.7 dB | at least 60 dB | ss_hot | schematic, extraction required |
-| CMRR bandwidth ratio (stretch) | 1.06, unmet, first cut | at least 2.5 | ss_cold | schematic |
-| neutralizer margin, 20 seeds | 20 (sweep bound, no latch), first cut | at least 1.2 | every corner | schematic |
-| loop gain at DC, worst loop | 86.0 dB (OP1) | at least 80 dB | ff_cold | schematic |
-| loop gain at 10 kHz, worst loop | 41.9 dB (OP4) | at least 40 dB | ss_hot | schematic |
-| phase margin, worst loop | 60.2 degrees (OP4) | at least 55 degrees | ff_cold | schematic |
-| start-up settling | 1.3 us, first cut | at most 100 us | tt | schematic |
-| OP1 gain error after trim, 20 seeds | 0.153 %, first cut | at most 0.2 % | ss_cold | schematic, extraction required |
-| quiescent power at tt | 333.5 uW | at most 400 uW | tt | schematic |
+| THD at vout, CM 1500 pF | -91.0 dBc | at most -60 dBc | ff_cold | OP1 extracted |
+| THD at vout, CM 3500 pF | -86.1 dBc | at most -60 dBc | ff_cold | OP1 extracted |
+| sensitivity at tt | 56.35 uV/pF | at least 40 uV/pF | tt | OP1 extracted |
+| proportionality error | 0.031 % | at most 1 % | ss_cold | OP1 extracted |
+| dynamic range | 67.2 dB | at least 66 dB | tt at 70 C (67.9 dB at 27 C) | OP1 extracted, .noise estimate |
+| OTA CMRR at 20 kHz, 20 seeds | 67.1 dB | at least 60 dB | ss_hot | OP1 extracted |
+| CMRR bandwidth ratio (stretch) | 0.99, unmet | at least 2.5 | ff_cold | OP1 extracted |
+| neutralizer margin, 20 seeds | 1.32 | at least 1.2 | ss_cold | OP1 extracted |
+| loop gain at DC, worst loop | 89.4 dB (OP2) | at least 80 dB | ff_cold | OP1 extracted |
+| loop gain at 10 kHz, worst loop | 41.9 dB (OP4) | at least 40 dB | ss_hot | OP1 extracted |
+| phase margin, worst loop | 59.6 degrees (OP4) | at least 55 degrees | ff_cold | OP1 extracted |
+| start-up settling | 6.0 us | at most 100 us | ss_cold | OP1 extracted |
+| OP1 gain error after trim, 20 seeds | 0.132 % | at most 0.2 % | ss_cold | OP1 extracted |
+| quiescent power at tt | 340.6 uW | at most 400 uW | tt | OP1 extracted |
 | model against transistors | not built | at most 1 % | | |
+| OP1's inverting gain at code 32 | 0.99989 | 0.99 to 1.01 | tt | extracted |
+| tail capacitance ratio of the neutralizer | 2.81 | at least 2.5 | ss_hot | OP1 extracted, project row |
 
-The open items, with their reasons, are listed in `signoff/pending` and printed at the end of every test run. The datasheet is `doc/datasheet.rst`, the review of the plan is `doc/design_review.rst` and the failures met in design are in `doc/failures.rst`.
+OP1 passes DRC (Magic's full rules and the kit's KLayout deck) and LVS with 425 devices and 17 ports. Both planted faults, a missing via in OP1's layout and a mistyped gate diode in its neutralizer, were caught in the same run. The open items, with their reasons, are listed in `signoff/pending` and printed at the end of every test run. The datasheet is `doc/datasheet.rst`, the review of the plan is `doc/design_review.rst` and the failures met in design are in `doc/failures.rst`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list, which is the state of this release.
+The project needs `signoff`, the sign-off command installed on the design machines, and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list. In this release `signoff/op1.toml` and `signoff/review.toml` end SIGNOFF PASS and `signoff/mamdera.toml` ends SIGNOFF OPEN, with only the model's row open.
 
 ## Use
 
@@ -47,22 +49,22 @@ The main job runs the chain at the typical corner and prints THD and sensitivity
 
     make chain
 
-The tests run the unit tests of the tester procedure and the measurements, then `signoff run` on each configuration in `signoff/`, then print the pending list:
+`make layout` runs the Magic scripts in `layout/` and writes the drawn cells to build/layout/. The tests run the unit tests of the tester procedure and the measurements, draw the layouts, then run `signoff run` on each configuration in `signoff/`, and print the pending list:
 
     make test
 
-`make plots` draws the datasheet's curves at tt and needs matplotlib from PyPI. `make mismatch` runs the trim, cmrr and neutral benches with 100 mismatch samples, longer than CI allows, and its results are recorded in the datasheet.
+`make plots` draws the datasheet's curves at tt on the schematics and needs matplotlib from PyPI. `make layout_images` draws the pictures of the layouts with KLayout. `make mismatch` runs the trim, cmrr and neutral benches with 100 mismatch samples, longer than CI allows, and its results are recorded in the datasheet.
 
-`.ci/run` installs what the tests use and runs `make test`. It needs make, python3, ngspice and rsync, which it installs from the distribution where they are missing.
+`.ci/run` installs what the tests use and runs `make test`. It needs make, python3, ngspice, rsync, Magic, Netgen and KLayout, which it installs from the distribution where they are missing. A CI run took about 15 minutes on 8 cores.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | ip/ | the blocks as hand-written SPICE subcircuits, and the script that types out the ratio array |
-| layout/ | Magic scripts that draw the cells into build/layout/ (`make layout`) |
+| layout/ | Magic scripts that draw ratio_array, ota_neutralized and op1 into build/layout/ (`make layout`) |
 | benches/ | ngspice decks and the command benches for loops and trim |
 | mamdera/ | the production tester procedure |
 | signoff/ | the configurations, the copy of the specification's limits, and the pending list |
-| tests/ | unit tests, with the decks they use in tests/cases/ |
-| doc/ | datasheet, design review and failure log, and the picture of the ratio array's layout with its script |
+| tests/ | unit tests, with the decks they use in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | datasheet, design review and failure log, the datasheet's pictures and the scripts that draw them |
