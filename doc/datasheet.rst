@@ -119,7 +119,7 @@ The gain error after trim is the worst over 1.62 and 1.98 V and 0 and 70 C with 
 Mismatch with 100 samples
 -------------------------
 
-``make mismatch`` repeats the trim, cmrr and neutral benches with 100 mismatch samples at each of their corners, on the schematic. Its last run gave the figures below, and every row that CI judges at 20 samples held at 100.
+``make mismatch`` repeats the trim, cmrr and neutral benches with 100 mismatch samples at each of their corners, with OP1 extracted. It takes about 24 minutes on 8 cores. Its run on this design gave the figures below, and every row that CI judges at 20 samples held at 100.
 
 .. list-table::
    :header-rows: 1
@@ -128,20 +128,25 @@ Mismatch with 100 samples
      - value
      - specification
    * - OTA CMRR at 20 kHz, worst of 400
-     - 63.1 dB (ss_hot)
+     - 66.5 dB (ss_hot)
      - at least 60 dB
    * - neutralizer margin, worst of 400
-     - 20 (sweep bound, no latch found)
+     - 1.32 (ss_cold)
      - at least 1.2
+   * - tail capacitance ratio, least of 400
+     - 2.23 (ss_hot)
+     - at least 2.5 at nominal devices, project row
    * - OP1 gain error after trim, worst of 300
-     - 0.153 % (ss_cold)
+     - 0.179 % (ss_cold)
      - at most 0.2 %
    * - OP1 gain error before trim, largest of 300
-     - 0.183 %
+     - 0.168 %
      - reported only
    * - ideal code, mean plus and minus 3 sigma
-     - 21.4 to 41.5 over the three corners
+     - 20.2 to 42.1 over the three corners
      - within 0 to 63, stretch
+
+The project's row on the tail capacitance ratio is judged at nominal devices, where it is at least 2.81. Over the seeds the ratio falls to 2.23, because the same draw that moves the latch away lowers the ratio, and the two rows can be met together only inside a window of the return factor.
 
 Power-up
 --------
@@ -236,4 +241,4 @@ The noise bench prints these shares as op1_share_pct to op4_share_pct, resistor_
 Open items
 ----------
 
-The open items are listed in ``signoff/pending``. They are the Python model with its agreement row and its planted fault, the CMRR bandwidth ratio (a stretch row, about 1.0 against 2.5), and the record of ``make mismatch`` on this design.
+The open items are listed in ``signoff/pending``. They are the Python model with its agreement row and its planted fault, and the CMRR bandwidth ratio (a stretch row, about 1.0 against 2.5).
