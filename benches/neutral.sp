@@ -88,12 +88,25 @@ let tail_cap_ratio = tail_cap_ik_off_ff/tail_cap_ik_on_ff
 let return_factor = (tail_cap_ik_off_ff - tail_cap_ik_on_ff)/cgd3_ff
 print tail_cap_ik_off_ff tail_cap_ik_on_ff cgd3_ff tail_cap_ratio return_factor
 
+if $off_cap lt 0
+  echo "neutral: the tail capacitance is negative with ik off"
+  quit 1
+end
+
 * ik rises by a tenth of the chosen value each step up to four times it
+* A chosen ik already past the latch is bracketed between zero and itself instead.
 set low = 1
 set low_cap = $on_cap
 set high = 0
 set high_cap = 0
 set scale = 1.1
+if $on_cap lt 0
+  set low = 0
+  set low_cap = $off_cap
+  set high = 1
+  set high_cap = $on_cap
+  set scale = 5
+end
 while $scale le 4
   let current = $scale*$chosen
   alter iik dc=$&current
