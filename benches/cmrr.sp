@@ -58,7 +58,6 @@ while 1
   set common = $curplot
   alter vmidsrc acmag=0
   ac dec 10 20 20meg
-  set differential = $curplot
   let a1 = {$common}.v(vmid) - {$common}.v(xdut.s1)
   let b1 = ({$common}.v(vmid) + {$common}.v(xdut.s1))/2
   let a2 = v(vmid) - v(xdut.s1)
