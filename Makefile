@@ -47,9 +47,10 @@ layout_images: layout
 	LAYOUT_GDS=build/layout/ota_neutralized.gds LAYOUT_PNG=doc/ota_neutralized_layout.png klayout -zz -r doc/layout_image.py
 	LAYOUT_GDS=build/layout/op1.gds LAYOUT_PNG=doc/op1_layout.png klayout -zz -r doc/layout_image.py
 
-# the datasheet's curves at tt, needs matplotlib
-plots:
-	python3 doc/plots.py
+# the datasheet's curves at tt with OP1 extracted, needs matplotlib
+plots: layout
+	signoff extract signoff/op1.toml op1 --to build/plots
+	python3 doc/plots.py build/plots
 
 # longer than CI allows, results recorded in doc/datasheet.rst
 mismatch:

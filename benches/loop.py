@@ -151,15 +151,19 @@ def at_frequency(rows, frequency):
     raise RuntimeError(f"{frequency:g} Hz lies outside the sweep")
 
 
+def referred(rows):
+    """Rows with the phase of a loop that starts near 180 degrees, which feeds back positively, taken 360 degrees lower."""
+    wrap = 360 if rows[0][2] > 90 else 0
+    return [(frequency, gain, phase - wrap) for frequency, gain, phase in rows]
+
+
 def loop_figures(rows):
     """DC gain, gain at 10 kHz, phase margin at the last 0 dB crossing and gain margin.
 
-    A loop that starts near 180 degrees feeds back positively, so its phase is taken
-    360 degrees lower. The gain margin is the smallest of the margins at the -180 degree
-    crossings that lie above the last 0 dB crossing. A missing crossing raises.
+    The gain margin is the smallest of the margins at the -180 degree crossings that
+    lie above the last 0 dB crossing. A missing crossing raises.
     """
-    wrap = 360 if rows[0][2] > 90 else 0
-    rows = [(frequency, gain, phase - wrap) for frequency, gain, phase in rows]
+    rows = referred(rows)
 
     unity = crossings(rows, 0, 1)
     if not unity:

@@ -18,8 +18,8 @@ GROUPS = tuple(name for name, _ in AMPLIFIERS) + ("resistor", "fixture", "other"
 CLOSURE = 0.01
 
 
-def read_raw(path):
-    """Vectors of a one-point ASCII raw file, by name."""
+def read_points(path):
+    """Vectors of a real ASCII raw file, by name, each a list over its points."""
     if not path.is_file():
         raise ValueError(f"{path.name} was not written")
     lines = path.read_text().splitlines()
@@ -28,6 +28,11 @@ def read_raw(path):
         end = lines.index("Values:")
     except ValueError:
         raise ValueError(f"{path.name} is not an ASCII raw file") from None
+    counts = [line.split(":", 1)[1] for line in lines[:start] if line.startswith("No. Points:")]
+    try:
+        points = int(counts[0])
+    except (IndexError, ValueError):
+        raise ValueError(f"{path.name} gives no point count") from None
     names = []
     for line in lines[start + 1 : end]:
         fields = line.split()
@@ -37,27 +42,38 @@ def read_raw(path):
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
         names.append(name)
+
+    # each point is its index followed by one value of every vector
     fields = " ".join(lines[end + 1 :]).split()
-    if len(fields) != len(names) + 1:
-        raise ValueError(f"{path.name} holds {len(fields) - 1} values for {len(names)} vectors")
+    width = len(names) + 1
+    if len(fields) != points * width:
+        raise ValueError(f"{path.name} holds {len(fields)} fields for {points} points of {len(names)} vectors")
     try:
-        values = [float(field) for field in fields[1:]]
+        values = [float(field) for number, field in enumerate(fields) if number % width]
     except ValueError as error:
         raise ValueError(f"unparsed value in {path.name}: {error}") from None
-    return dict(zip(names, values))
+    return {name: values[index :: len(names)] for index, name in enumerate(names)}
 
 
-def is_part(name, names):
+def read_raw(path):
+    """Vectors of a one-point ASCII raw file, by name."""
+    vectors = read_points(path)
+    if any(len(values) != 1 for values in vectors.values()):
+        raise ValueError(f"{path.name} holds more than one point")
+    return {name: values[0] for name, values in vectors.items()}
+
+
+def is_part(name, names, total=TOTAL):
     """True for a partial source (flicker, thermal, channel) of a device listed as a whole."""
     for cut, character in enumerate(name):
-        if character in "._" and cut > len(TOTAL) + 1 and name[:cut] in names:
+        if character in "._" and cut > len(total) + 1 and name[:cut] in names:
             return True
     return False
 
 
-def device(name):
-    """Element kind and instance path of a whole device's integrated noise vector."""
-    tokens = name[len(TOTAL) + 1 :].split(".")
+def device(name, total=TOTAL):
+    """Element kind and instance path of a whole device's noise vector."""
+    tokens = name[len(total) + 1 :].split(".")
     if len(tokens) > 1 and len(tokens[0]) == 1:
         return tokens[0], tuple(tokens[1:])
     return tokens[0][0], tuple(tokens)
@@ -80,6 +96,25 @@ def group(kind, path):
     return "resistor" if kind == "r" else "other"
 
 
+def powers(vectors, total=TOTAL):
+    """Noise power of each group and of all flicker sources, from the vectors named after total.
+
+    The values may be numbers (integrated noise) or arrays over frequency (densities).
+    """
+    names = {name for name in vectors if name.startswith(total + ".") or name.startswith(total + "_")}
+    if not names:
+        raise ValueError("no device contributions; .noise needs its points-per-summary argument")
+    power = dict.fromkeys(GROUPS, 0.0)
+    flicker = 0.0
+    for name in names:
+        if is_part(name, names, total):
+            if name.endswith("1overf"):
+                flicker += vectors[name] ** 2
+            continue
+        power[group(*device(name, total))] += vectors[name] ** 2
+    return power, flicker
+
+
 def shares(vectors):
     if TOTAL not in vectors:
         raise ValueError(f"{TOTAL} missing from the contributions")
@@ -87,18 +122,7 @@ def shares(vectors):
     if not total > 0:
         raise ValueError(f"{TOTAL} is {vectors[TOTAL]}")
 
-    names = {name for name in vectors if name.startswith(TOTAL + ".") or name.startswith(TOTAL + "_")}
-    if not names:
-        raise ValueError("no device contributions; .noise needs its points-per-summary argument")
-    power = dict.fromkeys(GROUPS, 0.0)
-    flicker = 0.0
-    for name in names:
-        if is_part(name, names):
-            if name.endswith("1overf"):
-                flicker += vectors[name] ** 2
-            continue
-        power[group(*device(name))] += vectors[name] ** 2
-
+    power, flicker = powers(vectors)
     rebuilt = sum(power.values())
     if abs(rebuilt - total) > CLOSURE * total:
         raise ValueError(f"device contributions add up to {rebuilt**0.5:.4g} V against a total of {total**0.5:.4g} V")

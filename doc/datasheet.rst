@@ -9,7 +9,7 @@ A 53 pF capacitor across OP4's 75 kOhm feedback resistor places a pole at 40 kHz
 
 The four amplifiers are two-stage folded cascodes with an NMOS input pair in weak inversion, Miller compensation with a nulling resistor and a push-pull output stage. They come in three cells. ``ota`` serves OP2 and OP3, ``ota_summer`` serves OP4 with twice the first-stage current and its own compensation, and ``ota_neutralized`` serves OP1. The tail cascode of OP1's amplifier is neutralized by an auxiliary device biased at I_K, which returns part of the cascode's gate-drain current into its source to extend the CMRR bandwidth. A bias block mirrors the 5 uA ibias into the bias currents of each amplifier (ib1, ib2, and ibk for OP1 alone). OP1 inverts the excitation through a common-centroid resistor array that also holds OP4's two input resistors and a 6-bit trim of OP1's gain.
 
-Every figure below names the run that made it. Unless a figure says otherwise it comes from one run of ``.ci/run`` (``signoff run`` on ``signoff/mamdera.toml``, ``signoff/review.toml`` and ``signoff/op1.toml``), in which OP1 is simulated from the netlist that Magic extracts from its layout and the bias bank and OP2 to OP4 from their schematics with estimated wire loads between blocks. The curves drawn by ``make plots`` use the schematics throughout. The Python model has not been built.
+Every figure below names the run that made it. Unless a figure says otherwise it comes from one run of ``.ci/run`` (``signoff run`` on ``signoff/mamdera.toml``, ``signoff/review.toml`` and ``signoff/op1.toml``), in which OP1 is simulated from the netlist that Magic extracts from its layout and the bias bank and OP2 to OP4 from their schematics with estimated wire loads between blocks. The curves drawn by ``make plots`` come from the same benches' decks at tt with OP1 extracted, and the figures read from those runs are in ``doc/plots_tt.txt``, which the same script writes. The Python model has not been built.
 
 Pins
 ----
@@ -33,7 +33,7 @@ The tissue is modelled as R1 of 2 kOhm in series with RE of 8 kOhm parallel to t
 
 .. figure:: chain_tt.png
 
-   Output of the chain at tt for both tissues, schematic, drawn by ``make plots``.
+   Output of the chain at tt for both tissues, OP1 extracted, drawn by ``make plots`` from the chain bench's deck.
 
 Each electrode carries 10 pF to vss. Cf2 and Cf3 of 10 pF across Rf2 and Rf3 place a zero near the pole that this capacitance makes with the tissue, so OP2 and OP3 stay stable on skin and with the electrodes lifted, when both become followers. At 3500 pF and ss_hot, x swings 337 mV from vmid (chain deck at ss_hot with x's peak added, schematic).
 
@@ -62,15 +62,23 @@ quiescent power (uW)                340.6                                       
 
 The report of each configuration, ``build/signoff/NAME/spec/table.md``, gives the least and greatest value of each row.
 
-.. figure:: loop_op2_tt.png
+.. figure:: loop_tt.png
 
-   Loop gain of OP2 at tt on skin and with the electrodes lifted, schematic, drawn by ``make plots`` from the loop bench's deck.
+   Loop gain of OP2 and OP4 at tt on skin with CM 3500 pF, OP1 extracted, drawn by ``make plots`` from the loop bench's deck (Tian's method).
 
 The margins include OP2 and OP3 with both electrodes lifted (68.5 degrees at ff_cold, the worst). Each phase margin is taken at the last 0 dB crossing of the loop gain, and the gain margin is the smallest margin at a -180 degree crossing above it. OP4 has the lowest phase margin, because the capacitor across R4f raises its feedback factor to about 0.9 above 1 MHz. OP1's loop is broken inside its extracted cell, between the transistors and nulling resistor of its amplifier and the rest of the net u.
 
 The dynamic range is a .noise estimate, the rms output amplitude at CM 3500 pF over the output noise integrated from 100 Hz to 100 kHz, 67.9 dB at 27 C and 67.2 dB at 70 C at tt.
 
+.. figure:: noise_tt.png
+
+   Output noise density at vout at tt and 27 C with CM 3500 pF, OP1 extracted, with the share of each amplifier and of the resistors grouped as the noise bench groups them, drawn by ``make plots`` from the noise bench's deck.
+
 The CMRR of OP1's amplifier is solved at its own pins, vmid and the summing node s1 inside the cell, from a common-mode and a differential run of OP1 in its loop: u = Ad (vmid - s1) + Acm (vmid + s1)/2, and CMRR = Ad/Acm. The worst at 20 kHz over the four corners and 20 seeds is 67.1 dB (ss_hot), and 69.2 dB at tt without mismatch. Rf1 joins s1 to the output, so the open amplifier's output impedance times the current through Rf1 sets the solved common-mode gain above a few kilohertz, and the CMRR corner follows the amplifier's dominant pole with I_K on and off alike. The stretch ratio of the two corners is therefore about 1.0.
+
+.. figure:: cmrr_tt.png
+
+   CMRR of OP1's amplifier at its own pins at tt with I_K on and off, OP1 extracted, drawn by ``make plots`` from the cmrr bench's deck.
 
 Neutralizer
 -----------

@@ -1,6 +1,9 @@
-import importlib.util
+import argparse
 import os
+import re
+import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -10,89 +13,297 @@ import matplotlib.pyplot as plt
 import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
+sys.path.insert(0, str(ROOT / "benches"))
+import loop
+import noise_shares
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "sky130A" / "libs.tech"
+CONFIG = ROOT / "signoff" / "mamdera.toml"
+CORNER = "tt"
+SOURCE = "OP1 extracted, tt"
+FIGURES = ROOT / "doc" / "plots_tt.txt"
+
+# the specification's CMRR limit at 20 kHz
+CMRR_LIMIT_DB = 60
+CMRR_FREQUENCY = 20e3
 
 
-def header(folder):
-    text = f"""* tt, 1.8 V, 27 C
-.lib {KIT}/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-.include {KIT}/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice
-.include {ROOT}/ip/well_diode.spice
-"""
+def configuration():
+    """The models configuration and its corner, as signoff reads them."""
+    with open(CONFIG, "rb") as file:
+        config = tomllib.load(file)
+    with open(ROOT / config["include"], "rb") as file:
+        limits = tomllib.load(file)
+    corners = [corner for corner in limits["corner"] if corner["name"] == CORNER]
+    if len(corners) != 1:
+        raise RuntimeError(f"expected one corner {CORNER} in {config['include']}, found {len(corners)}")
+    return config, corners[0]
+
+
+def header(config, corner, folder):
+    """The corner's models, temperature and supply, and the configuration's own includes.
+
+    Without mismatch, signoff's header for a corner of typical resistors and capacitors
+    holds the same model files as the kit's .lib section of that process.
+    """
+    if "res" in corner or "cap" in corner:
+        raise RuntimeError(f"corner {corner['name']} sets resistors or capacitors, which the kit's .lib sections do not")
+    lines = [
+        f"* {corner['name']}, {corner['vdd']} V, {corner['temp']} C",
+        f".lib {KIT}/combined/sky130.lib.spice {corner['process']}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    for include in config["spice"]["include"]:
+        lines.append(f'.include "{ROOT / include.replace("$PDK_ROOT", str(PDK_ROOT))}"')
     path = folder / "header.spice"
-    path.write_text(text)
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def load_loop_bench():
-    spec = importlib.util.spec_from_file_location("loop", ROOT / "benches" / "loop.py")
-    loop = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(loop)
-    return loop
+def netlist(config, extracted, folder):
+    """The library's cells, each drawn one from its extracted netlist and the rest from their schematics."""
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    cells = config["library"]["cells"]
+    parts = []
+    for cell in cells:
+        if cell in drawn:
+            path = extracted / f"{cell}.spice"
+            if not path.is_file():
+                raise RuntimeError(f"{path} is missing; make plots extracts it")
+        else:
+            path = ROOT / config["library"]["schematic"].format(cell=cell)
+        parts.append(f"* {cell}\n" + path.read_text())
+    path = folder / "cells.spice"
+    path.write_text("\n".join(parts))
+    return path, set(cells)
+
+
+def bench_deck(name, cells, header_path, netlist_path):
+    """A committed deck as signoff runs it: its cells come from the netlist, other blocks from ip/."""
+    title, body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
+    lines = [title, f".include {header_path}", f".include {netlist_path}"]
+    for line in body.splitlines():
+        fields = line.split()
+        if fields[:1] == [".include"]:
+            if Path(fields[1]).stem in cells:
+                continue
+            line = f".include {ROOT / fields[1]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def after(deck, anchor, addition):
+    """The deck with lines added after the one line that reads anchor."""
+    lines = deck.splitlines(keepends=True)
+    found = [number for number, line in enumerate(lines) if line.strip() == anchor]
+    if len(found) != 1:
+        raise RuntimeError(f"expected one line {anchor!r} in the deck, found {len(found)}")
+    lines.insert(found[0] + 1, addition)
+    return "".join(lines)
+
+
+def run(deck, folder, name, outputs):
+    """Runs a deck and returns what it printed as name = number, failing on any error or missing output."""
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    log = loop.simulate(deck, folder, name)
+    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    if errors:
+        raise RuntimeError(f"ngspice reported on {name}: {errors[0].strip()}")
+    for output in outputs:
+        path = folder / output
+        if not path.is_file() or path.stat().st_size == 0:
+            raise RuntimeError(f"ngspice wrote no {output} for {name}")
+    figures = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                pass
+    return figures
+
+
+def printed(figures, names, bench):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise RuntimeError(f"{bench} printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def columns(path, count):
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[1] != count or data.shape[0] < 2:
+        raise RuntimeError(f"{path.name} holds {data.shape[0]} rows of {data.shape[1]} columns, expected {count} columns")
+    return data
+
+
+def style(axes, title):
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.tick_params(labelsize=8)
+
+
+# common-mode rejection at op1's amplifier pins, ik on and off
+def cmrr_plot(cells, header_path, netlist_path, folder):
+    deck = bench_deck("cmrr", cells, header_path, netlist_path)
+    deck = after(deck, "let rejection = db(ad/acm)", "  wrdata cmrr_ik_$ik_on rejection\n")
+    figures = run(deck, folder, "cmrr", ("cmrr_ik_1", "cmrr_ik_0"))
+    on_db, off_db, on_hz, off_hz = printed(figures, ("cmrr20k_db", "cmrr20k_ik_off_db", "bw_ik_on_hz", "bw_ik_off_hz"), "cmrr")
+
+    # the two curves nearly coincide, so I_K off is drawn dashed over I_K on
+    figure, axes = plt.subplots(figsize=(5, 3))
+    for state, label, line in ((1, f"I_K on, {on_db:.1f} dB at 20 kHz", "-"), (0, f"I_K off, {off_db:.1f} dB at 20 kHz", "--")):
+        data = columns(folder / f"cmrr_ik_{state}", 2)
+        axes.semilogx(data[:, 0], data[:, 1], linestyle=line, linewidth=2 if state else 1.2, label=label)
+    axes.plot([CMRR_FREQUENCY], [on_db], "o", color="black", markersize=4)
+    axes.axhline(CMRR_LIMIT_DB, color="red", linewidth=0.8, linestyle="--", label=f"specification, at least {CMRR_LIMIT_DB} dB at 20 kHz")
+    axes.axvline(CMRR_FREQUENCY, color="grey", linewidth=0.8, linestyle=":")
+    axes.annotate("20 kHz", (CMRR_FREQUENCY, 0.04), xycoords=("data", "axes fraction"), fontsize=8, ha="right", va="bottom", rotation=90)
+    axes.set_xlim(100, 10e6)
+    axes.set_xlabel("frequency (Hz)", fontsize=9)
+    axes.set_ylabel("CMRR (dB)", fontsize=9)
+    style(axes, f"CMRR of OP1's amplifier, {SOURCE}")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "cmrr_tt.png", dpi=100)
+    plt.close(figure)
+
+    return [
+        ("cmrr_20k_ik_on", on_db, "dB"),
+        ("cmrr_20k_ik_off", off_db, "dB"),
+        ("cmrr_corner_ik_on", on_hz, "Hz"),
+        ("cmrr_corner_ik_off", off_hz, "Hz"),
+    ]
+
+
+# output noise density at vout, cm 3500 pf, by amplifier
+def noise_plot(cells, header_path, netlist_path, folder):
+    deck = bench_deck("noise", cells, header_path, netlist_path)
+    deck = after(deck, f"write {noise_shares.CONTRIBUTIONS} all", "setplot noise1\nwrite noise_spectrum.raw all\n")
+    figures = run(deck, folder, "noise", (noise_shares.CONTRIBUTIONS, "noise_spectrum.raw"))
+    noise_uv, dr_db = printed(figures, ("noise_uv", "dr_db"), "noise")
+    shares = noise_shares.shares(noise_shares.read_raw(folder / noise_shares.CONTRIBUTIONS))
+
+    spectra = {name: numpy.array(values) for name, values in noise_shares.read_points(folder / "noise_spectrum.raw").items()}
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in spectra:
+            raise RuntimeError(f"{name} missing from noise_spectrum.raw")
+    # the total would otherwise count as a device of the prefix onoise
+    frequency, total = spectra.pop("frequency"), spectra.pop("onoise_spectrum")
+    power, _ = noise_shares.powers(spectra, "onoise")
+    rebuilt = sum(power.values())
+    if numpy.max(numpy.abs(rebuilt - total**2) / total**2) > noise_shares.CLOSURE:
+        raise RuntimeError("the device densities do not rebuild the output noise density")
+
+    figure, axes = plt.subplots(figsize=(5, 3))
+    axes.loglog(frequency, total, color="black", label="total")
+    for name, label in (("op1", "OP1"), ("op2", "OP2"), ("op3", "OP3"), ("op4", "OP4"), ("resistor", "resistors")):
+        axes.loglog(frequency, numpy.sqrt(power[name]), label=f"{label}, {shares[f'{name}_share_pct']:.1f} %")
+    axes.set_xlim(frequency[0], frequency[-1])
+    axes.set_xlabel("frequency (Hz)", fontsize=9)
+    axes.set_ylabel("noise at vout (V/sqrt(Hz))", fontsize=9)
+    style(axes, f"noise at vout, CM 3500 pF, {SOURCE}\n{noise_uv:.1f} uV rms over 100 Hz to 100 kHz, dynamic range {dr_db:.1f} dB")
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "noise_tt.png", dpi=100)
+    plt.close(figure)
+
+    rows = [("output_noise_27c", noise_uv, "uV rms"), ("dynamic_range_27c", dr_db, "dB")]
+    rows += [(f"noise_share_{name}", shares[f"{name}_share_pct"], "%") for name in noise_shares.GROUPS]
+    return rows
+
+
+# loop gain of op2 and op4 on skin, tian's method
+def loop_plot(header_path, netlist_path, folder):
+    os.environ["SIGNOFF_HEADER"] = str(header_path)
+    os.environ["SIGNOFF_NETLIST"] = str(netlist_path)
+
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(5, 4), sharex=True)
+    rows = []
+    for amplifier in ("op2", "op4"):
+        result = f"loop_{amplifier}.txt"
+        deck = loop.deck(amplifier, "normal", ROOT).replace(loop.LOOP_GAIN, result)
+        run(deck, folder, f"loop_{amplifier}", (result,))
+        gain = loop.read_loop_gain(folder / result)
+        figures = loop.loop_figures(gain)
+        gain = loop.referred(gain)
+        unity = loop.crossings(gain, 0, 1)[-1][0]
+        frequency, decibels, degrees = numpy.array(gain).T
+        label = f"{amplifier.upper()}, {unity / 1e6:.2f} MHz, margin {figures['pm_deg']:.1f} degrees"
+        magnitude.semilogx(frequency, decibels, label=label)
+        phase.semilogx(frequency, degrees)
+        rows += [
+            (f"{amplifier}_loop_gain_10k", figures["lg10k_db"], "dB"),
+            (f"{amplifier}_unity_gain_frequency", unity / 1e6, "MHz"),
+            (f"{amplifier}_phase_margin", figures["pm_deg"], "degrees"),
+        ]
+    magnitude.axhline(0, color="black", linewidth=0.8)
+    phase.axhline(-180, color="black", linewidth=0.8)
+    magnitude.set_ylabel("loop gain (dB)", fontsize=9)
+    magnitude.legend(fontsize=7)
+    style(magnitude, f"loop gain on skin, CM 3500 pF, {SOURCE}")
+    phase.set_ylabel("phase (degrees)", fontsize=9)
+    phase.set_xlabel("frequency (Hz)", fontsize=9)
+    style(phase, "")
+    phase.set_xlim(1, 1e9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "loop_tt.png", dpi=100)
+    plt.close(figure)
+    return rows
 
 
 # chain at tt, last two periods of both tissues
-def chain_plot(loop, folder, header_path):
-    deck = (ROOT / "benches" / "chain.sp").read_text()
-    title, rest = deck.split("\n", 1)
-    rest = rest.replace(".include ip/", f".include {ROOT}/ip/")
-    write = "linearize v(outa) v(outb) v(vmid) i(vsa) i(vsb)\nwrdata chain.txt v(outa)-v(vmid) v(outb)-v(vmid)\nquit\n"
-    rest = rest.replace("linearize v(outa) v(outb) v(vmid) i(vsa) i(vsb)\n", write)
-    loop.simulate(f"{title}\n.include {header_path}\n{rest}", folder, "chain")
+def chain_plot(cells, header_path, netlist_path, folder):
+    deck = bench_deck("chain", cells, header_path, netlist_path)
+    deck = after(deck, "linearize v(outa) v(outb) v(vmid) i(vsa) i(vsb)", "wrdata chain.txt v(outa)-v(vmid) v(outb)-v(vmid)\nquit\n")
+    run(deck, folder, "chain", ("chain.txt",))
 
-    data = numpy.loadtxt(folder / "chain.txt")
+    data = columns(folder / "chain.txt", 4)
     time, deviation_1500, deviation_3500 = data[:, 0], data[:, 1], data[:, 3]
     window = time >= time[-1] - 200e-6
     shown_us = (time[window] - time[window][0]) * 1e6
     figure, axes = plt.subplots(figsize=(5, 3))
     axes.plot(shown_us, deviation_1500[window] * 1e3, label="CM 1500 pF")
     axes.plot(shown_us, deviation_3500[window] * 1e3, label="CM 3500 pF")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("vout - vmid (mV)")
-    axes.set_title("chain at tt, schematic", fontsize=10)
-    axes.grid(True, alpha=0.3)
+    axes.set_xlabel("time (us)", fontsize=9)
+    axes.set_ylabel("vout - vmid (mV)", fontsize=9)
+    style(axes, f"chain output, {SOURCE}")
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "chain_tt.png", dpi=100)
+    plt.close(figure)
 
 
-# loop gain of op2 at tt, on skin and lifted
-def loop_plot(loop, folder, header_path):
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {ROOT}/ip/{cell}.spice\n" for cell in ("op1", "ota", "ota_summer", "ota_neutralized", "bias", "ratio_array")))
-    os.environ["SIGNOFF_HEADER"] = str(header_path)
-    os.environ["SIGNOFF_NETLIST"] = str(netlist)
-
-    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(5, 4), sharex=True)
-    for tissue, label in (("normal", "on skin, CM 3500 pF"), ("open", "electrodes lifted")):
-        deck = loop.deck("op2", tissue, ROOT).replace(loop.LOOP_GAIN, f"loop_{tissue}.txt")
-        loop.simulate(deck, folder, f"loop_{tissue}")
-        data = numpy.loadtxt(folder / f"loop_{tissue}.txt")
-        frequency = data[:, 0]
-        magnitude.semilogx(frequency, data[:, 1], label=label)
-        phase.semilogx(frequency, data[:, 3])
-    magnitude.axhline(0, color="grey", linewidth=0.5)
-    magnitude.set_ylabel("loop gain (dB)")
-    magnitude.set_title("OP2 loop at tt, schematic", fontsize=10)
-    magnitude.legend(fontsize=8)
-    phase.set_ylabel("phase (degrees)")
-    phase.set_xlabel("frequency (Hz)")
-    for axes in (magnitude, phase):
-        axes.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "loop_op2_tt.png", dpi=100)
+def write_figures(rows):
+    lines = [f"Generated by doc/plots.py (make plots) from the cmrr, noise and loop benches' decks, {SOURCE} (1.8 V, 27 C)."]
+    lines += [f"{name} = {value:.4g} {unit}" for name, value, unit in rows]
+    FIGURES.write_text("\n".join(lines) + "\n")
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("extracted", type=Path, help="folder of the drawn cells' extracted netlists")
+    args = parser.parse_args()
+
+    config, corner = configuration()
     with tempfile.TemporaryDirectory() as name:
         folder = Path(name)
-        header_path = header(folder)
-        loop = load_loop_bench()
-        chain_plot(loop, folder, header_path)
-        loop_plot(loop, folder, header_path)
+        header_path = header(config, corner, folder)
+        netlist_path, cells = netlist(config, args.extracted.resolve(), folder)
+        rows = cmrr_plot(cells, header_path, netlist_path, folder)
+        rows += noise_plot(cells, header_path, netlist_path, folder)
+        rows += loop_plot(header_path, netlist_path, folder)
+        chain_plot(cells, header_path, netlist_path, folder)
+    write_figures(rows)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"plots failed: {error}", file=sys.stderr)
+        sys.exit(1)

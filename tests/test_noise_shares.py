@@ -88,6 +88,22 @@ class Shares(unittest.TestCase):
         with self.assertRaises(ValueError):
             self.read(raw(vectors()).replace("Values:\n 0\t", "Values:\n 0\tgarbled "))
 
+    def test_densities_group_at_each_frequency(self):
+        names = ["frequency", "onoise.m.xdut.xop2.xmn1.msky130_fd_pr__nfet_01v8", "onoise_r.xdut.xr4f.rbody"]
+        lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real", "No. Variables: 3", "No. Points: 2", "Variables:"]
+        lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+        lines += ["Values:", " 0\t100", "\t3e-6", "\t1e-6", " 1\t1000", "\t2e-6", "\t1e-6"]
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "spectrum.raw"
+            path.write_text("\n".join(lines) + "\n")
+            vectors = noise_shares.read_points(path)
+            with self.assertRaises(ValueError):
+                noise_shares.read_raw(path)
+        self.assertEqual(vectors["frequency"], [100, 1000])
+        power, _ = noise_shares.powers({name: values[1] for name, values in vectors.items()}, "onoise")
+        self.assertAlmostEqual(power["op2"] * 1e12, 4, places=6)
+        self.assertAlmostEqual(power["resistor"] * 1e12, 1, places=6)
+
     def test_no_device_vectors_fails(self):
         with self.assertRaises(ValueError):
             self.read(raw({"onoise_total": 1e-6, "inoise_total": 1.0}))

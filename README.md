@@ -53,7 +53,7 @@ The main job runs the chain at the typical corner and prints THD and sensitivity
 
     make test
 
-`make plots` draws the datasheet's curves at tt on the schematics and needs matplotlib from PyPI. `make layout_images` draws the pictures of the layouts with KLayout. `make mismatch` runs the trim, cmrr and neutral benches with 100 mismatch samples, longer than CI allows, and its results are recorded in the datasheet.
+`make plots` extracts OP1 from its layout and draws the datasheet's curves at tt from the benches' decks, with the figures read from those runs in `doc/plots_tt.txt`. It needs matplotlib from PyPI. `make layout_images` draws the pictures of the layouts with KLayout. `make mismatch` runs the trim, cmrr and neutral benches with 100 mismatch samples, longer than CI allows, and its results are recorded in the datasheet.
 
 `.ci/run` installs what the tests use and runs `make test`. It needs make, python3, ngspice, rsync, Magic, Netgen and KLayout, which it installs from the distribution where they are missing. A CI run took about 15 minutes on 8 cores.
 
