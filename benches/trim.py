@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mamdera.tester import MID_CODE, trim_code
+from mamdera.tester import MID_CODE, read_phasor, trim_code
 
 TESTER_OHMS = (8e3, 100e3)
 PHASOR_FILES = ("h_low.txt", "h_high.txt")
@@ -143,19 +143,8 @@ def control(script):
     return "\n".join(lines)
 
 
-def read_phasor(path):
-    if not path.is_file():
-        raise ValueError(f"{path.name} was not written")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) != 1 or len(rows[0]) != 3:
-        raise ValueError(f"{path.name} does not hold one complex point: {rows}")
-    frequency, real, imaginary = (float(value) for value in rows[0])
-    if frequency != 10e3:
-        raise ValueError(f"{path.name} is at {frequency} Hz")
-    return complex(real, imaginary)
-
-
 def solve(folder):
+    # the code is clamped here, so the trim_range row still judges the ideal code beyond the range
     h_low, h_high = (read_phasor(folder / name) for name in PHASOR_FILES)
     return trim_code(h_low, h_high, *TESTER_OHMS)
 

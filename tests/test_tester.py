@@ -1,9 +1,11 @@
 import math
+import subprocess
 import sys
 import unittest
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from mamdera.tester import CODE_STEP, MID_CODE, trim_code
 
@@ -15,6 +17,8 @@ OMEGA = 2 * math.pi * 10e3
 R_LOW = 8e3
 R_HIGH = 100e3
 TOLERANCE = 5e-4
+
+CASES = Path("tests") / "cases"
 
 
 def response(rt, gain, r4a=50e3, r4b=50e3, c4f=C4F):
@@ -83,12 +87,16 @@ class Refused(unittest.TestCase):
         self.high = response(R_HIGH, gain)
 
     def test_swapped_resistors(self):
-        with self.assertRaises(ValueError):
+        with self.assertRaisesRegex(ValueError, "swapped"):
             trim_code(self.high, self.low, R_LOW, R_HIGH)
 
     def test_inverted_reference(self):
-        with self.assertRaises(ValueError):
+        with self.assertRaisesRegex(ValueError, "inverted"):
             trim_code(-self.low, -self.high, R_LOW, R_HIGH)
+
+    def test_swapped_and_inverted(self):
+        with self.assertRaisesRegex(ValueError, "swapped"):
+            trim_code(-self.high, -self.low, R_LOW, R_HIGH)
 
     def test_missing_measurement(self):
         with self.assertRaises(ValueError):
@@ -118,6 +126,89 @@ class ResistorTolerance(unittest.TestCase):
                     trim = trim_code(low, high, R_LOW, R_HIGH)
                     self.assertLessEqual(abs(trim.code - nominal.code), 1)
 
+
+def tester(*arguments):
+    return subprocess.run([sys.executable, "-m", "mamdera.tester", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+class Command(unittest.TestCase):
+    # response() at 8 and 100 kOhm with gain_for(44.7), typed to 13 digits
+    LOW = CASES / "tester_code45_low.txt"
+    HIGH = CASES / "tester_code45_high.txt"
+
+    def assertRefused(self, result, status, reason, *paths):
+        self.assertEqual(result.returncode, status, result.stderr)
+        self.assertEqual(result.stdout, "")
+        lines = result.stderr.splitlines()
+        self.assertEqual(len(lines), 1, result.stderr)
+        self.assertRegex(lines[0], reason)
+        for path in paths:
+            self.assertIn(str(path), lines[0])
+
+    def test_known_code(self):
+        # the feed-through over the procedure's weight is (g - 1)/2.5e-4 = 12.7 - 0.8j, so the
+        # ideal code is 44.7 and the code 45
+        result = tester(self.LOW, self.HIGH)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stdout.splitlines(), ["code = 45", "ideal_code = 44.7000"])
+        self.assertEqual(result.stderr, "")
+
+    def test_swapped_files(self):
+        self.assertRefused(tester(self.HIGH, self.LOW), 2, "so the two are swapped$", self.HIGH, self.LOW)
+
+    def test_inverted_reference(self):
+        # the code 45 files negated
+        low = CASES / "tester_inverted_low.txt"
+        high = CASES / "tester_inverted_high.txt"
+        self.assertRefused(tester(low, high), 2, "not negative, so the reference is inverted$", low, high)
+
+    def test_missing_file(self):
+        absent = CASES / "tester_absent.txt"
+        self.assertFalse((ROOT / absent).exists())
+        self.assertRefused(tester(absent, self.HIGH), 2, "no such file$", absent)
+        self.assertRefused(tester(self.LOW, absent), 2, "no such file$", absent)
+
+    def test_unreadable_file(self):
+        self.assertRefused(tester(CASES, self.HIGH), 2, "cannot be read", CASES)
+
+    def test_unparsed_line(self):
+        for name, reason in (("tester_two_fields.txt", "found 2 fields"),
+                             ("tester_not_a_number.txt", "expected three numbers"),
+                             ("tester_empty.txt", "found 0 lines"),
+                             ("tester_two_lines.txt", "found 2 lines")):
+            path = CASES / name
+            with self.subTest(name=name):
+                self.assertRefused(tester(self.LOW, path), 2, reason, path)
+                self.assertRefused(tester(path, self.HIGH), 2, reason, path)
+
+    def test_wrong_frequency(self):
+        # the code 45 high point written at 100 kHz
+        path = CASES / "tester_wrong_frequency.txt"
+        self.assertRefused(tester(self.LOW, path), 2, "taken at 100000 Hz, expected 10000 Hz$", path)
+
+    def test_not_finite(self):
+        for name in ("tester_nan.txt", "tester_infinite.txt"):
+            path = CASES / name
+            with self.subTest(name=name):
+                self.assertRefused(tester(self.LOW, path), 2, "a value is not finite", path)
+
+    def test_above_trim_range(self):
+        # response() with gain_for(70.2), which trim_code clamps to 63
+        low = CASES / "tester_above_range_low.txt"
+        high = CASES / "tester_above_range_high.txt"
+        self.assertRefused(tester(low, high), 3, "ideal code 70.2000 is outside the trim range 0 to 63$", low, high)
+
+    def test_below_trim_range(self):
+        # response() with gain_for(-5.4), which trim_code clamps to 0
+        low = CASES / "tester_below_range_low.txt"
+        high = CASES / "tester_below_range_high.txt"
+        self.assertRefused(tester(low, high), 3, "ideal code -5.4000 is outside the trim range 0 to 63$", low, high)
+
+    def test_one_file_is_a_usage_error(self):
+        result = tester(self.LOW)
+        self.assertEqual(result.returncode, 2)
+        self.assertEqual(result.stdout, "")
 
 if __name__ == "__main__":
     unittest.main()

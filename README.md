@@ -53,6 +53,12 @@ The main job runs the chain at the typical corner and prints THD and sensitivity
 
     make test
 
+The tester procedure takes the two phasor files that the tester writes at code 32, the first with the 8 kOhm tester resistor and the second with the 100 kOhm one. Each holds one line, `frequency real imaginary`, in the form that ngspice's `wrdata` writes:
+
+    python3 -m mamdera.tester h_low.txt h_high.txt
+
+It prints the code and the ideal code before rounding (`code = 45` and `ideal_code = 44.7000`) and exits with 0. A missing, unreadable or unparsed file, a frequency other than 10 kHz, a value that is not finite, swapped files or an inverted reference end it with status 2 and a one-line reason on standard error that names the files involved. An ideal code outside the trim range 0 to 63 is never clamped and ends it with status 3. The trim bench reads its files with the same procedure.
+
 `make plots` draws the datasheet's curves at tt on the schematics and needs matplotlib from PyPI. `make layout_images` draws the pictures of the layouts with KLayout. `make mismatch` runs the trim, cmrr and neutral benches with 100 mismatch samples, longer than CI allows, and its results are recorded in the datasheet.
 
 `.ci/run` installs what the tests use and runs `make test`. It needs make, python3, ngspice, rsync, Magic, Netgen and KLayout, which it installs from the distribution where they are missing. A CI run took about 15 minutes on 8 cores.
@@ -66,5 +72,5 @@ The main job runs the chain at the typical corner and prints THD and sensitivity
 | benches/ | ngspice decks and the command benches for loops and trim |
 | mamdera/ | the production tester procedure |
 | signoff/ | the configurations, the copy of the specification's limits, and the pending list |
-| tests/ | unit tests, with the decks they use in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | unit tests, with the decks and tester files they use in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review and failure log, the datasheet's pictures and the scripts that draw them |
