@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test unit signoff pending chain array layout layout_images plots mismatch clean
+.PHONY: test unit signoff pending chain array layout layout_images plots mismatch records clean
 
 # unit tests, every configuration whole, then the open items
 test: unit layout signoff pending
@@ -55,6 +55,27 @@ plots: layout
 # longer than CI allows, results recorded in doc/datasheet.rst
 mismatch:
 	signoff sim signoff/mamdera.toml trim cmrr neutral --samples 100 -j 8 --out build/mismatch
+
+# The model's records, longer than CI allows, recorded in doc/datasheet.rst. The model bench
+# runs at the trim bench's corners, the array's spread comes from 100 mismatch samples at tt,
+# and the trim yield draws 10000 times at each corner. The two plots need matplotlib.
+RECORDS = build/records
+RECORD_CORNERS = tt ss_cold ff_cold
+records: layout
+	rm -rf $(RECORDS)
+	signoff sim signoff/mamdera.toml model --corner tt,ss_cold,ff_cold -j 3 --out $(RECORDS)/model
+	signoff sim signoff/review.toml model_spread --corner tt --samples 100 -j 8 --out $(RECORDS)/spread
+	( echo "# written by make records: python3 -m mamdera.records fit, model and transistors at tt"; \
+	  python3 -m mamdera.records fit $(RECORDS)/model/spec/model/tt/model_parameters.txt \
+	    $(RECORDS)/model/spec/model/tt/transistor_points.txt --tables $(RECORDS) ) > doc/model_fit_tt.txt
+	echo "# written by make records: python3 -m mamdera.records yield, 10000 model draws a corner" > doc/trim_yield.txt
+	for corner in $(RECORD_CORNERS); do \
+	  echo "corner = $$corner" >> doc/trim_yield.txt; \
+	  python3 -m mamdera.records yield $(RECORDS)/model/spec/model/$$corner/model_parameters.txt \
+	    $(RECORDS)/spread/spec/model_spread/tt_sample_*/block_spread.txt --table $(RECORDS)/trim_yield_$$corner.txt \
+	    >> doc/trim_yield.txt || exit 1; \
+	done
+	python3 doc/record_plots.py $(RECORDS)
 
 clean:
 	rm -rf build

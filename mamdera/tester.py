@@ -20,6 +20,10 @@ R4B = 50e3
 C4F = 53.2e-12
 U_WEIGHT = (R4F / R4B) / complex(1, 2 * math.pi * TEST_FREQUENCY * R4F * C4F)
 
+# OP2's feedback network, whose small phase the transimpedance carries besides the pole's
+RF2 = 5.73e3
+CF2 = 10e-12
+
 # wrdata prints the frequency in exponent form, so it is compared within this fraction
 FREQUENCY_TOLERANCE = 1e-9
 
@@ -113,8 +117,13 @@ def trim_code(h_low, h_high, r_low=8e3, r_high=100e3, u_weight=U_WEIGHT, step=CO
     if b.real >= 0:
         raise ValueError(f"transimpedance {b.real:.4g} Ohm is not negative, so the reference is inverted")
 
-    # A = (-R4f/R4a + g R4f/R4b) times the pole, and each code step lowers g by step
-    ideal_code = MID_CODE + (a / (u_weight * step)).real
+    # A = (-R4f/R4a + g R4f/R4b) times the pole, and each code step lowers g by step.
+    # The electrode capacitance adds a feed-through in quadrature, which stays out of the real
+    # part only if the weight's phase is the pole's own. The pole moves by several degrees over
+    # the corners of the resistors and capacitors, so its phase is read from B, which carries it.
+    pole_phase = cmath.phase(-b) + math.atan(2 * math.pi * TEST_FREQUENCY * RF2 * CF2)
+    weight = abs(u_weight) * cmath.exp(1j * pole_phase)
+    ideal_code = MID_CODE + (a / (weight * step)).real
     code = min(max(math.floor(ideal_code + 0.5), 0), LAST_CODE)
     return Trim(code, ideal_code, a, b)
 
