@@ -61,10 +61,11 @@ mismatch:
 # and the trim yield draws 10000 times at each corner. The two plots need matplotlib.
 RECORDS = build/records
 RECORD_CORNERS = tt ss_cold ff_cold
+RECORD_JOBS ?= 8
 records: layout
 	rm -rf $(RECORDS)
 	signoff sim signoff/mamdera.toml model --corner tt,ss_cold,ff_cold -j 3 --out $(RECORDS)/model
-	signoff sim signoff/review.toml model_spread --corner tt --samples 100 -j 8 --out $(RECORDS)/spread
+	signoff sim signoff/review.toml model_spread --corner tt --samples 100 -j $(RECORD_JOBS) --out $(RECORDS)/spread
 	( echo "# written by make records: python3 -m mamdera.records fit, model and transistors at tt"; \
 	  python3 -m mamdera.records fit $(RECORDS)/model/spec/model/tt/model_parameters.txt \
 	    $(RECORDS)/model/spec/model/tt/transistor_points.txt --tables $(RECORDS) ) > doc/model_fit_tt.txt

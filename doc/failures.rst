@@ -137,3 +137,13 @@ Sequencing deck that stalled
 ----------------------------
 
 The sequencing deck with three macros (vmid first, ibias late and vmid late) ran for more than 20 minutes at ss_hot in one CI run, while each case alone took 12 s. The cases share one time step, and the slowest one sets it for all. The vmid-late case is now the deck benches/vmid_late.sp, with a normal start as its reference, and the sequencing deck keeps its first two cases.
+
+Tester procedure off by two codes at the slow corner
+----------------------------------------------------
+
+The first model runs found the tester procedure two codes away from the null at ss_cold. The procedure divided the feed-through by a fixed weight, R4f/R4b with the summer's pole at its design value of 14 degrees. The electrode capacitance adds a feed-through in quadrature of about 0.36 %, which stays out of the real part only when the weight has the pole's own phase, and at ss_cold R4f and C4f are both high and the pole turns by 17 degrees. The model gave an ideal code of 29.03 where OP1's gain equals R4b/R4a at 30.99, a gain error after trim of 0.05 % with perfect matching. The weight now takes its phase from the measured transimpedance, which carries the same pole. The model then gives 31.25, and the trim bench's worst gain error after trim over 20 seeds at tt, ss_cold and ff_cold fell from 0.132 % to 0.094 % (``signoff sim signoff/mamdera.toml trim``, OP1 extracted).
+
+Model fits of the amplifiers
+----------------------------
+
+The first fit took each amplifier's dominant pole from its -3 dB point and its second pole from the phase at unity gain. OP2's gain has a slow doublet near 100 Hz, so the -3 dB point gave a gain at 10 kHz 15 % low. OP1's nulling zero leaves its phase at unity gain above -90 degrees, so no second pole could be fitted. The dominant pole now gives the measured gain at 10 kHz, on the -20 dB per decade slope, and the second pole is where the phase falls 45 degrees beyond the dominant pole, searched while the gain stays above 0.1 and does not rise. OP1 has none in that band, and the model takes it as one pole.

@@ -1,6 +1,6 @@
 # Mamdera
 
-Mamdera is a skin-impedance front end for a wearable dermatology sensor, built as a hard macro on SKY130 from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 devices. It drives a pair of electrodes with an excitation and its inverted copy, carries the tissue current through the feedback resistors of two amplifiers and sums their outputs so that the excitation cancels. The output is vmid minus 8.6 kOhm times the tissue current, about 56 uV for each picofarad of membrane capacitance. The amplifiers are two-stage folded-cascode OTAs in three cells, and OP1's has its tail capacitance neutralized to extend its CMRR bandwidth. A 6-bit trim, set once in production by the tester procedure in `mamdera/tester.py`, matches OP1's inverting gain to the summer.
+Mamdera is a skin-impedance front end for a wearable dermatology sensor, built as a hard macro on SKY130 from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 devices. It drives a pair of electrodes with an excitation and its inverted copy, carries the tissue current through the feedback resistors of two amplifiers and sums their outputs so that the excitation cancels. The output is vmid minus 8.6 kOhm times the tissue current, about 56 uV for each picofarad of membrane capacitance. The amplifiers are two-stage folded-cascode OTAs in three cells, and OP1's has its tail capacitance neutralized to extend its CMRR bandwidth. A 6-bit trim, set once in production by the tester procedure in `mamdera/tester.py`, matches OP1's inverting gain to the summer. A Python model of the macro, `mamdera/model.py`, takes its parameters from block runs at each corner and agrees with the transistors within the specification's 1 %. The macro holds no synthesised logic, since the trim pins are static and drive transistor inverters inside the array, so it has no logic bench and no OpenROAD flow.
 
 ```
  vin ─┬────────────────────► OP2 (+)     OP2 (-) ─ ela ── electrode A
@@ -57,9 +57,9 @@ The tester procedure takes the two phasor files that the tester writes at code 3
 
     python3 -m mamdera.tester h_low.txt h_high.txt
 
-It prints the code and the ideal code before rounding (`code = 45` and `ideal_code = 44.7000`) and exits with 0. A missing, unreadable or unparsed file, a frequency other than 10 kHz, a value that is not finite, swapped files or an inverted reference end it with status 2 and a one-line reason on standard error that names the files involved. An ideal code outside the trim range 0 to 63 is never clamped and ends it with status 3. The trim bench reads its files with the same procedure.
+It prints the code and the ideal code before rounding (`code = 45` and `ideal_code = 44.7001`) and exits with 0. A missing, unreadable or unparsed file, a frequency other than 10 kHz, a value that is not finite, swapped files or an inverted reference end it with status 2 and a one-line reason on standard error that names the files involved. An ideal code outside the trim range 0 to 63 is never clamped and ends it with status 3. The trim bench reads its files with the same procedure.
 
-`make plots` extracts OP1 from its layout and draws the datasheet's curves at tt from the benches' decks, with the figures read from those runs in `doc/plots_tt.txt`. It needs matplotlib from PyPI. `make layout_images` draws the pictures of the layouts with KLayout. `make mismatch` runs the trim, cmrr and neutral benches with 100 mismatch samples, longer than CI allows, and its results are recorded in the datasheet.
+`make records` runs the model bench at tt, ss_cold and ff_cold and the spread of OP1's array over 100 mismatch samples at tt, then writes the model's records: the output against CM (`doc/model_fit_tt.txt`) and the trim yield of 10000 model draws at each of those corners (`doc/trim_yield.txt`), with their two plots. It takes about 15 minutes on 8 cores and needs matplotlib. `make plots` extracts OP1 from its layout and draws the datasheet's curves at tt from the benches' decks, with the figures read from those runs in `doc/plots_tt.txt`. It needs matplotlib from PyPI. `make layout_images` draws the pictures of the layouts with KLayout. `make mismatch` runs the trim, cmrr and neutral benches with 100 mismatch samples, longer than CI allows, and its results are recorded in the datasheet.
 
 `.ci/run` installs what the tests use and runs `make test`. It needs make, python3, ngspice, rsync, Magic, Netgen and KLayout, which it installs from the distribution where they are missing. A CI run took about 15 minutes on 8 cores.
 
@@ -69,8 +69,8 @@ It prints the code and the ideal code before rounding (`code = 45` and `ideal_co
 |---|---|
 | ip/ | the blocks as hand-written SPICE subcircuits, and the script that types out the ratio array |
 | layout/ | Magic scripts that draw ratio_array, ota_neutralized and op1 into build/layout/ (`make layout`) |
-| benches/ | ngspice decks and the command benches for loops and trim |
-| mamdera/ | the production tester procedure |
+| benches/ | ngspice decks and the command benches for loops, trim and the model |
+| mamdera/ | the production tester procedure, the model of the macro, its fits and its records |
 | signoff/ | the configurations, the copy of the specification's limits, and the pending list |
 | tests/ | unit tests, with the decks and tester files they use in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review and failure log, the datasheet's pictures and the scripts that draw them |
