@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test unit signoff pending chain array layout layout_images plots mismatch clean
+.PHONY: test unit signoff pending chain array layout layout_images plots pins mismatch clean
 
 # unit tests, every configuration whole, then the open items
 test: unit layout signoff pending
@@ -51,6 +51,11 @@ layout_images: layout
 plots: layout
 	signoff extract signoff/op1.toml op1 --to build/plots
 	python3 doc/plots.py build/plots
+
+# every pin's levels and currents at the four corners with OP1 extracted, written to doc/pins.txt
+pins: layout
+	signoff extract signoff/op1.toml op1 --to build/pins
+	python3 benches/pins.py build/pins
 
 # longer than CI allows, results recorded in doc/datasheet.rst
 mismatch:
