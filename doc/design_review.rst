@@ -95,7 +95,7 @@ The plan of the macro was reviewed before any design work, by working concrete c
    * - FC4
      - After an overload that holds the first-stage output low for more than about 10 us, the AC-coupled sink gate came back high and was pulled down at 100 pA, leaving each output stage near 0.25 mA for milliseconds.
      - degrades power and recovery
-     - A replica of the sink at 1/38 of its width detects more than about five times the quiescent current and closes a second tie of the sink gate to its mirror, held for about 100 us. A sequencing case with vmid 50 us late checks settling, the DC tissue current and the supply current after recovery.
+     - A replica of the sink at 1/38 of its width detects more than about ten times the quiescent current in OP2 and OP3 (five times in OP1 and OP4) and closes a second tie of the sink gate to its mirror, held for about 100 us. A sequencing case with vmid 50 us late checks settling, the DC tissue current and the supply current after recovery.
      - sequencing bench, rows vmid_late_settling, vmid_late_tissue_current and vmid_late_supply
    * - FC5
      - The start-up rows saw only the outputs reach vmid. The neutralizer's gate sat behind a teraohm pseudo-resistor that neither settled in the start-up time nor held at 70 C.

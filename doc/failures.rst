@@ -147,3 +147,8 @@ Model fits of the amplifiers
 ----------------------------
 
 The first fit took each amplifier's dominant pole from its -3 dB point and its second pole from the phase at unity gain. OP2's gain has a slow doublet near 100 Hz, so the -3 dB point gave a gain at 10 kHz 15 % low. OP1's nulling zero leaves its phase at unity gain above -90 degrees, so no second pole could be fitted. The dominant pole now gives the measured gain at 10 kHz, on the -20 dB per decade slope, and the second pole is where the phase falls 45 degrees beyond the dominant pole, searched while the gain stays above 0.1 and does not rise. OP1 has none in that band, and the model takes it as one pole.
+
+Overload tie tripped by the signal
+----------------------------------
+
+The pin characterisation (``make pins``) found THD of -18.8 dBc at vout with 150 mV peak excitation at ff_cold and 200 mV at tt, where 100 mV gave -87 and -90 dBc. At CM 3500 pF the tissue current and R4a's current reach about 68 uA at 150 mV, and OP2's and OP3's sinks carry that on top of their 16 uA. Their overload ties, set to trip at about five times the quiescent current, closed and held the sink gates at their mirror for 100 us, so the sinks could not follow the signal. The tie in ``ota`` now compares the replica with four copies of the PMOS reference in place of two, which trips at about ten times the quiescent current. The same runs then give -86.7 dBc at 150 mV and -87.8 dBc at 200 mV at ff_cold and -84.8 dBc at 200 mV at tt, and the vmid-late overload is still caught (vmid_late bench, every corner: settling 24.1 us, tissue current 96.5 uA, supply within 0.9 % of a normal start). OP1 and OP4 carry small load currents and keep the tie at five times.

@@ -98,14 +98,17 @@ XMT2 tie_gate tie_gate ib2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 a
 XMT1 ib2 tie_gate g2 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * overload tie
-* A replica of the sink at 1/38 of its width outruns a copy of the pmos reference only
-* above about five times the quiescent current. It then lifts rearm, which closes a
+* A replica of the sink at 1/38 of its width outruns four copies of the pmos reference
+* only above about ten times the quiescent current. It then lifts rearm, which closes a
 * second tie of the sink gate to its mirror and holds it for about 100 us after the
 * overload has gone. Without it an overload that couples the sink gate high leaves the
 * output stage at about 0.25 mA for milliseconds, because the stack pulls down at 100 pA.
 XML1 overload g2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XML2a overload pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML2b overload pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Two copies tripped at 150 mV peak excitation at ff_cold, on the tissue current alone.
+XML2c overload pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML2d overload pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML3 rearm overload vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCR rearm vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XML5 rearm rearm rearm_middle vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
