@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from mamdera import fit
 from mamdera.model import (DRIFT_FIELDS, EXCITATION_V, FREQUENCY_HZ, MID_CODE, Amplifier, Macro, Tissue,
                            read_parameters, write_parameters)
+from trim import trim_sources
 
 PARAMETER_FILE = "model_parameters.txt"
 SPREAD_FILE = "block_spread.txt"
@@ -45,14 +46,6 @@ class BenchError(RuntimeError):
 
 def drift_name(vdd, temp):
     return f"op1_drift_{round(vdd * 100)}_{temp}_pct"
-
-
-def trim_sources(code, vdd):
-    lines = []
-    for index in range(6):
-        lines.append(f"vtrim{index} trim_source{index} 0 {vdd * ((code >> index) & 1)}")
-        lines.append(f"rtrim{index} trim_source{index} t{index} 1k")
-    return "\n".join(lines)
 
 
 def bias_fixture():

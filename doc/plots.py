@@ -3,7 +3,6 @@ import os
 import re
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -16,10 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import loop
 import noise_shares
+from corners import bench_deck, header, netlist
+from corners import configuration as corner_configuration
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "sky130A" / "libs.tech"
-CONFIG = ROOT / "signoff" / "mamdera.toml"
 CORNER = "tt"
 SOURCE = "OP1 extracted, tt"
 FIGURES = ROOT / "doc" / "plots_tt.txt"
@@ -30,68 +28,12 @@ CMRR_FREQUENCY = 20e3
 
 
 def configuration():
-    """The models configuration and its corner, as signoff reads them."""
-    with open(CONFIG, "rb") as file:
-        config = tomllib.load(file)
-    with open(ROOT / config["include"], "rb") as file:
-        limits = tomllib.load(file)
-    corners = [corner for corner in limits["corner"] if corner["name"] == CORNER]
-    if len(corners) != 1:
-        raise RuntimeError(f"expected one corner {CORNER} in {config['include']}, found {len(corners)}")
-    return config, corners[0]
-
-
-def header(config, corner, folder):
-    """The corner's models, temperature and supply, and the configuration's own includes.
-
-    Without mismatch, signoff's header for a corner of typical resistors and capacitors
-    holds the same model files as the kit's .lib section of that process.
-    """
-    if "res" in corner or "cap" in corner:
-        raise RuntimeError(f"corner {corner['name']} sets resistors or capacitors, which the kit's .lib sections do not")
-    lines = [
-        f"* {corner['name']}, {corner['vdd']} V, {corner['temp']} C",
-        f".lib {KIT}/combined/sky130.lib.spice {corner['process']}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-    ]
-    for include in config["spice"]["include"]:
-        lines.append(f'.include "{ROOT / include.replace("$PDK_ROOT", str(PDK_ROOT))}"')
-    path = folder / "header.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def netlist(config, extracted, folder):
-    """The library's cells, each drawn one from its extracted netlist and the rest from their schematics."""
-    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
-    cells = config["library"]["cells"]
-    parts = []
-    for cell in cells:
-        if cell in drawn:
-            path = extracted / f"{cell}.spice"
-            if not path.is_file():
-                raise RuntimeError(f"{path} is missing; make plots extracts it")
-        else:
-            path = ROOT / config["library"]["schematic"].format(cell=cell)
-        parts.append(f"* {cell}\n" + path.read_text())
-    path = folder / "cells.spice"
-    path.write_text("\n".join(parts))
-    return path, set(cells)
-
-
-def bench_deck(name, cells, header_path, netlist_path):
-    """A committed deck as signoff runs it: its cells come from the netlist, other blocks from ip/."""
-    title, body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
-    lines = [title, f".include {header_path}", f".include {netlist_path}"]
-    for line in body.splitlines():
-        fields = line.split()
-        if fields[:1] == [".include"]:
-            if Path(fields[1]).stem in cells:
-                continue
-            line = f".include {ROOT / fields[1]}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+    """The models configuration and its tt corner, as signoff reads them."""
+    config, corners = corner_configuration()
+    matching = [corner for corner in corners if corner["name"] == CORNER]
+    if len(matching) != 1:
+        raise RuntimeError(f"expected one corner {CORNER} in {config['include']}, found {len(matching)}")
+    return config, matching[0]
 
 
 def after(deck, anchor, addition):
