@@ -7,29 +7,101 @@ Mamdera is a skin-impedance front end for a wearable dermatology sensor, a hard 
 
 A 53 pF capacitor across OP4's 75 kOhm feedback resistor places a pole at 40 kHz, which limits the band of the output noise and lowers the output amplitude at 10 kHz by 0.26 dB.
 
-The four amplifiers are two-stage folded cascodes with an NMOS input pair in weak inversion, Miller compensation with a nulling resistor and a push-pull output stage. They come in three cells. ``ota`` serves OP2 and OP3, ``ota_summer`` serves OP4 with twice the first-stage current and its own compensation, and ``ota_neutralized`` serves OP1. The tail cascode of OP1's amplifier is neutralized by an auxiliary device biased at I_K, which returns part of the cascode's gate-drain current into its source to extend the CMRR bandwidth. A bias block mirrors the 5 uA ibias into the bias currents of each amplifier (ib1, ib2, and ibk for OP1 alone). OP1 inverts the excitation through a common-centroid resistor array that also holds OP4's two input resistors and a 6-bit trim of OP1's gain.
+The four amplifiers are two-stage folded cascodes with an NMOS input pair in weak inversion, Miller compensation with a nulling resistor and a push-pull output stage. They come in three cells. ``ota`` serves OP2 and OP3, ``ota_summer`` serves OP4 with twice the first-stage current and its own compensation, and ``ota_neutralized`` serves OP1. The tail cascode of OP1's amplifier is neutralized by an auxiliary device biased at I_K, which returns part of the cascode's gate-drain current into its source to extend the CMRR bandwidth. A bias block mirrors the 5 uA ibias into the bias currents of each amplifier (ib1, ib2, and ibk for OP1 alone). OP1 inverts the excitation through a common-centroid resistor array that also holds OP4's two input resistors and a 6-bit trim of OP1's gain. The macro holds no clocked or synthesised logic. The trim pins are static and drive transistor inverters inside the array.
 
-Every figure below names the run that made it. Unless a figure says otherwise it comes from one run of ``.ci/run`` (``signoff run`` on ``signoff/mamdera.toml``, ``signoff/review.toml`` and ``signoff/op1.toml``), in which OP1 is simulated from the netlist that Magic extracts from its layout and the bias bank and OP2 to OP4 from their schematics with estimated wire loads between blocks. The curves drawn by ``make plots`` come from the same benches' decks at tt with OP1 extracted, and the figures read from those runs are in ``doc/plots_tt.txt``, which the same script writes. The Python model has not been built.
+Every figure below names the run that made it and its source. "Extracted" marks a run in which OP1 is simulated from the netlist that Magic extracts from its layout, and the bias bank and OP2 to OP4 from their schematics with estimated wire loads between blocks. Every bench of the project runs so. "Model" marks a figure of the Python model, whose parameters come from block runs at the same corner. Unless a figure says otherwise it comes from one run of ``.ci/run``, which runs ``signoff run`` on ``signoff/mamdera.toml``, ``signoff/review.toml`` and ``signoff/op1.toml``. signoff's report calls such a run "on the schematic" because not every block is drawn. The curves drawn by ``make plots`` come from the same benches' decks at tt, and the figures read from those runs are in ``doc/plots_tt.txt``.
 
 Pins
 ----
 
-=========== ========= ==================================================================
-pin         direction function
-=========== ========= ==================================================================
-vdd, vss    supply    1.62 to 1.98 V, 0 to 70 C
-vin         input     excitation, vmid plus 100 mV peak at 10 kHz from a 50 Ohm source
-vmid        input     mid-rail reference, 0.9 V at every supply
-ibias       input     5 uA bias current, sunk by the macro
-ela, elb    analog    electrodes A and B, the inverting inputs of OP2 and OP3
-vout        output    vmid minus 8.6 kOhm times the tissue current, for a 5 pF load
-t0 to t5    input     static gain-trim code of OP1, CMOS levels, t5 the most significant
-=========== ========= ==================================================================
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - type
+     - direction
+     - allowed range
+     - function and measured figures
+   * - vdd
+     - supply
+     - input
+     - 1.62 to 1.98 V
+     - 182.7 uA at tt at the operating point, ibias not counted, 175.2 to 190.7 uA over the corners
+   * - vss
+     - ground
+     - input
+     - 0 V
+     - substrate and the sources of every NMOS device
+   * - ibias
+     - analog current
+     - input, sunk by the macro
+     - 5 uA, tested from 4.5 to 5.5 uA
+     - bias of the whole macro, the pin sits at 0.624 to 0.664 V with 5 uA over the corners
+   * - vmid
+     - analog reference
+     - input
+     - 0.80 to 1.00 V tested, 0.9 V nominal, never above vdd in use
+     - mid-rail reference of every signal, draws below 1 nA, and the vout amplitude moves by at most 0.007 % over the tested range
+   * - vin
+     - analog
+     - input
+     - vmid plus up to 150 mV peak at 10 kHz at 1.62 V, 100 mV nominal
+     - excitation, loaded by OP1's input resistor of 42.4 to 57.9 kOhm to its summing node and 0.56 to 0.71 pF
+   * - ela, elb
+     - analog
+     - output, the inverting inputs of OP2 and OP3
+     - held at vin and at its inverse, DC at vmid
+     - electrodes A and B, for the tissue between them and 10 pF each to vss, and they keep vmid when lifted
+   * - vout
+     - analog
+     - output
+     - vmid plus and minus 0.52 V at 1.62 V, 0.55 V at ff_cold, 0.80 V at tt, with THD at most -60 dBc
+     - vmid minus 8.6 kOhm times the tissue current, for a 5 pF load
+   * - t0 to t5
+     - CMOS static
+     - input
+     - 0 V to vdd, switching at 0.77 to 0.93 V
+     - gain-trim code of OP1, t5 the most significant, input current below 1 pA
+
+The figures come from ``make pins`` (``doc/pins.txt``, extracted, every corner, no mismatch).
+
+Default conditions
+------------------
+
+Every figure assumes the conditions below unless it names others. They are the fixture of every bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - value
+   * - supply vdd
+     - 1.8 V at tt, 1.62 V at ss_cold and ss_hot, 1.98 V at ff_cold
+   * - temperature
+     - 27 C at tt, 0 C at ss_cold and ff_cold, 70 C at ss_hot
+   * - process, resistors and capacitors
+     - typical at tt, slow and high at ss_cold and ss_hot, fast and low at ff_cold
+   * - vmid
+     - 0.9 V through 100 Ohm
+   * - ibias
+     - 5 uA from vdd
+   * - excitation
+     - vin at vmid plus 100 mV peak at 10 kHz, from a 50 Ohm generator
+   * - tissue between ela and elb
+     - R1 of 2 kOhm in series with RE of 8 kOhm parallel to CM, CM of 1500 and 3500 pF, 2500 pF for the model's agreement
+   * - electrode load
+     - 10 pF from each of ela and elb to vss
+   * - output load
+     - 5 pF from vout to vss
+   * - trim code
+     - 32 (t5 high), each pin driven through 1 kOhm, the trimmed code where a figure says so
+   * - power-up
+     - vdd, vmid and ibias ramp together in 10 us in every transient, and nothing starts from an operating point
 
 Operation
 ---------
 
-The tissue is modelled as R1 of 2 kOhm in series with RE of 8 kOhm parallel to the membrane capacitance CM. At 10 kHz and 100 mV peak excitation, a CM of 1500 pF gives about 25 uA of tissue current and 0.21 V peak at vout, and 3500 pF gives about 38 uA and 0.33 V peak. The change of the output amplitude with CM is the sensitivity, 56.35 uV/pF at tt (chain bench, schematic). The tissue current stays far below the 350 uA safety limit.
+The tissue is modelled as R1 of 2 kOhm in series with RE of 8 kOhm parallel to the membrane capacitance CM. At 10 kHz and 100 mV peak excitation, a CM of 1500 pF gives about 25 uA of tissue current and 0.21 V peak at vout, and 3500 pF gives about 38 uA and 0.33 V peak. The change of the output amplitude with CM is the sensitivity, 56.35 uV/pF at tt (chain bench, extracted). The tissue current stays far below the 350 uA safety limit.
 
 .. figure:: chain_tt.png
 
@@ -37,28 +109,134 @@ The tissue is modelled as R1 of 2 kOhm in series with RE of 8 kOhm parallel to t
 
 Each electrode carries 10 pF to vss. Cf2 and Cf3 of 10 pF across Rf2 and Rf3 place a zero near the pole that this capacitance makes with the tissue, so OP2 and OP3 stay stable on skin and with the electrodes lifted, when both become followers. At 3500 pF and ss_hot, x swings 337 mV from vmid (chain deck at ss_hot with x's peak added, schematic).
 
+The largest excitation that keeps THD at vout within -60 dBc at CM 3500 pF is 150 mV peak at ss_cold and ss_hot, where the output swing at 1.62 V sets it, 200 mV at ff_cold and 250 mV at tt (``make pins``, extracted, in steps of 50 mV). At 100 mV the same runs give -86.8 to -94.7 dBc.
+
+The output amplitude is not a straight line in CM, because the tissue current follows the inverse of the magnitude of Zt. From 500 to 5000 pF at tt the best straight line has a slope of 54.5 uV/pF and leaves a worst residual of 15.4 mV at 500 pF, 6.6 % of the output's span, and the phase of -vout moves from -3.8 to 26.2 degrees (``make records``, model). The transistor points agree with the model within 0.10 % over the whole range.
+
+.. figure:: vout_cm_tt.png
+
+   vout amplitude at 10 kHz against CM at tt, from the model with its parameters from the tt block runs, its best straight line, and the transistor points of the model bench (extracted), drawn by ``make records``.
+
 Characteristics
 ---------------
 
-The worst value is over the corners tt (1.80 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, 0 and 70 C, resistors and capacitors high) and ff_cold (ff, 1.98 V, 0 C, low). Rows with 20 seeds are the worst of 20 mismatch samples at each corner.
+The worst value is over the corners tt (1.80 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, 0 and 70 C, resistors and capacitors high) and ff_cold (ff, 1.98 V, 0 C, low). Rows with 20 seeds are the worst of 20 mismatch samples at each corner. The source column names the bench, each run with OP1 extracted, and the model's row compares the model with the macro.
 
-=================================== ============ ============ ============ ============ ==================
-parameter                           tt           ss_cold      ss_hot       ff_cold      specification
-=================================== ============ ============ ============ ============ ==================
-THD at vout, CM 1500 pF (dBc)       -94.2        -99.1        -96.5        -91.0        at most -60
-THD at vout, CM 3500 pF (dBc)       -88.9        -95.2        -92.0        -86.1        at most -60
-sensitivity (uV/pF)                 56.35                                               at least 40 at tt
-proportionality error (%)           0.027        0.031        0.031        0.021        at most 1
-dynamic range, 27 and 70 C (dB)     67.9, 67.2                                          at least 66 at tt
-OTA CMRR at 20 kHz, 20 seeds (dB)   67.6         68.7         67.1         67.3         at least 60
-CMRR bandwidth ratio                1.00         1.02         1.00         0.99         at least 2.5, stretch
-neutralizer margin, 20 seeds        1.36         1.32         1.39         1.35         at least 1.2
-DC loop gain, worst loop (dB)       91.3 (OP2)   92.8 (OP2)   91.2 (OP2)   89.4 (OP2)   at least 80
-loop gain at 10 kHz, worst (dB)     43.5 (OP4)   43.3 (OP4)   41.9 (OP4)   44.9 (OP4)   at least 40
-phase margin, worst loop (degrees)  68.4 (OP4)   76.2 (OP4)   75.6 (OP4)   59.6 (OP4)   at least 55
-start-up settling (us)              1.8          6.0          3.3          1.4          at most 100
-quiescent power (uW)                340.6                                               at most 400 at tt
-=================================== ============ ============ ============ ============ ==================
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - specification
+     - source
+   * - THD at vout, CM 1500 pF (dBc)
+     - -94.2
+     - -99.1
+     - -96.5
+     - -91.0
+     - at most -60
+     - chain bench, extracted
+   * - THD at vout, CM 3500 pF (dBc)
+     - -88.9
+     - -95.2
+     - -92.0
+     - -86.1
+     - at most -60
+     - chain bench, extracted
+   * - sensitivity (uV/pF)
+     - 56.35
+     -
+     -
+     -
+     - at least 40 at tt
+     - chain bench, extracted
+   * - proportionality error (%)
+     - 0.027
+     - 0.031
+     - 0.031
+     - 0.021
+     - at most 1
+     - chain bench, extracted
+   * - dynamic range, 27 and 70 C (dB)
+     - 67.9, 67.2
+     -
+     -
+     -
+     - at least 66 at tt
+     - noise bench, extracted, .noise estimate
+   * - OTA CMRR at 20 kHz, 20 seeds (dB)
+     - 67.6
+     - 68.7
+     - 67.1
+     - 67.2
+     - at least 60
+     - cmrr bench, extracted
+   * - CMRR bandwidth ratio
+     - 1.00
+     - 1.02
+     - 1.00
+     - 0.99
+     - at least 2.5, stretch
+     - cmrr bench, extracted
+   * - neutralizer margin, 20 seeds
+     - 1.36
+     - 1.32
+     - 1.39
+     - 1.35
+     - at least 1.2
+     - neutral bench, extracted
+   * - DC loop gain, worst loop (dB)
+     - 91.3 (OP2)
+     - 92.8 (OP2)
+     - 91.2 (OP2)
+     - 89.4 (OP2)
+     - at least 80
+     - loop benches, extracted
+   * - loop gain at 10 kHz, worst (dB)
+     - 43.5 (OP4)
+     - 43.3 (OP4)
+     - 41.9 (OP4)
+     - 44.9 (OP4)
+     - at least 40
+     - loop benches, extracted
+   * - phase margin, worst loop (degrees)
+     - 68.4 (OP4)
+     - 76.2 (OP4)
+     - 75.6 (OP4)
+     - 59.6 (OP4)
+     - at least 55
+     - loop benches, extracted
+   * - start-up settling (us)
+     - 1.8
+     - 6.0
+     - 3.3
+     - 1.4
+     - at most 100
+     - startup bench, extracted
+   * - OP1 gain error after trim, 20 seeds (%)
+     - 0.091
+     - 0.094
+     -
+     - 0.090
+     - at most 0.2
+     - trim bench, extracted
+   * - quiescent power (uW)
+     - 340.6
+     -
+     -
+     -
+     - at most 400 at tt
+     - power bench, extracted
+   * - model against transistors (%)
+     - 0.096
+     - 0.082
+     - 0.086
+     - 0.107
+     - at most 1
+     - model bench, model and extracted
 
 The report of each configuration, ``build/signoff/NAME/spec/table.md``, gives the least and greatest value of each row.
 
@@ -99,12 +277,49 @@ latch ratio                                     1.50    1.46    1.52    1.50
 
 Over 20 seeds the latch ratio is at least 1.32 (ss_cold), against the specification's 1.2, and the tail capacitance ratio at least 2.59 (ff_cold). A kick of 1 pC into the tail at the chosen I_K moves it by 43 to 49 mV and leaves less than 0.004 % of that after 30 us (kick bench, every corner).
 
+Power-up and sequencing
+-----------------------
+
+vdd, vmid and ibias may ramp together, and the macro settles within 6.0 us of vdd reaching 90 % (startup bench at ss_cold, excitation held at vmid). The supply current at the end of that bench is 189.2 uA at tt, within 0.1 % of the power bench's figure, so no block is left in a wrong bias state.
+
+The p-well of the trim switches is tied to vmid through 100 kOhm, so vmid arriving 50 us before vdd draws at most 7.8 uA from vmid, and the macro settles within 5.3 us after vdd arrives. With ibias arriving 50 us after vdd it settles within 3.2 us after ibias. These are the worst of the four corners in the sequencing bench of ``signoff/review.toml``.
+
+When vmid arrives 50 us after vdd and ibias with vin already at 0.9 V, OP1 and OP3 saturate and OP2 drives DC through the tissue, at most 96.5 uA (ss_cold), under a third of the 350 uA tissue-current limit. The overload couples each output stage's sink gate high. Every amplifier therefore has an overload tie: a replica of its sink at 1/38 of the width lifts a hold node when the sink carries more than about ten times its quiescent current in OP2 and OP3, and five times in OP1 and OP4, whose loads draw little current. The hold node closes a second tie of the sink gate to its mirror for about 100 us. The macro settles within 24.1 us of vmid arriving, and 300 us later the supply current is within 1 % of a normal start (vmid_late bench, every corner). The tie stays open in normal operation up to the largest excitation given under operation.
+
 Gain trim
 ---------
 
 OP1's gain must match the ratio R4b/R4a for the excitation to cancel at vout. Rf1 is 126 units of the array against 125 for Rin1, so code 0 gives a gain 0.8 % high, code 32 about unity and code 63 0.8 % low, in steps of about 0.025 %. The ladder steers its legs into OP1's summing node or to vmid, and both throws sit at vmid potential, so the switch on-resistance changes no ratio to first order.
 
-In production, an 8 kOhm and then a 100 kOhm resistor (0.05 %, four-wire) replace the tissue at 27 C and 1.8 V with the code at 32. The tester measures the output phasor referred to the excitation at 10 kHz for each resistor. The two points separate the excitation feed-through from the transimpedance, and ``mamdera/tester.py`` returns the code that nulls the feed-through. It refuses a missing or non-numeric measurement and a transimpedance of the wrong sign. The tester resistors keep x, y and vout within 243 mV of vmid (tester_points bench of ``signoff sim signoff/review.toml`` at tt).
+In production, an 8 kOhm and then a 100 kOhm resistor (0.05 %, four-wire) replace the tissue at 27 C and 1.8 V with the code at 32. The tester measures the output phasor referred to the excitation, (vout - vmid)/(vin - vmid), at 10 kHz for each resistor. The response is H = A + B/Rt, so the two points separate the excitation feed-through A from the transimpedance B. The procedure returns the code that nulls the real part of A taken against OP4's weight for u, which sets OP1's gain to R4b/R4a. The weight's phase is read from B, which carries the same summer pole, so the quadrature feed-through of the electrode capacitance stays out of the code at every corner of the resistors and capacitors. The tester resistors keep x, y and vout within 243 mV of vmid (tester_points bench of ``signoff/review.toml`` at tt, extracted).
+
+Tester procedure
+~~~~~~~~~~~~~~~~
+
+The procedure runs as ``python3 -m mamdera.tester LOW HIGH``. LOW and HIGH are the files that the tester writes at code 32 with the 8 kOhm and the 100 kOhm resistor, each holding one line of frequency, real part and imaginary part of (vout - vmid)/(vin - vmid). It prints the code and the ideal code before rounding and exits with status 0. Input that cannot be used, and an ideal code outside the trim range, stop it with a one-line reason on standard error and the status below. An ideal code outside the range is never clamped. The trim bench runs the same procedure inside ngspice and reads its files with the same reader.
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - exit status
+   * - file missing or unreadable
+     - 2
+   * - line not parsed (field count, not a number, empty file, more than one line)
+     - 2
+   * - frequency other than 10 kHz
+     - 2
+   * - value not finite (nan, inf)
+     - 2
+   * - files swapped (the 8 kOhm point not larger than the 100 kOhm point)
+     - 2
+   * - reference inverted (transimpedance not negative)
+     - 2
+   * - ideal code outside the trim range 0 to 63
+     - 3
+
+Trim figures
+~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -112,22 +327,65 @@ In production, an 8 kOhm and then a 100 kOhm resistor (0.05 %, four-wire) replac
    * - trim figure, 20 seeds at tt, ss_cold and ff_cold
      - value
      - specification
+     - source
    * - gain error after trim, worst
-     - 0.132 % (ss_cold)
+     - 0.094 % (ss_cold)
      - at most 0.2 %
+     - trim bench, extracted
    * - gain error before trim, largest
-     - 0.168 %
+     - 0.168 % (ss_cold)
      - reported only
+     - trim bench, extracted
    * - ideal code, mean plus and minus 3 sigma
-     - 18.9 to 44.6 over the three corners
+     - 21.8 to 43.4 over the three corners
      - within 0 to 63, stretch
+     - trim bench, extracted
 
-The gain error after trim is the worst over 1.62 and 1.98 V and 0 and 70 C with the code found at 27 C and 1.8 V, on the extracted OP1. Untrimmed, OP1's extracted gain at code 32 is 0.99989 at tt (op1_gain bench of ``signoff/op1.toml``).
+The gain error after trim is the worst over 1.62 and 1.98 V and 0 and 70 C with the code found at 27 C and 1.8 V. Untrimmed, OP1's extracted gain at code 32 is 0.99989 at tt (op1_gain bench of ``signoff/op1.toml``).
+
+Trim yield
+~~~~~~~~~~
+
+``make records`` applies the tester procedure to 10000 draws of the model at each of tt, ss_cold and ff_cold. Each draw starts from the parameters of that corner's model bench and adds normal deviations to OP1's inverting ratio at code 32, its code step, the ratio R4b/R4a and the drift of OP1's ratio at the four points of supply and temperature. Their standard deviations come from 100 mismatch samples of the model bench's block runs at tt (``signoff sim signoff/review.toml model_spread --samples 100``, extracted), and the draws are independent of each other. For each draw the model gives both tester phasors, the procedure gives the code, and the gain error after trim is the worst over the four points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - model draws, 10000 a corner
+     - tt
+     - ss_cold
+     - ff_cold
+   * - share within 0.2 % after trim
+     - 100 %
+     - 100 %
+     - 100 %
+   * - gain error after trim, median and worst
+     - 0.032 %, 0.160 %
+     - 0.032 %, 0.165 %
+     - 0.031 %, 0.173 %
+   * - gain error before trim, worst
+     - 0.258 %
+     - 0.279 %
+     - 0.258 %
+   * - ideal code, mean plus and minus 3 sigma
+     - 22.7 to 41.4
+     - 22.1 to 40.3
+     - 23.3 to 42.2
+   * - trim-range failures
+     - 0
+     - 0
+     - 0
+
+The standard deviation of R4b/R4a over the 100 samples is 0.041 %, just above the plan's budget of 0.04 %, and 0.033 % over the 20 samples that CI runs (the stretch row summer_resistor_matching of ``signoff/review.toml``). The gain error after trim stays within the specification's 0.2 % in every draw.
+
+.. figure:: trim_yield_tt.png
+
+   Gain error of OP1 after trim at tt over 10000 model draws, drawn by ``make records``.
 
 Mismatch with 100 samples
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make mismatch`` repeats the trim, cmrr and neutral benches with 100 mismatch samples at each of their corners, with OP1 extracted. It takes about 24 minutes on 8 cores. Its run on this design gave the figures below, and every row that CI judges at 20 samples held at 100.
+``make mismatch`` repeats the trim, cmrr and neutral benches with 100 mismatch samples at each of their corners, with OP1 extracted. It takes about 24 minutes on 8 cores. Its run on this design gave the figures below, and every row that CI judges at 20 samples held at 100. The trim rows come from a later run of the trim bench alone with 100 samples (``signoff sim signoff/mamdera.toml trim --samples 100``), made after the tester procedure took its weight's phase from the transimpedance. Before that change the worst gain error after trim was 0.179 % (ss_cold).
 
 .. list-table::
    :header-rows: 1
@@ -145,25 +403,188 @@ Mismatch with 100 samples
      - 2.23 (ss_hot)
      - at least 2.5 at nominal devices, project row
    * - OP1 gain error after trim, worst of 300
-     - 0.179 % (ss_cold)
+     - 0.117 % (ff_cold)
      - at most 0.2 %
    * - OP1 gain error before trim, largest of 300
-     - 0.168 %
+     - 0.168 % (ss_cold)
      - reported only
    * - ideal code, mean plus and minus 3 sigma
-     - 20.2 to 42.1 over the three corners
+     - 23.1 to 41.0 over the three corners
      - within 0 to 63, stretch
 
 The project's row on the tail capacitance ratio is judged at nominal devices, where it is at least 2.81. Over the seeds the ratio falls to 2.23, because the same draw that moves the latch away lowers the ratio, and the two rows can be met together only inside a window of the return factor.
 
-Power-up
---------
+Model
+-----
 
-vdd, vmid and ibias may ramp together, and the macro settles within 6.0 us of vdd reaching 90 % (startup bench at ss_cold, excitation held at vmid). The supply current at the end of that bench is 189.2 uA at tt, within 0.1 % of the power bench's figure, so no block is left in a wrong bias state.
+``mamdera/model.py`` is a small-signal model of the macro at any frequency. It gives vout's phasor, its noise spectrum and the output offset, and it serves the records that are too long for CI: the output against CM and the trim yield. Its parameters come from block runs at the corner being modelled, which the model bench (``benches/model.py``) makes through the same header and netlist as every other bench, with OP1 extracted. Nothing in it is typed in from an earlier run.
 
-The p-well of the trim switches is tied to vmid through 100 kOhm, so vmid arriving 50 us before vdd draws at most 7.8 uA from vmid, and the macro settles within 5.3 us after vdd arrives. With ibias arriving 50 us after vdd it settles within 3.2 us after ibias. These are the worst of the four corners in the sequencing bench of ``signoff/review.toml``.
+Each amplifier has a DC gain A0, a dominant pole p1 and a second pole p2, an input offset, a common-mode error and an input noise density::
 
-When vmid arrives 50 us after vdd and ibias with vin already at 0.9 V, OP1 and OP3 saturate and OP2 drives DC through the tissue, at most 90.6 uA (ss_cold), a quarter of the 350 uA tissue-current limit. The overload couples each output stage's sink gate high. Every amplifier therefore has an overload tie: a replica of its sink at 1/38 of the width lifts a hold node when the sink carries more than about five times its quiescent current, and the hold node closes a second tie of the sink gate to its mirror for about 100 us. The macro settles within 24 us of vmid arriving, and 300 us later the supply current is within 4 % of a normal start (vmid_late bench, every corner).
+   A(f)   = A0 / ((1 + jf/p1) (1 + jf/p2))
+   out    = A(f) (vd + eps(f) vc),   eps(f) = (1 + jf/fc) / CMRR0
+   S(f)   = w^2 (1 + fk/f)
+
+OP1 is modelled as a block, the inverter with its array: u = -r (1 - s (code - 32)) vin / (1 + (1 + r)/A1), with r its inverting ratio at code 32 and s the step of one code. The common-mode error of OP1's amplifier has two parts, the mirror path and the tail capacitance C_T' that the common mode sees, eps(f) = eps0 + jf (eps0/fm + k C_T'), so the same parameters give the CMRR with I_K on (C_T' of 61 fF at tt) and off (179 fF). The tissue is Zt = R1 + RE/(1 + jw RE CM). Eight node equations close the chain: vin behind the 50 Ohm generator and OP1's input resistor, OP1, OP2 and electrode a, OP3 and electrode b, OP4 and its summing node with R4a, R4b and R4f || C4f. The noise spectrum adds each source's density times its transfer to vout squared: the four amplifiers' input noise, the thermal noise of Rf2, Rf3, R4a, R4b, R4f, the generator and the tissue.
+
+The model bench makes these block runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block run
+     - parameters
+   * - OP2, OP3 and OP4 as followers from one bias bank, each loaded as in the macro, driven once at the input and once inside the feedback
+     - A0, p1, p2, CMRR0 and fc from the differential and common-mode gains solved at the amplifier's pins; the offset from the operating point; w and fk from ``.noise``
+   * - OP1 (extracted) with x and s4 held at vmid, at code 32, 0 and 63, with I_K on and off, at 27 C and 1.8 V and at the four points of supply and temperature
+     - OP1's amplifier at its own pins (vmid, s1, u), r, s, its input resistance, R4a and R4b from the current into s4, the drift of r, the CMRR parts, OP1's input noise
+   * - OP1's amplifier with both inputs bootstrapped to the tail, at 500 kHz
+     - C_T' with I_K on and off
+   * - Rf2, Cf2, Rf3, Cf3, R4f and C4f alone, from their lines in ``ip/mamdera.spice``
+     - the feedback networks
+   * - the macro on transistors at CM from 500 to 5000 pF
+     - the comparison
+
+p1 is the pole that gives the measured gain at 10 kHz, on the -20 dB per decade slope. p2 is where the phase has fallen 45 degrees beyond the dominant pole, searched while the gain stays above 0.1 and does not rise. OP1's nulling zero cancels its second pole in that band, so OP1's p2 is infinite and the model takes it as one pole. OP1's input noise includes its array's resistors.
+
+Agreement
+~~~~~~~~~
+
+The model bench compares the model's vout amplitude at 10 kHz with CM at 2500 pF against the macro's at the same corner, which is the specification's row on the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model (mV)
+     - transistors (mV)
+     - error
+     - worst error, 500 to 5000 pF
+   * - tt
+     - 260.39
+     - 260.64
+     - 0.096 %
+     - 0.098 %
+   * - ss_cold
+     - 284.15
+     - 284.39
+     - 0.082 %
+     - 0.085 %
+   * - ss_hot
+     - 293.66
+     - 293.91
+     - 0.086 %
+     - 0.091 %
+   * - ff_cold
+     - 225.14
+     - 225.38
+     - 0.107 %
+     - 0.107 %
+
+Each is the amplitude of vout from vmid at 10 kHz and CM 2500 pF (model bench, CI run). The specification allows 1 %.
+
+The same runs give the model's dynamic range at tt and 27 C as 67.86 dB against the noise bench's 67.9 dB, and its CMRR of OP1's amplifier at 20 kHz equals the block run's by construction.
+
+Parameters at tt
+~~~~~~~~~~~~~~~~
+
+The amplifiers' parameters at tt and 27 C, from the model bench in the CI run. OP1's are those of its amplifier at its own pins, with its offset and noise referred to the input of the OP1 block, array included. OP1's fc is its mirror path's corner. With no mismatch the offsets are systematic only, and OP2 to OP4 read the same 2.3 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - OP1
+     - OP2
+     - OP3
+     - OP4
+   * - DC gain A0 (dB)
+     - 99.0
+     - 88.2
+     - 89.1
+     - 108.9
+   * - dominant pole p1 (Hz)
+     - 41.6
+     - 132.7
+     - 122.3
+     - 20.7
+   * - second pole p2 (MHz)
+     - none
+     - 13.02
+     - 12.91
+     - 1.93
+   * - unity-gain frequency (MHz), from A0 p1 p2
+     - 3.71
+     - 3.31
+     - 3.38
+     - 3.08
+   * - input offset (uV)
+     - -15.9
+     - 2.3
+     - 2.3
+     - 2.3
+   * - CMRR0 (dB)
+     - 100.7
+     - 143.1
+     - 143.2
+     - 143.2
+   * - CMRR corner fc (Hz)
+     - 533
+     - 445
+     - 441
+     - 440
+   * - white noise w (nV/rtHz)
+     - 118.3
+     - 39.0
+     - 39.0
+     - 27.6
+   * - flicker corner fk (kHz)
+     - 17.77
+     - 7.53
+     - 7.53
+     - 7.53
+
+The passive and trim parameters at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - Rf2 and Rf3
+     - 5729.3 Ohm
+   * - Cf2 and Cf3
+     - 10.011 pF
+   * - R4a, R4b
+     - 50006.2 and 50006.1 Ohm
+   * - R4f, C4f
+     - 75012.5 Ohm, 53.236 pF
+   * - OP1 inverting ratio r at code 32
+     - 0.999990
+   * - OP1 code step s
+     - 0.02483 %
+   * - OP1 input resistance
+     - 49998 Ohm
+   * - OP1 tail capacitance C_T', I_K on and off
+     - 61.3 and 179.3 fF
+   * - OP1 tail coefficient k
+     - -1.66e-13 per fF
+   * - OP1 ratio drift at 1.62 V, 0 and 70 C
+     - +0.0010 and +0.0054 %
+   * - OP1 ratio drift at 1.98 V, 0 and 70 C
+     - -0.0024 and +0.0030 %
+
+The model bench writes these to ``model_parameters.txt`` in its run folder. ``mamdera.model.read_parameters`` refuses a file with a missing, repeated, unknown or garbled value. The tail coefficient is negative and small at every corner: at OP1's pins the CMRR is set by the mirror path, and I_K moves the CMRR at 20 kHz by about 0.01 dB.
+
+Output against CM
+~~~~~~~~~~~~~~~~~
+
+The output-against-CM record (Operation) takes the model at tt from 500 to 5000 pF in 100 pF steps with the transistor points of the model bench, and ``doc/model_fit_tt.txt`` holds its figures.
+
+Planted fault
+~~~~~~~~~~~~~
+
+The fault summer_miller_halved of ``signoff/mamdera.toml`` types OP4's three Miller capacitor units as 26 by 13 um in place of 26 by 26 um. In the model it moves OP4's dominant pole from 20.7 to 41.1 Hz and its second pole from 1.93 to 1.57 MHz at tt, which doubles OP4's gain at 10 kHz from 579 to 1148 (model bench with the patch applied, tt). The model still agrees with the transistors, within 0.095 %, because it follows the circuit. The fault is caught by OP4's loop bench, whose phase margin falls to 33.1, 41.3, 41.4 and 23.5 degrees at tt, ss_cold, ss_hot and ff_cold against the specification's 55 (``signoff sim signoff/mamdera.toml loop_op4`` with the patch applied, each corner), and CI runs it at every corner.
 
 Layout
 ------
@@ -249,4 +670,4 @@ The noise bench prints these shares as op1_share_pct to op4_share_pct, resistor_
 Open items
 ----------
 
-The open items are listed in ``signoff/pending``. They are the Python model with its agreement row and its planted fault, and the CMRR bandwidth ratio (a stretch row, about 1.0 against 2.5).
+The open items are listed in ``signoff/pending``. The only one is the CMRR bandwidth ratio, a stretch row at about 1.0 against 2.5, for the reason given under characteristics.

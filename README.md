@@ -15,7 +15,7 @@ Mamdera is a skin-impedance front end for a wearable dermatology sensor, built a
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone, that is `signoff run` on `signoff/mamdera.toml` (the specification's rows), `signoff/op1.toml` (OP1's layout) and `signoff/review.toml` (the project's own rows). Each is the worst over the corners tt, ss_cold, ss_hot and ff_cold, and over 20 mismatch seeds where a seed count is given. Every bench simulates transistors: OP1 from the netlist that Magic extracts from its layout, and the bias bank and the amplifiers OP2 to OP4 from their schematics with estimated wire loads between blocks. signoff's report calls such a run "on the schematic", because not every block is drawn. The model has not been built.
+The figures below come from one run of `.ci/run` in a clean clone, that is `signoff run` on `signoff/mamdera.toml` (the specification's rows), `signoff/op1.toml` (OP1's layout) and `signoff/review.toml` (the project's own rows). Each is the worst over the corners tt, ss_cold, ss_hot and ff_cold, and over 20 mismatch seeds where a seed count is given. Every bench simulates transistors: OP1 from the netlist that Magic extracts from its layout, and the bias bank and the amplifiers OP2 to OP4 from their schematics with estimated wire loads between blocks. signoff's report calls such a run "on the schematic", because not every block is drawn. The model's row compares the Python model, with its parameters from block runs at the same corner, against the macro on transistors.
 
 | row | figure | limit | worst corner | source |
 |---|---|---|---|---|
@@ -31,17 +31,17 @@ The figures below come from one run of `.ci/run` in a clean clone, that is `sign
 | loop gain at 10 kHz, worst loop | 41.9 dB (OP4) | at least 40 dB | ss_hot | OP1 extracted |
 | phase margin, worst loop | 59.6 degrees (OP4) | at least 55 degrees | ff_cold | OP1 extracted |
 | start-up settling | 6.0 us | at most 100 us | ss_cold | OP1 extracted |
-| OP1 gain error after trim, 20 seeds | 0.132 % | at most 0.2 % | ss_cold | OP1 extracted |
+| OP1 gain error after trim, 20 seeds | 0.094 % | at most 0.2 % | ss_cold | OP1 extracted |
 | quiescent power at tt | 340.6 uW | at most 400 uW | tt | OP1 extracted |
-| model against transistors | not built | at most 1 % | | |
+| model against transistors | 0.107 % | at most 1 % | ff_cold | model and OP1 extracted |
 | OP1's inverting gain at code 32 | 0.99989 | 0.99 to 1.01 | tt | extracted |
 | tail capacitance ratio of the neutralizer | 2.81 | at least 2.5 | ss_hot | OP1 extracted, project row |
 
-OP1 passes DRC (Magic's full rules and the kit's KLayout deck) and LVS with 425 devices and 17 ports. Both planted faults, a missing via in OP1's layout and a mistyped gate diode in its neutralizer, were caught in the same run. The open items, with their reasons, are listed in `signoff/pending` and printed at the end of every test run. The datasheet is `doc/datasheet.rst`, the review of the plan is `doc/design_review.rst` and the failures met in design are in `doc/failures.rst`.
+OP1 passes DRC (Magic's full rules and the kit's KLayout deck) and LVS with 425 devices and 17 ports. The three planted faults, a missing via in OP1's layout, a mistyped gate diode in its neutralizer and a halved Miller capacitor in OP4, which moves the model's OP4, were caught in the same run. The open items, with their reasons, are listed in `signoff/pending` and printed at the end of every test run. The datasheet is `doc/datasheet.rst`, the review of the plan is `doc/design_review.rst` and the failures met in design are in `doc/failures.rst`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list. In this release `signoff/op1.toml` and `signoff/review.toml` end SIGNOFF PASS and `signoff/mamdera.toml` ends SIGNOFF OPEN, with only the model's row open.
+The project needs `signoff`, the sign-off command installed on the design machines, and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list. In this release all three configurations, `signoff/mamdera.toml`, `signoff/op1.toml` and `signoff/review.toml`, end SIGNOFF PASS. The CMRR bandwidth ratio, a stretch row that gates nothing, is missed and stays on the pending list.
 
 ## Use
 
@@ -59,7 +59,7 @@ The tester procedure takes the two phasor files that the tester writes at code 3
 
 It prints the code and the ideal code before rounding (`code = 45` and `ideal_code = 44.7001`) and exits with 0. A missing, unreadable or unparsed file, a frequency other than 10 kHz, a value that is not finite, swapped files or an inverted reference end it with status 2 and a one-line reason on standard error that names the files involved. An ideal code outside the trim range 0 to 63 is never clamped and ends it with status 3. The trim bench reads its files with the same procedure.
 
-`make records` runs the model bench at tt, ss_cold and ff_cold and the spread of OP1's array over 100 mismatch samples at tt, then writes the model's records: the output against CM (`doc/model_fit_tt.txt`) and the trim yield of 10000 model draws at each of those corners (`doc/trim_yield.txt`), with their two plots. It takes about 15 minutes on 8 cores and needs matplotlib. `make plots` extracts OP1 from its layout and draws the datasheet's curves at tt from the benches' decks, with the figures read from those runs in `doc/plots_tt.txt`. It needs matplotlib from PyPI. `make layout_images` draws the pictures of the layouts with KLayout. `make mismatch` runs the trim, cmrr and neutral benches with 100 mismatch samples, longer than CI allows, and its results are recorded in the datasheet.
+`make records` runs the model bench at tt, ss_cold and ff_cold and the spread of OP1's array over 100 mismatch samples at tt, then writes the model's records: the output against CM (`doc/model_fit_tt.txt`) and the trim yield of 10000 model draws at each of those corners (`doc/trim_yield.txt`), with their two plots. It took about 12 minutes with six runs at a time (`make records RECORD_JOBS=6`) and needs matplotlib. `make plots` extracts OP1 from its layout and draws the datasheet's curves at tt from the benches' decks, with the figures read from those runs in `doc/plots_tt.txt`. It needs matplotlib from PyPI. `make pins` measures each pin's levels, currents and ranges and the output swing at the four corners with OP1 extracted, and writes `doc/pins.txt`, from which the datasheet's pin table comes. `make layout_images` draws the pictures of the layouts with KLayout. `make mismatch` runs the trim, cmrr and neutral benches with 100 mismatch samples, longer than CI allows, and its results are recorded in the datasheet.
 
 `.ci/run` installs what the tests use and runs `make test`. It needs make, python3, ngspice, rsync, Magic, Netgen and KLayout, which it installs from the distribution where they are missing. A CI run took about 15 minutes on 8 cores.
 
