@@ -282,7 +282,7 @@ Power-up and sequencing
 
 vdd, vmid and ibias may ramp together, and the macro settles within 6.0 us of vdd reaching 90 % (startup bench at ss_cold, excitation held at vmid). The supply current at the end of that bench is 189.2 uA at tt, within 0.1 % of the power bench's figure, so no block is left in a wrong bias state.
 
-The p-well of the trim switches is tied to vmid through 100 kOhm, so vmid arriving 50 us before vdd draws at most 7.8 uA from vmid, and the macro settles within 5.3 us after vdd arrives. With ibias arriving 50 us after vdd it settles within 3.2 us after ibias. These are the worst of the four corners in the sequencing bench of ``signoff/review.toml``.
+The p-well of the trim switches is tied to vmid through 100 kOhm, so vmid arriving 50 us before vdd draws at most 7.8 uA from vmid, and the macro settles within 4.8 us after vdd arrives. With ibias arriving 50 us after vdd it settles within 2.9 us after ibias. These are the worst of the four corners in the sequencing bench of ``signoff/review.toml``.
 
 When vmid arrives 50 us after vdd and ibias with vin already at 0.9 V, OP1 and OP3 saturate and OP2 drives DC through the tissue, at most 96.5 uA (ss_cold), under a third of the 350 uA tissue-current limit. The overload couples each output stage's sink gate high. Every amplifier therefore has an overload tie: a replica of its sink at 1/38 of the width lifts a hold node when the sink carries more than about ten times its quiescent current in OP2 and OP3, and five times in OP1 and OP4, whose loads draw little current. The hold node closes a second tie of the sink gate to its mirror for about 100 us. The macro settles within 24.1 us of vmid arriving, and 300 us later the supply current is within 1 % of a normal start (vmid_late bench, every corner). The tie stays open in normal operation up to the largest excitation given under operation.
 
