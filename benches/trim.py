@@ -7,9 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mamdera.tester import MID_CODE, read_phasor, trim_code
+from mamdera.tester import MID_CODE, TESTER_OHMS, read_phasor, trim_code
 
-TESTER_OHMS = (8e3, 100e3)
 PHASOR_FILES = ("h_low.txt", "h_high.txt")
 
 # This bench overrides the corner's temperature and supply: the header's .temp and vdd are

@@ -8,12 +8,11 @@ from pathlib import Path
 from mamdera.fit import FitError, straight_line
 from mamdera.model import (DRIFT_FIELDS, FREQUENCY_HZ, Macro, ParameterError, Tissue, phase_degrees,
                            read_parameters)
-from mamdera.tester import LAST_CODE, trim_code
+from mamdera.tester import TESTER_OHMS, trim_code, within_trim_range
 
 CM_LOW_PF = 500
 CM_HIGH_PF = 5000
 CM_STEP_PF = 100
-TESTER_OHMS = (8e3, 100e3)
 GAIN_LIMIT_PCT = 0.2
 
 # parameters that mismatch moves, each drawn from the spread of the block runs
@@ -90,7 +89,7 @@ def trimmed(macro, drifts):
         phasors.append(nodes[7] / nodes[0])
     trim = trim_code(*phasors, *TESTER_OHMS)
     pretrim = abs(abs(macro.op1.gain(FREQUENCY_HZ)) - 1) * 100
-    if not 0 <= trim.ideal_code <= LAST_CODE:
+    if not within_trim_range(trim.ideal_code):
         return None, trim.ideal_code, math.inf, pretrim
     gain = abs(macro.op1.gain(FREQUENCY_HZ, trim.code))
     return trim.code, trim.ideal_code, worst_error([gain * (1 + drift / 100) for drift in drifts]), pretrim

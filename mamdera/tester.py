@@ -8,6 +8,9 @@ from typing import NamedTuple
 MID_CODE = 32
 LAST_CODE = 63
 
+# the tester resistors in place of the tissue, low and high
+TESTER_OHMS = (8e3, 100e3)
+
 # one code step lowers OP1's gain by this much
 CODE_STEP = 2.5e-4
 
@@ -93,7 +96,11 @@ def read_phasor(path):
     return complex(real, imaginary)
 
 
-def trim_code(h_low, h_high, r_low=8e3, r_high=100e3, u_weight=U_WEIGHT, step=CODE_STEP):
+def within_trim_range(ideal_code):
+    return 0 <= ideal_code <= LAST_CODE
+
+
+def trim_code(h_low, h_high, r_low=TESTER_OHMS[0], r_high=TESTER_OHMS[1], u_weight=U_WEIGHT, step=CODE_STEP):
     """Code that nulls the excitation feed-through at vout, clamped to the trim range.
 
     h_low and h_high are (vout - vmid)/(vin - vmid) at 10 kHz, taken at the mid code
@@ -136,7 +143,7 @@ def production_trim(low_path, high_path):
         trim = trim_code(h_low, h_high)
     except ValueError as error:
         raise ValueError(f"{low_path} and {high_path}: {error}") from None
-    if not 0 <= trim.ideal_code <= LAST_CODE:
+    if not within_trim_range(trim.ideal_code):
         raise TrimRangeError(f"{low_path} and {high_path}: ideal code {trim.ideal_code:.4f} "
                              f"is outside the trim range 0 to {LAST_CODE}")
     return trim
