@@ -21,7 +21,12 @@ FIGURES = ("dc_db", "lg10k_db", "pm_deg", "gm_db")
 LOOP_GAIN = "loop_gain.txt"
 
 
-def break_loop(netlist, instance):
+def loop_probes(net):
+    """Tian's probes between the amplifier's output, now loop_break, and the net it drove."""
+    return [f"vprobe {net} loop_break dc 0 ac 1", f"iprobe 0 {net} dc 0 ac 0"]
+
+
+def break_loop(netlist, instance, probes=loop_probes):
     lines = netlist.splitlines()
     for number, line in enumerate(lines):
         fields = line.split()
@@ -29,13 +34,12 @@ def break_loop(netlist, instance):
             net = fields[OTA_OUTPUT]
             fields[OTA_OUTPUT] = "loop_break"
             lines[number] = " ".join(fields)
-            lines.insert(number + 1, f"vprobe {net} loop_break dc 0 ac 1")
-            lines.insert(number + 2, f"iprobe 0 {net} dc 0 ac 0")
+            lines[number + 1:number + 1] = probes(net)
             return "\n".join(lines) + "\n"
     raise ValueError(f"instance {instance} not found")
 
 
-def break_extracted(subcircuit):
+def break_extracted(subcircuit, probes=loop_probes):
     """Moves the amplifier's side of OP1's output net onto the probe in a flat extraction.
 
     The amplifier's side is every transistor on the net and the nulling resistor, whose
@@ -59,7 +63,7 @@ def break_extracted(subcircuit):
     if moved == 0:
         raise ValueError(f"no device of OP1's amplifier found on {OP1_OUTPUT}")
     end = max(number for number, line in enumerate(lines) if line.lower().startswith(".ends"))
-    lines[end:end] = [f"vprobe {OP1_OUTPUT} loop_break dc 0 ac 1", f"iprobe 0 {OP1_OUTPUT} dc 0 ac 0"]
+    lines[end:end] = probes(OP1_OUTPUT)
     return "\n".join(lines) + "\n"
 
 
@@ -75,13 +79,13 @@ def subcircuit_of(netlist, name):
     raise ValueError(f"subcircuit {name} has no .ends")
 
 
-def broken_op1(netlist):
+def broken_op1(netlist, probes=loop_probes):
     """OP1 with its amplifier's output broken, from the schematic or from the drawn cell."""
     op1 = subcircuit_of(netlist, "op1")
     instances = [line.split()[0].lower() for line in op1.splitlines() if line.strip()]
     if "xamp" in instances:
-        return break_loop(op1, "xamp")
-    return break_extracted(op1)
+        return break_loop(op1, "xamp", probes)
+    return break_extracted(op1, probes)
 
 
 # Tian's method from two .ac runs: a is the load-side voltage of the voltage
