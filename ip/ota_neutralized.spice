@@ -72,11 +72,13 @@ XM4c pk g3 m4d vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.5
 * return mirror of gain four into the tail sink's drain
 * With both the auxiliary device and the cascode gate diode in weak inversion, the
 * return factor K = 4 gm4/gm6 follows the ratio of their currents over the corners.
-XP1 pk pk vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2a s pk vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2b s pk vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2c s pk vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2d s pk vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W 2 L 2 units put the pole of pk near 6 MHz, where W 4 L 4 had it at 2.4 MHz, so the
+* return keeps its phase up to the common-mode corners of a typical part near 1 MHz.
+XP1 pk pk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2a s pk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2b s pk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2c s pk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2d s pk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, weak inversion, bulk at vss to keep well junction off the tail
 * W 20 L 2 a side keeps the pair's own source-to-bulk capacitance near 100 fF, which the
@@ -96,11 +98,14 @@ XMP2c f2 pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58
 * pmos cascodes
 XMP3 o1 pc f1 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP4 o2 pc f2 vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cascoded nmos mirror, diode side on o1, long for flicker noise
+* cascoded nmos mirror, diode side on o1
+* Its pole turns the tail's common-mode current into output current, and at W 4 L 4 that
+* path set the CMRR corner of every well matched part near 10 kHz, with I_K on or off.
+* W 2.5 L 2.5 moves the pole up about 2.5 times for 0.5 dB of dynamic range.
 XMN3 o1 nc m1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4 o2 nc m2 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1 m1 o1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2 m2 o1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN1 m1 o1 vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMN2 m2 o1 vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * output stage reference
 XMB9 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

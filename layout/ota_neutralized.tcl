@@ -522,10 +522,11 @@ in_row N1
 dummy N1d1 10 2
 foreach name {XM1a XM2a XM2b XM1b} {dev $name 10 2}
 dummy N1d2 10 2
-dummy N1d3 4 4
-dev XMN1 4 4
-dev XMN2 4 4
-dummy N1d4 4 4
+dummy N1d3 2.5 2.5
+dev XMN1 2.5 2.5
+dev XMN2 2.5 2.5
+dummy N1d4 2.5 2.5
+space 6.0
 dev XMN3 2 1
 dev XMN4 2 1
 foreach {name f g} {XM1a f1 inn XM2a f2 inp XM2b f2 inp XM1b f1 inn} {
@@ -548,9 +549,11 @@ stub XMN4 r o2 up
 
 # cascodes, return mirror and output source
 in_row P2
-dummy P2d1 4 4
-foreach name {XP2a XP2b XP1 XP2c XP2d} {dev $name 4 4}
-dummy P2d2 4 4
+dummy P2d1 2 2
+foreach name {XP2a XP2b XP1 XP2c XP2d} {dev $name 2 2}
+dummy P2d2 2 2
+# the cascodes stay clear of the drops from the folding sources' row
+space 14.0
 dev XMP3 4 1
 dev XMB5 0.5 4
 dev XMP4 4 1
