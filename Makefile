@@ -9,15 +9,16 @@ test: unit layout signoff pending
 unit:
 	python3 -m unittest discover -s tests
 
-signoff:
+# every configuration simulates OP1 from, or checks, the drawn cell that make layout builds
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# the main job, the chain at the typical corner
-chain:
+# the main job, the chain at the typical corner, with OP1 extracted from its layout
+chain: layout
 	signoff sim signoff/mamdera.toml chain --corner tt --samples 0
 
 array: ip/ratio_array.spice
@@ -58,7 +59,7 @@ pins: layout
 	python3 benches/pins.py build/pins
 
 # longer than CI allows, results recorded in doc/datasheet.rst
-mismatch:
+mismatch: layout
 	signoff sim signoff/mamdera.toml trim cmrr neutral --samples 100 -j 8 --out build/mismatch
 
 # The model's records, longer than CI allows, recorded in doc/datasheet.rst. The model bench

@@ -1,8 +1,11 @@
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import ngspice
 
 # subcircuit, instance, and where its output net sits in the macro
 TARGETS = {
@@ -236,20 +239,11 @@ def deck(amplifier, tissue, root):
     )
 
 
-def simulate(deck_text, folder, name):
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / f"{name}.sp").write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {name}")
-    return result.stdout
-
-
 def run(deck_text, folder, name):
     result = folder / LOOP_GAIN
     result.unlink(missing_ok=True)
-    simulate(deck_text, folder, name)
+    ngspice.prepare(folder)
+    ngspice.simulate(folder, name, deck_text)
     return loop_figures(read_loop_gain(result))
 
 

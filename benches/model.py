@@ -1,12 +1,14 @@
+import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import cmrr
+import ngspice
 from mamdera import fit
 from mamdera.model import (DRIFT_FIELDS, EXCITATION_V, FREQUENCY_HZ, MID_CODE, Amplifier, Macro, Tissue,
                            read_parameters, write_parameters)
@@ -38,6 +40,11 @@ SWEEP = "dec 10 0.01 1g"
 TEST_TEMP = 27
 TEST_VDD = 1.8
 CHECK_POINTS = [(1.62, 0), (1.62, 70), (1.98, 0), (1.98, 70)]
+
+# OP1's common-mode error is read at the cmrr bench's frequency, and the model's form of it is
+# compared with the cmrr bench's Norton solve up to CMRR_FIT_HZ
+REJECTION_AT_HZ = cmrr.REJECTION_AT_HZ
+CMRR_FIT_HZ = 100e3
 
 
 class BenchError(RuntimeError):
@@ -97,7 +104,14 @@ def blocks_deck(header, netlist):
     ])
 
 
-def blocks_control(s1):
+def blocks_control(s1, spread=False):
+    """The control block of the blocks deck.
+
+    With spread, only the runs that the spread figures need: OP1's two excitations (for its
+    amplifier's gain at 10 kHz and r), x driven (R4a and R4b), the trim ladder (s) and the drift.
+    The followers stay in the deck and are driven as in the full bench, so OP1's runs give the
+    same figures in both; their operating point and noise runs are left out.
+    """
     sources_a = ["vinsrc"] + [f"vp_{name}" for name in FOLLOWERS]
     sources_b = ["vmidsrc", "vinsrc"] + [f"vf_{name}" for name in FOLLOWERS]
     follower_vectors = " ".join(f"v(p_{name}) v(n_{name}) v(out_{name})" for name in FOLLOWERS)
@@ -112,21 +126,22 @@ def blocks_control(s1):
     lines = [".control", "set wr_singlescale",
              "op",
              "let ik_chosen = i(vchosen)",
-             "set chosen = \"$&ik_chosen\"",
-             "wrdata dc.txt v(in) v(u) v(vmid) " + " ".join(f"v(p_{name}) v(out_{name})" for name in FOLLOWERS),
-             "alter iik dc=$chosen",
-             "",
-             "* first excitation, ik on"]
+             "set chosen = \"$&ik_chosen\""]
+    if not spread:
+        lines += ["wrdata dc.txt v(in) v(u) v(vmid) " + " ".join(f"v(p_{name}) v(out_{name})" for name in FOLLOWERS)]
+    lines += ["alter iik dc=$chosen", "", "* first excitation, ik on"]
     lines += excite(sources_a) + [f"ac {SWEEP}", f"wrdata run_a_on.txt {op1_vectors} {follower_vectors}"]
     lines += quiet(sources_a) + ["", "* second excitation, ik on"]
     lines += excite(sources_b) + [f"ac {SWEEP}", f"wrdata run_b_on.txt {op1_vectors} {follower_vectors}"]
     lines += quiet(sources_b) + ["", "* x driven, for R4a"]
     lines += ["alter vx acmag=1", f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}", f"wrdata run_x.txt v(x) v(u) i(vs4)",
-              "alter vx acmag=0", "", "* input noise of each block"]
-    for name in FOLLOWERS:
-        lines += [f"noise v(out_{name}) vp_{name} dec 10 10 1meg", "setplot previous",
-                  f"wrdata noise_{name}.txt inoise_spectrum"]
-    lines += ["noise v(u) vinsrc dec 10 10 1meg", "setplot previous", "wrdata noise_op1.txt inoise_spectrum", ""]
+              "alter vx acmag=0", ""]
+    if not spread:
+        lines += ["* input noise of each block"]
+        for name in FOLLOWERS:
+            lines += [f"noise v(out_{name}) vp_{name} dec 10 10 1meg", "setplot previous",
+                      f"wrdata noise_{name}.txt inoise_spectrum"]
+        lines += ["noise v(u) vinsrc dec 10 10 1meg", "setplot previous", "wrdata noise_op1.txt inoise_spectrum", ""]
 
     lines += ["* trim ladder at both ends of the code"]
     for code in (0, 63):
@@ -134,12 +149,7 @@ def blocks_control(s1):
         lines += ["alter vinsrc acmag=1", f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
                   f"wrdata code_{code}.txt v(in) v(u) v(vmid)", "alter vinsrc acmag=0"]
     lines += [f"alter vtrim{index} dc={TEST_VDD * ((MID_CODE >> index) & 1)}" for index in range(6)]
-
-    lines += ["", "* ik off"]
-    lines += ["alter iik dc=0"]
-    lines += excite(["vinsrc"]) + [f"ac {SWEEP}", f"wrdata run_a_off.txt {op1_vectors}"] + quiet(["vinsrc"])
-    lines += excite(["vmidsrc", "vinsrc"]) + [f"ac {SWEEP}", f"wrdata run_b_off.txt {op1_vectors}"]
-    lines += quiet(["vmidsrc", "vinsrc"]) + ["alter iik dc=$chosen", ""]
+    lines += [""]
 
     # The drift runs leave the corner's temperature and supply: each sets its own with option
     # temp and alter, and the high trim pin follows the supply. They come last for that reason.
@@ -260,20 +270,6 @@ def macro_deck(header, netlist, root):
     ])
 
 
-def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    output = (folder / f"{name}.log").read_text(errors="replace")
-    if status != 0:
-        raise BenchError(f"ngspice exited with {status} on {name}, see {folder / name}.log")
-    problems = re.findall(r"^.*(?:\berror\b|\bfatal\b|aborted|singular|timestep too small).*$", output,
-                          re.MULTILINE | re.IGNORECASE)
-    if problems:
-        raise BenchError(f"ngspice reported '{problems[0].strip()}' on {name}")
-
-
 def read_columns(path, width):
     """Rows of numbers from a wrdata file, each of the given width."""
     if not path.is_file():
@@ -309,16 +305,6 @@ def at(frequencies, values, frequency):
     return values[index]
 
 
-def between(frequencies, values, frequency):
-    """Complex value at a frequency inside the sweep, interpolated in log frequency."""
-    for index in range(len(frequencies) - 1):
-        low, high = frequencies[index], frequencies[index + 1]
-        if low <= frequency <= high:
-            share = math.log(frequency / low) / math.log(high / low)
-            return values[index] + share * (values[index + 1] - values[index])
-    raise BenchError(f"{frequency:g} Hz lies outside the sweep")
-
-
 def inverse_ratio(gain, amplifier_gain):
     """r of the inverter from its gain g = -r/(1 + (1 + r)/A)."""
     return (-gain * (1 + 1 / amplifier_gain) / (1 + gain / amplifier_gain)).real
@@ -334,38 +320,37 @@ def amplifier_parameters(frequencies, first, second):
     return {"gain_db": gain_db, "pole_hz": pole, "second_pole_hz": second_pole}, gains, errors
 
 
-def block_parameters(folder):
-    op1_count = 5
-    frequencies, on_a = read_phasors(folder / "run_a_on.txt", op1_count + 3 * len(FOLLOWERS))
-    check, on_b = read_phasors(folder / "run_b_on.txt", op1_count + 3 * len(FOLLOWERS))
+OP1_VECTORS = 5
+
+
+def op1_runs(folder):
+    """Frequencies and the two excitations of the blocks deck, each a list of vectors: OP1's
+    five (in, u, vmid, s1, the current into s4), then each follower's p, n and out."""
+    count = OP1_VECTORS + 3 * len(FOLLOWERS)
+    frequencies, first = read_phasors(folder / "run_a_on.txt", count)
+    check, second = read_phasors(folder / "run_b_on.txt", count)
     if check != frequencies:
         raise BenchError("the two runs do not share their frequencies")
-    values = {}
+    return frequencies, first, second
 
-    # followers
-    for position, name in enumerate(FOLLOWERS):
-        base = op1_count + 3 * position
-        first = list(zip(*on_a[base:base + 3]))
-        second = list(zip(*on_b[base:base + 3]))
-        gains, _, errors = amplifier_parameters(frequencies, first, second)
-        for field, value in gains.items():
-            values[f"{name}_{field}"] = value
-        values[f"{name}_cmrr_db"], values[f"{name}_cmrr_corner_hz"] = fit.rejection_fit(frequencies, errors)
-        noise_frequencies, (density,) = read_columns_real(folder / f"noise_{name}.txt", 1)
-        values[f"{name}_white_nv"], values[f"{name}_flicker_corner_hz"] = fit.noise_fit(noise_frequencies, density)
+
+def array_parameters(folder):
+    """OP1's amplifier at its own pins and what its array gives: r, s, the input resistance,
+    R4a and R4b, and the drift of r. The spread mode needs no more than these."""
+    frequencies, on_a, on_b = op1_runs(folder)
+    values = {}
 
     # op1's amplifier at its own pins: p = vmid, n = s1, out = u
     def pins(vectors):
-        vin, u, vmid, s1, _ = vectors[:op1_count]
+        vin, u, vmid, s1, _ = vectors[:OP1_VECTORS]
         return list(zip(vmid, s1, u))
 
-    gains, measured_gain, errors_on = amplifier_parameters(frequencies, pins(on_a), pins(on_b))
+    gains, _, _ = amplifier_parameters(frequencies, pins(on_a), pins(on_b))
     for field, value in gains.items():
         values[f"op1_{field}"] = value
-    amplifier = Amplifier(**gains)
-    a10k = amplifier.gain(FREQUENCY_HZ)
+    a10k = Amplifier(**gains).gain(FREQUENCY_HZ)
 
-    vin, u, vmid, s1, sense = (vector for vector in on_a[:op1_count])
+    vin, u, vmid, s1, sense = on_a[:OP1_VECTORS]
     block_gain = [(out - mid) / (source - mid) for out, mid, source in zip(u, vmid, vin)]
     values["op1_ratio"] = inverse_ratio(at(frequencies, block_gain, FREQUENCY_HZ), a10k)
 
@@ -388,26 +373,84 @@ def block_parameters(folder):
     low_code, high_code = ratio_from("code_0.txt"), ratio_from("code_63.txt")
     values["op1_step_pct"] = 100 * (low_code - high_code) / (63 * values["op1_ratio"])
     straight = (31 * low_code + 32 * high_code) / 63
-    ladder_error = 100 * (values["op1_ratio"] / straight - 1)
 
-    # the neutralizer: the same two runs with ik off
-    _, off_a = read_phasors(folder / "run_a_off.txt", op1_count)
-    _, off_b = read_phasors(folder / "run_b_off.txt", op1_count)
-    _, _, errors_off = amplifier_parameters(frequencies, pins(off_a), pins(off_b))
-    low = abs(errors_on[0])
-    values["op1_cmrr_db"] = -20 * math.log10(low)
+    # supply and temperature drift of op1's ratio
+    reference = ratio_from(f"drift_{round(TEST_VDD * 100)}_{TEST_TEMP}.txt")
+    for vdd, temp in CHECK_POINTS:
+        values[drift_name(vdd, temp)] = 100 * (ratio_from(f"drift_{round(vdd * 100)}_{temp}.txt") / reference - 1)
+
+    measured = {
+        "ladder_error_pct": 100 * (values["op1_ratio"] / straight - 1),
+        "op1_gain_10k": abs(at(frequencies, block_gain, FREQUENCY_HZ)),
+    }
+    return values, measured
+
+
+def rejection_sweeps(folder):
+    """OP1's rejection Gd/Gc in dB from the cmrr bench's Norton solve, ik on and off."""
+    sweeps = {}
+    for state in cmrr.STATES:
+        frequencies, gains = cmrr.norton(folder, state)
+        sweeps[state] = (frequencies, cmrr.rejection_db(gains))
+    return sweeps
+
+
+def rejection_parameters(folder):
+    """The model's common-mode error of OP1's amplifier, eps = eps0 + jf (eps0/fm + k C_T'),
+    from eps = Gc/Gd of the Norton solve with ik on and off and the tail capacitances C_T'.
+
+    eps0 is |eps| at the lowest frequency with ik on. In each state the part of eps in
+    quadrature with that state's own low-frequency value is read from |eps| at 20 kHz; the two
+    slopes give k from the two tail capacitances, and what is left with ik on is the mirror
+    path's, eps0/fm. The model then gives the Norton solve's rejection with ik on at low
+    frequency and at 20 kHz. Ik also moves the low-frequency value itself, by some tenths of a dB,
+    which the form's one eps0 does not hold: the model's rejection with ik off is that far from the
+    solve's at low frequency (printed as op1_cmrr_low_off_db beside op1_cmrr_db).
+    """
+    sweeps = rejection_sweeps(folder)
+    low = {state: 10 ** (-values[0] / 20) for state, (_, values) in sweeps.items()}
+    rejection = {state: cmrr.at(frequencies, values, REJECTION_AT_HZ) for state, (frequencies, values) in sweeps.items()}
+    slope_on, slope_off = (fit.slope_at(REJECTION_AT_HZ, 10 ** (-rejection[state] / 20), low[state])
+                           for state in ("on", "off"))
+
     tail_on, tail_off = (tail_capacitance(folder / f"tail_{state}.txt") for state in ("on", "off"))
-    slope_on = fit.slope_at(20e3, between(frequencies, errors_on, 20e3), low)
-    slope_off = fit.slope_at(20e3, between(frequencies, errors_off, 20e3), low)
     if tail_off <= tail_on:
         raise BenchError(f"the tail capacitance with ik off ({tail_off:.4g} fF) is not above ik on ({tail_on:.4g} fF)")
     coefficient = (slope_off - slope_on) / (tail_off - tail_on)
     mirror = slope_on - coefficient * tail_on
     if mirror <= 0:
         raise BenchError("the common-mode error with ik on is below what the tail alone gives, so the mirror path is not separable")
-    values["op1_cmrr_corner_hz"] = low / mirror
-    values["op1_tail_on_ff"], values["op1_tail_off_ff"] = tail_on, tail_off
-    values["op1_tail_coefficient"] = coefficient
+    values = {
+        "op1_cmrr_db": -20 * math.log10(low["on"]),
+        "op1_cmrr_corner_hz": low["on"] / mirror,
+        "op1_tail_on_ff": tail_on,
+        "op1_tail_off_ff": tail_off,
+        "op1_tail_coefficient": coefficient,
+    }
+    measured = {"op1_cmrr_low_off_db": -20 * math.log10(low["off"])}
+    measured.update({f"op1_cmrr20k_{state}_db": rejection[state] for state in ("on", "off")})
+    return values, measured
+
+
+def block_parameters(folder):
+    values, measured = array_parameters(folder)
+    frequencies, on_a, on_b = op1_runs(folder)
+
+    # followers
+    for position, name in enumerate(FOLLOWERS):
+        base = OP1_VECTORS + 3 * position
+        first = list(zip(*on_a[base:base + 3]))
+        second = list(zip(*on_b[base:base + 3]))
+        gains, _, errors = amplifier_parameters(frequencies, first, second)
+        for field, value in gains.items():
+            values[f"{name}_{field}"] = value
+        values[f"{name}_cmrr_db"], values[f"{name}_cmrr_corner_hz"] = fit.rejection_fit(frequencies, errors)
+        noise_frequencies, (density,) = read_columns_real(folder / f"noise_{name}.txt", 1)
+        values[f"{name}_white_nv"], values[f"{name}_flicker_corner_hz"] = fit.noise_fit(noise_frequencies, density)
+
+    # op1's common-mode error, from the cmrr bench's runs
+    rejection, rejection_measured = rejection_parameters(folder)
+    values.update(rejection)
 
     noise_frequencies, (density,) = read_columns_real(folder / "noise_op1.txt", 1)
     values["op1_white_nv"], values["op1_flicker_corner_hz"] = fit.noise_fit(noise_frequencies, density)
@@ -418,18 +461,7 @@ def block_parameters(folder):
     for position, name in enumerate(FOLLOWERS):
         values[f"{name}_offset_uv"] = 1e6 * (dc[4 + 2 * position] - dc[3 + 2 * position])
 
-    # supply and temperature drift of op1's ratio
-    reference = ratio_from(f"drift_{round(TEST_VDD * 100)}_{TEST_TEMP}.txt")
-    for vdd, temp in CHECK_POINTS:
-        values[drift_name(vdd, temp)] = 100 * (ratio_from(f"drift_{round(vdd * 100)}_{temp}.txt") / reference - 1)
-
-    measured = {
-        "op1_cmrr20k_on_db": -20 * math.log10(abs(between(frequencies, errors_on, 20e3))),
-        "op1_cmrr20k_off_db": -20 * math.log10(abs(between(frequencies, errors_off, 20e3))),
-        "ladder_error_pct": ladder_error,
-        "op1_gain_10k": abs(at(frequencies, block_gain, FREQUENCY_HZ)),
-    }
-    return values, measured
+    return values, {**rejection_measured, **measured}
 
 
 def read_columns_real(path, count):
@@ -463,28 +495,29 @@ def transistor_points(folder):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="the model's parameters from block runs, and the model against the transistors")
+    parser.add_argument("--spread", action="store_true",
+                        help=f"only the figures of OP1's array that mismatch moves, written to {SPREAD_FILE}")
+    args = parser.parse_args()
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         temperature = float(os.environ["SIGNOFF_TEMP"])
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        vdd = None if args.spread else float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise BenchError(f"{missing} is not set") from None
     root = Path.cwd()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    ngspice.prepare(folder)
     for stale in folder.glob("*.txt"):
         stale.unlink()
 
-    # OP1's inner nets as Magic names them, or as the schematic does
-    tail = "xamp_tail" if "xamp_tail" in netlist.read_text() else "xamp.tail"
-    simulate(folder, "blocks", blocks_deck(header, netlist) + blocks_control("xop1.s1"))
-    simulate(folder, "tail", tail_deck(header, netlist, tail, "s1"))
-
-    # the spread of the array's figures over mismatch samples, for the trim yield
-    if sys.argv[1:] == ["--spread"]:
-        values, _ = block_parameters(folder)
+    # the spread of the array's figures over mismatch samples, for the trim yield: OP1's runs alone
+    if args.spread:
+        ngspice.simulate(folder, "blocks", blocks_deck(header, netlist) + blocks_control("xop1.s1", spread=True))
+        values, _ = array_parameters(folder)
         values["summer_mismatch_pct"] = 100 * (values["r4b_ohm"] / values["r4a_ohm"] - 1)
         write_parameters(folder / SPREAD_FILE, values, f"op1's array at {corner}, from benches/model.py --spread",
                          SPREAD_NAMES)
@@ -492,8 +525,14 @@ def main():
             print(f"{name} = {values[name]:.6g}")
         return
 
-    simulate(folder, "passives", passives_deck(header, netlist, root))
-    simulate(folder, "macro", macro_deck(header, netlist, root))
+    # OP1's inner nets as Magic names them, or as the schematic does
+    tail = "xamp_tail" if "xamp_tail" in netlist.read_text() else "xamp.tail"
+    ngspice.simulate(folder, "blocks", blocks_deck(header, netlist) + blocks_control("xop1.s1"))
+    ngspice.simulate(folder, "tail", tail_deck(header, netlist, tail, "s1"))
+    # OP1's common-mode rejection from the cmrr bench's own deck, its Norton solve with ik on and off
+    ngspice.simulate(folder, "cmrr", cmrr.deck(header, netlist, vdd))
+    ngspice.simulate(folder, "passives", passives_deck(header, netlist, root))
+    ngspice.simulate(folder, "macro", macro_deck(header, netlist, root))
     evaluate(folder, temperature, corner)
 
 
@@ -525,7 +564,8 @@ def evaluate(folder, temperature, corner):
     print(f"model_dr_db = {20 * math.log10(signal / noise):.4g}")
     print(f"model_offset_mv = {1e3 * macro.output_offset():.4g}")
     for neutralized, state in ((True, "on"), (False, "off")):
-        print(f"model_op1_cmrr20k_{state}_db = {macro.op1.rejection_db(20e3, neutralized):.6g}")
+        print(f"model_op1_cmrr20k_{state}_db = {macro.op1.rejection_db(REJECTION_AT_HZ, neutralized):.6g}")
+    print(f"model_op1_cmrr_fit_worst_db = {rejection_fit_error(macro, rejection_sweeps(folder)):.4g}")
     for name, value in measured.items():
         print(f"{name} = {value:.6g}")
 
@@ -535,9 +575,17 @@ def evaluate(folder, temperature, corner):
             print(f"{name} = {value:.6g}")
 
 
+def rejection_fit_error(macro, sweeps, highest=CMRR_FIT_HZ):
+    """Largest difference in dB between the model's rejection of OP1's amplifier and the Norton
+    solve's, ik on and off, up to highest."""
+    return max(abs(macro.op1.rejection_db(frequency, state == "on") - measured)
+               for state, (frequencies, rejection) in sweeps.items()
+               for frequency, measured in zip(frequencies, rejection) if frequency <= highest)
+
+
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, fit.FitError, ValueError, OSError) as error:
+    except (BenchError, cmrr.BenchError, ngspice.SimulationError, fit.FitError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

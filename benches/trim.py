@@ -1,12 +1,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import ngspice
 from mamdera.tester import MID_CODE, TESTER_OHMS, read_phasor, trim_code
 
 PHASOR_FILES = ("h_low.txt", "h_high.txt")
@@ -186,12 +187,7 @@ def main():
         (folder / name).unlink(missing_ok=True)
 
     # any relative .include names a file from the project's root
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        "set ngbehavior=hsa\n"
-        "set ng_nomodcheck\n"
-        f"setcs sourcepath = ( $sourcepath '{root}' )\n"
-    )
+    ngspice.prepare(folder, root)
 
     # the leaf cells come from signoff's netlist, extracted once drawn, and ngspice keeps
     # the first copy of a subcircuit, so a level that includes a leaf again cannot displace it
@@ -207,15 +203,12 @@ def main():
         ".end",
         "",
     ])
-    (folder / "trim.sp").write_text(deck)
 
     log_path = folder / "trim.log"
-    with open(log_path, "w") as log_file:
-        status = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder,
-                                stdout=log_file, stderr=subprocess.STDOUT).returncode
-    log = log_path.read_text(errors="replace")
-    if status != 0:
-        fail(f"ngspice exited with {status}, see {log_path}")
+    try:
+        log = ngspice.run(folder, "trim", deck)
+    except ngspice.SimulationError as error:
+        fail(error)
 
     # a refused reference also leaves errors in the log, so its reason is given first
     try:
@@ -223,10 +216,10 @@ def main():
     except ValueError as error:
         fail(f"{error}, see {log_path}")
 
-    problems = re.findall(r"^.*(?:\berror\b|\bfatal\b|aborted|doAnalyses|singular|timestep too small).*$",
-                          log, re.MULTILINE | re.IGNORECASE)
-    if problems:
-        fail(f"ngspice reported '{problems[0].strip()}', see {log_path}")
+    try:
+        ngspice.check(log, "trim")
+    except ngspice.SimulationError as error:
+        fail(f"{error}, see {log_path}")
 
     # every analysis must have run at the temperature asked for
     temps = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]

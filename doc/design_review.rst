@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before any design work, by working concrete cases through it (DR rows). The first cut was then reviewed against its netlists, benches and runs (FC rows), and the plan updated from it was reviewed again (PR rows). The table keeps each fault found, its severity, the fix taken into the design and the run that covers it. Rows named in the last column are judged by ``signoff run`` on ``signoff/mamdera.toml`` (the specification's rows) or on ``signoff/review.toml`` (the project's own rows).
+The plan of the macro was reviewed before any design work, by working concrete cases through it (DR rows). The first cut was then reviewed against its netlists, benches and runs (FC rows), and the plan updated from it was reviewed again (PR rows). The macro with OP1 drawn and extracted, its model and its datasheet were reviewed against a CI run, the netlists and two runs made for that review (RV rows), and the plan for power-down, tissue extraction and the whole macro was reviewed by hand arithmetic against the circuits as built (RP rows). These last two are the sections "Review of the drawn OP1, the model and the datasheet" and "Review of the plan for power-down, tissue extraction and the whole macro" of the Design review of the architecture. The table keeps each fault found, its severity, the fix taken into the design and the run that covers it. Rows named in the last column are judged by ``signoff run`` on ``signoff/mamdera.toml`` (the specification's rows) or on ``signoff/review.toml`` (the project's own rows).
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +142,56 @@ The plan of the macro was reviewed before any design work, by working concrete c
      - threatens cmrr_20k over seeds
      - OP1's pair is W 20 L 2 a side, whose source-to-bulk capacitance the neutralizer can cancel. The other amplifiers take the noise budget.
      - cmrr bench at every corner and 20 seeds on the extracted OP1
+   * - RV1
+     - The cmrr bench solved u = Ad vd + Acm vc from two runs of OP1 in its loop. The differential run loads the amplifier's output through Rf1 and the common-mode run does not, so the solve read the output impedance times the current through Rf1 as a flat common-mode gain near -24 dB above 5 kHz. The solved CMRR fell with the dominant pole with I_K on and off alike, its figure at 20 kHz was that residual, and the bandwidth ratio of 0.99 measured nothing.
+     - cmrr_20k measured wrongly and pessimistically, and the technique unshown
+     - The cmrr bench breaks the amplifier's output off u inside the extracted OP1, as the loop bench does, reads its output current through a zero-volt source and solves its Norton form i_out = Gd vd + Gc vc - Yo v_out from three runs: common mode, differential and a current into u. CMRR is Gd/Gc in magnitude, with I_K on and off in one netlist and one draw. PR1's two-run solve is withdrawn.
+     - cmrr bench (benches/cmrr.py) on the extracted OP1, rows cmrr_20k and cmrr_bandwidth; tests/test_cmrr_solve.py on a linear deck of known gains
+   * - RV2
+     - With nominal devices the amplifier's common-mode path is the residual asymmetry of its mirror, about 124 dB with a corner near 10 kHz that I_K does not move, and a very well matched seed behaves the same. Mismatch sets the CMRR of a typical part, and there the tail pole sets the corner. A bandwidth ratio taken at nominal devices, or demanded of every seed, cannot show the technique.
+     - cmrr_bandwidth unreachable by construction
+     - The stretch row is judged as the mean of 20 mismatch seeds at tt, with its limit of 2.5 unchanged. In OP1 the NMOS mirror's pole had carried the tail's common-mode current into the output and set the corner of every well matched seed near 10 kHz, and the neutralizer's return had lost its phase near 1 MHz. The mirror is now W 2.5 L 2.5 and the return mirror W 2 L 2, so the tail pole sets the corner in most seeds and the return holds its phase there. The attempts are in the design failures.
+     - cmrr bench at 20 seeds at tt, stretch row cmrr_bandwidth, met in the CI run that the README's table gives
+   * - RV3
+     - The datasheet's CMRR curve came from the bench of RV1 and drew I_K on and off as one line, which tells a reader that the neutralizer does nothing.
+     - misleads the user
+     - The figure is drawn from the corrected bench: CMRR against frequency with I_K on and off for six mismatch seeds, and beside it each seed's tail capacitance ratio from the neutral bench against its bandwidth ratio.
+     - ``make plots``, the CMRR figure
+   * - RV4
+     - OP1 is drawn 2133 by 168 um, an aspect of 12.7. Its array is one row of 275 strips in which every short unit takes a slot as tall as the 87 um long units, so most of the array is empty. No floorplan takes a strip 2 mm long, and its common centroid spans 2 mm of gradient.
+     - the macro cannot be placed
+     - The array becomes a two-dimensional common-centroid block with the long units in rows of their own and the short units packed, and the whole macro is drawn as one cell with an aspect of at most 2, within the areas of RP4.
+     - not built yet; the floorplan work adds OP1's area figure and the whole macro's analog configuration (area, LEF)
+   * - RV5
+     - With vmid 50 us late, the macro drives 90.6 uA of DC through the tissue at ss_cold, with elb clipped at vss while ela holds vin. The project's row judges this against 350 uA, a bound meant for the tissue current at 10 kHz, but a device on skin is held to the patient auxiliary current of IEC 60601-1, 10 uA DC in normal condition. Any moment with vin present and vmid or the bias missing does the same.
+     - patient safety
+     - A power-down state with the electrodes and outputs at high impedance, entered from a pin and forced while vmid or the bias is missing. The DC tissue current stays at most 10 uA in every sequencing case, in power-down, and in operation over 20 seeds.
+     - not built yet; the power-down and interlock work adds rows of the DC tissue current in every sequencing case and over seeds
+   * - RV6
+     - Macro.solve in the model ignored a source name that it did not know, so a misspelt noise source added nothing and no check could see it.
+     - a check that cannot fail
+     - Macro.solve raises on an unknown source name.
+     - tests/test_model.py
+   * - RP1
+     - The DC across the tissue is 2 (vin - vmid). With vin's DC level at 0.9 V and vmid held at 0.6 V by a slow or filtered source, an interlock that compares vmid with half its nominal value lets the macro run. OP1 then asks for u of 0.3 V, below OP3's input range, and 20 to 90 uA flows through R1 and RE. A vin 50 mV off vmid in operation gives 10 uA. The sequencing benches ramp vmid in 10 us and never see this.
+     - blocks the DC tissue current row
+     - The interlock also holds power-down while vin's DC level stands more than about 40 mV off vmid. If such a window cannot be built at a sensible size, the datasheet's application circuit puts DC-blocking capacitors at the electrodes.
+     - not built yet; the power-down and interlock work adds DC tissue current cases with vmid held at 0, 0.6 and 0.8 V under vin at 0.9 V, and with vin's DC level 50 mV off vmid
+   * - RP2
+     - In power-down both devices on the overload detector's output are off, so that node floats and drifts low. The hold node rearm then rises to vdd and the two diodes under it draw about 0.8 uA in each amplifier, about 3.3 uA at tt and 9 uA at ff_cold for four amplifiers against the budget of 100 nA and 1 uA. rearm also starts high at wake-up and holds the sink gate tied for 100 us.
+     - blocks the power-down current row
+     - Every node that gates a current path gets a defined power-down state, the detector's output and rearm included. The power-down current is measured by a transient long enough for floating nodes to drift, not by an operating point.
+     - not built yet; the power-down work adds the power-down current row at every corner, from a transient
+   * - RP3
+     - The tissue extraction is exact arithmetic with a large error gain. A transimpedance error e moves CM by e (1 + 2 R1/RE), and Rf2's temperature coefficient moves the transimpedance 2.3 % between a calibration at 27 C and 70 C, which is 3.5 % of CM at the design tissue and 25 % at R1 of 10 kOhm and RE of 2 kOhm. A phase error is multiplied by up to about 480 at R1 of 10 kOhm and CM of 0.1 nF, and the tester's calibration taken at code 32 is off by up to 0.4 % at the trimmed code.
+     - the product's figure is wrong where it matters
+     - The calibration is scaled to the trimmed code, the feed-through and the electrodes' capacitance are subtracted, the die temperature enters with the model's temperature coefficients, and the model corrects the amplifiers' finite gain. Two excitation frequencies measure R1. The accuracy is published over a stated tissue range, narrowed where 1 % is not met.
+     - not built yet; the extraction work adds an extraction bench over a tissue sweep at every corner and tests of the procedure
+   * - RP4
+     - At the unit sizes of ip/ratio_array.py the parts of OP1 already sum to 0.0606 square millimetres before taps, buses, the tracks of R4a and R4b and the power-down devices, so an OP1 of 0.06 square millimetres cannot be drawn.
+     - blocks the area budget
+     - OP1 takes at most 0.08 and the whole macro at most 0.25 square millimetres. Narrower Rin1 and Rf1 units, whose mismatch is trimmed out, and MIM capacitors over devices recover area.
+     - not built yet; the floorplan work adds OP1's and the whole macro's area figures
 
 Crossings of the ranges
 -----------------------

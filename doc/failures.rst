@@ -87,7 +87,7 @@ With the references and the return mirror enlarged for matching (W 8 L 4 and W 4
 CMRR at the amplifier's pins
 ----------------------------
 
-The cmrr bench reads OP1's amplifier at its own pins inside the cell. Rf1 joins s1, one of the pins, to the output, so the output impedance of the open amplifier times the current through Rf1 appears in the solved common-mode gain. At tt this sets a flat common-mode gain near -24 dB above 5 kHz, and the CMRR corner follows the amplifier's dominant pole near 5 kHz with I_K on and off alike. The CMRR at 20 kHz is 69.8 dB at tt (schematic, no mismatch), and the stretch row cmrr_bandwidth reads 1.0. The tail path's own bandwidth ratio is the tail capacitance ratio of the neutral bench.
+The cmrr bench reads OP1's amplifier at its own pins inside the cell. Rf1 joins s1, one of the pins, to the output, so the output impedance of the open amplifier times the current through Rf1 appears in the solved common-mode gain. At tt this sets a flat common-mode gain near -24 dB above 5 kHz, and the CMRR corner follows the amplifier's dominant pole near 5 kHz with I_K on and off alike. The CMRR at 20 kHz is 69.8 dB at tt (schematic, no mismatch), and the stretch row cmrr_bandwidth reads 1.0. The tail path's own bandwidth ratio is the tail capacitance ratio of the neutral bench. That bench is replaced by the Norton solve of the next entries.
 
 Overload of the output stage
 ----------------------------
@@ -152,3 +152,26 @@ Overload tie tripped by the signal
 ----------------------------------
 
 The pin characterisation (``make pins``) found THD of -18.8 dBc at vout with 150 mV peak excitation at ff_cold and 200 mV at tt, where 100 mV gave -87 and -90 dBc. At CM 3500 pF the tissue current and R4a's current reach about 68 uA at 150 mV, and OP2's and OP3's sinks carry that on top of their 16 uA. Their overload ties, set to trip at about five times the quiescent current, closed and held the sink gates at their mirror for 100 us, so the sinks could not follow the signal. The tie in ``ota`` now compares the replica with four copies of the PMOS reference in place of two, which trips at about ten times the quiescent current. The same runs then give -86.7 dBc at 150 mV and -87.8 dBc at 200 mV at ff_cold and -84.8 dBc at 200 mV at tt, and the vmid-late overload is still caught (vmid_late bench, every corner: settling 24.1 us, tissue current 96.5 uA, supply within 0.9 % of a normal start). OP1 and OP4 carry small load currents and keep the tie at five times.
+
+CMRR corner set by the mirror and the return's phase
+----------------------------------------------------
+
+The cmrr bench now solves the Norton form of OP1's amplifier from its output current, and its first run gave a mean bandwidth ratio of 2.19 over 20 seeds at tt (0.57 to 4.65, OP1 extracted), against the stretch goal of 2.5. Two paths held it down.
+
+In the seeds above about 92 dB the corner lay between 16 and 400 kHz with I_K on and off alike. The NMOS mirror's pole turns the tail's common-mode current into output current, and with nominal devices that path gave 124 dB with a corner near 10 kHz. A trial with the mirror at W 1 L 1 lowered it by 20 dB across the band (schematic, tt).
+
+In the other seeds the corner with I_K on lay near 1 MHz, where the neutralizer had lost its phase. With I_K on the tail capacitance was 52 fF at 170 kHz, 73 fF at 0.7 MHz and 128 fF at 1.4 MHz, against 180 fF with I_K off (neutral bench's probe swept in frequency, tt, extracted). The gate node g3 had its pole near 3 MHz and the return mirror's node pk near 2.4 MHz.
+
+Three changes were recorded on the schematic, each with the cmrr bench over 20 seeds at tt.
+
+=====================================================================  ==========  ===========================================
+change                                                                 mean ratio  side effect
+=====================================================================  ==========  ===========================================
+none                                                                   2.15
+I_K and the gate diode's current four times larger                     1.70        the return's 8 uA of DC pushed its sinks toward triode, and the tail current rose 8 % with I_K on
+return mirror of gain two, I_K of 1 uA                                 2.14        the auxiliary device left weak inversion, and K fell from 5.0 to 4.1
+NMOS mirror and return mirror at W 2 L 2                               2.64        dynamic range 66.31 dB at 70 C, against 66
+=====================================================================  ==========  ===========================================
+
+The design takes the third change with the NMOS mirror at W 2.5 L 2.5, which gave 2.83 on the schematic and a dynamic range of 66.72 dB at 70 C (noise bench, tt, extracted). On the extracted OP1 the mean ratio is 2.97 at tt and 2.90 to 3.07 at the other corners, and the worst CMRR at 20 kHz over the four corners is 74.7 dB (cmrr bench, 20 seeds). The return mirror's smaller units spread the latch more, and the worst latch ratio of 20 seeds fell from 1.32 to 1.24 (ss_cold, neutral bench, extracted).
+

@@ -1,6 +1,8 @@
 import argparse
 import os
 import re
+import shutil
+import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -13,7 +15,9 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import cmrr as cmrr_bench
 import loop
+import ngspice
 import noise_shares
 from corners import bench_deck, header, netlist
 from corners import configuration as corner_configuration
@@ -22,9 +26,17 @@ CORNER = "tt"
 SOURCE = "OP1 extracted, tt"
 FIGURES = ROOT / "doc" / "plots_tt.txt"
 
-# the specification's CMRR limit at 20 kHz
+# the specification's CMRR limit at 20 kHz, its stretch goal on the mean bandwidth ratio and the
+# project's row on the tail capacitance ratio
 CMRR_LIMIT_DB = 60
 CMRR_FREQUENCY = 20e3
+BANDWIDTH_RATIO_GOAL = 2.5
+TAIL_RATIO_LIMIT = 2.5
+
+# mismatch seeds of the cmrr and neutral runs, the same draw of OP1 in both benches
+SEEDS = range(1, 7)
+CMRR_RUN = f"cmrr and neutral benches, OP1 extracted, {CORNER}, seeds {SEEDS[0]} to {SEEDS[-1]}"
+NEUTRAL_FIGURES = ("tail_cap_ik_off_ff", "tail_cap_ik_on_ff", "tail_cap_ratio", "return_factor", "latch_ratio")
 
 
 def configuration():
@@ -50,10 +62,8 @@ def run(deck, folder, name, outputs):
     """Runs a deck and returns what it printed as name = number, failing on any error or missing output."""
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    log = loop.simulate(deck, folder, name)
-    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    if errors:
-        raise RuntimeError(f"ngspice reported on {name}: {errors[0].strip()}")
+    ngspice.prepare(folder)
+    log = ngspice.simulate(folder, name, deck)
     for output in outputs:
         path = folder / output
         if not path.is_file() or path.stat().st_size == 0:
@@ -89,37 +99,102 @@ def style(axes, title):
     axes.tick_params(labelsize=8)
 
 
-# common-mode rejection at op1's amplifier pins, ik on and off
-def cmrr_plot(cells, header_path, netlist_path, folder):
-    deck = bench_deck("cmrr", cells, header_path, netlist_path)
-    deck = after(deck, "let rejection = db(ad/acm)", "  wrdata cmrr_ik_$ik_on rejection\n")
-    figures = run(deck, folder, "cmrr", ("cmrr_ik_1", "cmrr_ik_0"))
-    on_db, off_db, on_hz, off_hz = printed(figures, ("cmrr20k_db", "cmrr20k_ik_off_db", "bw_ik_on_hz", "bw_ik_off_hz"), "cmrr")
+# common-mode rejection of op1's amplifier over mismatch seeds, ik on and off
+def cmrr_plot(output):
+    cmrr_runs = simulate_seeds("cmrr", output / "cmrr")
+    neutral_runs = simulate_seeds("neutral", output / "neutral")
+    tail_ratios = [neutral_figures(folder / "run.log")["tail_cap_ratio"] for folder in neutral_runs]
 
-    # the two curves nearly coincide, so I_K off is drawn dashed over I_K on
-    figure, axes = plt.subplots(figsize=(5, 3))
-    for state, label, line in ((1, f"I_K on, {on_db:.1f} dB at 20 kHz", "-"), (0, f"I_K off, {off_db:.1f} dB at 20 kHz", "--")):
-        data = columns(folder / f"cmrr_ik_{state}", 2)
-        axes.semilogx(data[:, 0], data[:, 1], linestyle=line, linewidth=2 if state else 1.2, label=label)
-    axes.plot([CMRR_FREQUENCY], [on_db], "o", color="black", markersize=4)
-    axes.axhline(CMRR_LIMIT_DB, color="red", linewidth=0.8, linestyle="--", label=f"specification, at least {CMRR_LIMIT_DB} dB at 20 kHz")
-    axes.axvline(CMRR_FREQUENCY, color="grey", linewidth=0.8, linestyle=":")
-    axes.annotate("20 kHz", (CMRR_FREQUENCY, 0.04), xycoords=("data", "axes fraction"), fontsize=8, ha="right", va="bottom", rotation=90)
-    axes.set_xlim(100, 10e6)
-    axes.set_xlabel("frequency (Hz)", fontsize=9)
-    axes.set_ylabel("CMRR (dB)", fontsize=9)
-    style(axes, f"CMRR of OP1's amplifier, {SOURCE}")
-    axes.legend(fontsize=8)
+    figure, (rejection_axes, ratio_axes) = plt.subplots(1, 2, figsize=(10, 4.4), gridspec_kw={"width_ratios": (3, 2)})
+    rows, rejections_20k, bandwidth_ratios = [], [], []
+    for seed, folder, tail_ratio in zip(SEEDS, cmrr_runs, tail_ratios):
+        colour = f"C{seed - 1}"
+        for state, line in (("on", "-"), ("off", "--")):
+            frequencies, gains = cmrr_bench.norton(folder, state)
+            rejection_axes.semilogx(frequencies, cmrr_bench.rejection_db(gains), color=colour, linestyle=line, linewidth=1.2)
+        rejection_axes.plot([], [], color=colour, label=f"seed {seed}")
+
+        figures = cmrr_bench.figures(folder)
+        bandwidth_ratio = figures["bw_ik_on_hz"] / figures["bw_ik_off_hz"]
+        bandwidth_ratios.append(bandwidth_ratio)
+        rejections_20k.append(figures["cmrr20k_ik_on_db"])
+        ratio_axes.plot(bandwidth_ratio, tail_ratio, "o", color=colour)
+        ratio_axes.annotate(str(seed), (bandwidth_ratio, tail_ratio), xytext=(4, 3), textcoords="offset points", fontsize=7)
+        rows += [
+            (f"cmrr_20k_ik_on_seed_{seed}", figures["cmrr20k_ik_on_db"], "dB"),
+            (f"cmrr_20k_ik_off_seed_{seed}", figures["cmrr20k_ik_off_db"], "dB"),
+            (f"cmrr_corner_ik_on_seed_{seed}", figures["bw_ik_on_hz"], "Hz"),
+            (f"cmrr_corner_ik_off_seed_{seed}", figures["bw_ik_off_hz"], "Hz"),
+            (f"cmrr_bandwidth_ratio_seed_{seed}", bandwidth_ratio, ""),
+            (f"tail_capacitance_ratio_seed_{seed}", tail_ratio, ""),
+        ]
+    worst_db = min(rejections_20k)
+    mean_bandwidth_ratio = numpy.mean(bandwidth_ratios)
+    mean_tail_ratio = numpy.mean(tail_ratios)
+
+    rejection_axes.plot([], [], color="black", linestyle="-", label="I_K on")
+    rejection_axes.plot([], [], color="black", linestyle="--", label="I_K off")
+    rejection_axes.axhline(CMRR_LIMIT_DB, color="red", linewidth=0.8, linestyle=":", label=f"at least {CMRR_LIMIT_DB} dB at 20 kHz")
+    rejection_axes.axvline(CMRR_FREQUENCY, color="grey", linewidth=0.8, linestyle=":")
+    rejection_axes.set_xlim(100, 100e6)
+    rejection_axes.set_xlabel("frequency (Hz)", fontsize=9)
+    rejection_axes.set_ylabel("CMRR (dB)", fontsize=9)
+    style(rejection_axes, f"CMRR at the amplifier's pins, worst {worst_db:.1f} dB at 20 kHz")
+    rejection_axes.legend(fontsize=7, ncol=2)
+
+    ratio_axes.plot(mean_bandwidth_ratio, mean_tail_ratio, "x", color="black", markersize=9, label=f"mean, {mean_bandwidth_ratio:.2f} and {mean_tail_ratio:.2f}")
+    ratio_axes.axvline(BANDWIDTH_RATIO_GOAL, color="red", linewidth=0.8, linestyle=":", label=f"bandwidth goal, mean at least {BANDWIDTH_RATIO_GOAL}")
+    ratio_axes.axhline(TAIL_RATIO_LIMIT, color="grey", linewidth=0.8, linestyle=":", label=f"tail row, at least {TAIL_RATIO_LIMIT}")
+    ratio_axes.set_xlabel("CMRR bandwidth ratio, I_K on over off", fontsize=9)
+    ratio_axes.set_ylabel("tail capacitance ratio", fontsize=9)
+    style(ratio_axes, "tail capacitance ratio at 500 kHz")
+    # below the axes, where no seed can fall under it
+    ratio_axes.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=2)
+
+    figure.suptitle(f"CMRR and tail capacitance of OP1's amplifier, {CMRR_RUN}", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "cmrr_tt.png", dpi=100)
     plt.close(figure)
 
-    return [
-        ("cmrr_20k_ik_on", on_db, "dB"),
-        ("cmrr_20k_ik_off", off_db, "dB"),
-        ("cmrr_corner_ik_on", on_hz, "Hz"),
-        ("cmrr_corner_ik_off", off_hz, "Hz"),
+    return rows + [
+        ("cmrr_20k_ik_on_worst", worst_db, "dB"),
+        ("cmrr_bandwidth_ratio_mean", mean_bandwidth_ratio, ""),
+        ("tail_capacitance_ratio_mean", mean_tail_ratio, ""),
     ]
+
+
+def simulate_seeds(bench, folder):
+    """Runs a bench of the models configuration over the seeds at tt and returns each seed's run folder."""
+    shutil.rmtree(folder, ignore_errors=True)
+    command = ["signoff", "sim", "signoff/mamdera.toml", bench, "--corner", CORNER, "--samples", str(len(SEEDS)), "-j", "2", "--out", str(folder)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        lines = (result.stdout + result.stderr).strip().splitlines()
+        raise RuntimeError(f"signoff sim {bench} ended with status {result.returncode}: {lines[-1] if lines else 'no output'}")
+
+    # signoff names each run CORNER_sample_SEED, with seeds counted from 1
+    runs = [folder / "spec" / bench / f"{CORNER}_sample_{seed}" for seed in SEEDS]
+    missing = [run.name for run in runs if not run.is_dir()]
+    if missing:
+        raise RuntimeError(f"signoff sim {bench} wrote no {', '.join(missing)} in {folder}")
+    return runs
+
+
+def neutral_figures(log):
+    """The neutral bench's figures from one run's log, every one of them printed once."""
+    if not log.is_file():
+        raise RuntimeError(f"{log} was not written")
+    figures = {}
+    for line in log.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match and match[1] in NEUTRAL_FIGURES:
+            if match[1] in figures:
+                raise RuntimeError(f"{log} prints {match[1]} twice")
+            figures[match[1]] = float(match[2])
+    missing = [name for name in NEUTRAL_FIGURES if name not in figures]
+    if missing:
+        raise RuntimeError(f"{log} prints no {', '.join(missing)}")
+    return figures
 
 
 # output noise density at vout, cm 3500 pf, by amplifier
@@ -221,8 +296,12 @@ def chain_plot(cells, header_path, netlist_path, folder):
 
 
 def write_figures(rows):
-    lines = [f"Generated by doc/plots.py (make plots) from the cmrr, noise and loop benches' decks, {SOURCE} (1.8 V, 27 C)."]
-    lines += [f"{name} = {value:.4g} {unit}" for name, value, unit in rows]
+    lines = [
+        "Generated by doc/plots.py (make plots) at tt (1.8 V, 27 C) with OP1 extracted.",
+        f"The cmrr and tail capacitance rows come from signoff sim of the {CMRR_RUN}.",
+        "The noise and loop rows come from those benches' decks.",
+    ]
+    lines += [f"{name} = {value:.4g} {unit}".rstrip() for name, value, unit in rows]
     FIGURES.write_text("\n".join(lines) + "\n")
 
 
@@ -236,7 +315,7 @@ def main():
         folder = Path(name)
         header_path = header(config, corner, folder)
         netlist_path, cells = netlist(config, args.extracted.resolve(), folder)
-        rows = cmrr_plot(cells, header_path, netlist_path, folder)
+        rows = cmrr_plot(args.extracted.resolve())
         rows += noise_plot(cells, header_path, netlist_path, folder)
         rows += loop_plot(header_path, netlist_path, folder)
         chain_plot(cells, header_path, netlist_path, folder)

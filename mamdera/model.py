@@ -25,6 +25,9 @@ PASSIVE_FIELDS = ("rf2_ohm", "cf2_pf", "rf3_ohm", "cf3_pf", "r4a_ohm", "r4b_ohm"
 PARAMETERS = (("temperature_c",) + PASSIVE_FIELDS + OP1_FIELDS + DRIFT_FIELDS
               + tuple(f"{name}_{field}" for name in AMPLIFIERS for field in AMPLIFIER_FIELDS))
 
+# the sources of the chain that Macro.solve knows, each in series with or into one node
+SOURCES = ("excitation", "e1", "e2", "e3", "e4", "tissue", "rf2", "rf3", "s4")
+
 
 class ParameterError(ValueError):
     pass
@@ -192,10 +195,14 @@ class Macro:
         sources: excitation (V), e1 to e4 (each amplifier's input noise or offset, in series
         with its + input; OP1's is referred to its block input), tissue (a series voltage in the
         tissue), rf2, rf3 (currents into the electrode nodes) and s4 (a current into s4).
-        Unknowns in order: vin, u, a, b, x, y, s, vo, all from vmid.
+        Unknowns in order: vin, u, a, b, x, y, s, vo, all from vmid. A name outside SOURCES
+        raises ValueError, so that a misspelt source cannot contribute nothing unnoticed.
         """
+        unknown = [name for name in sources if name not in SOURCES]
+        if unknown:
+            raise ValueError(f"unknown source {', '.join(map(repr, unknown))}, the chain's sources are {', '.join(SOURCES)}")
         omega = 2 * math.pi * frequency
-        source = {name: 0j for name in ("excitation", "e1", "e2", "e3", "e4", "tissue", "rf2", "rf3", "s4")}
+        source = {name: 0j for name in SOURCES}
         source.update(sources)
 
         yt = 1 / tissue.impedance(frequency)

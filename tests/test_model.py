@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mamdera.model import (PARAMETERS, Amplifier, Inverter, Macro, ParameterError, Tissue, read_parameters,
+from mamdera.model import (PARAMETERS, SOURCES, Amplifier, Inverter, Macro, ParameterError, Tissue, read_parameters,
                            write_parameters)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -85,6 +85,31 @@ class FiniteGain(unittest.TestCase):
         four_kt = 4 * 1.380649e-23 * 300.15
         self.assertAlmostEqual(shares["s4"] / (four_kt * (2 / 50e3 + 1 / 75e3) * 75e3 ** 2), 1, places=9)
         self.assertEqual(shares["e1"], 0)
+
+
+class Sources(unittest.TestCase):
+    def test_unknown_source_is_refused(self):
+        # a misspelt noise source would otherwise add nothing to the output
+        macro = ideal_macro()
+        for name in ("excitaton", "e5", "R4f", ""):
+            with self.subTest(name=name):
+                with self.assertRaises(ValueError) as caught:
+                    macro.solve(10e3, Tissue(2500e-12), {"excitation": 0.1, name: 1})
+                self.assertIn(repr(name), str(caught.exception))
+
+    def test_every_noise_source_is_known(self):
+        macro = ideal_macro()
+        tissue = Tissue(2500e-12)
+        self.assertEqual(set(macro.noise_sources(10e3, tissue)), set(SOURCES))
+        for name in SOURCES:
+            with self.subTest(name=name):
+                macro.solve(10e3, tissue, {name: 1})
+
+    def test_known_source_still_solves(self):
+        # the excitation alone gives what output() gives
+        macro = ideal_macro()
+        nodes = macro.solve(10e3, Tissue(2500e-12), {"excitation": 0.1})
+        self.assertEqual(nodes[7], macro.output(10e3, Tissue(2500e-12)))
 
 
 class ParameterFile(unittest.TestCase):
