@@ -252,16 +252,18 @@ The dynamic range is a .noise estimate, the rms output amplitude at CM 3500 pF o
 
    Output noise density at vout at tt and 27 C with CM 3500 pF, OP1 extracted, with the share of each amplifier and of the resistors grouped as the noise bench groups them, drawn by ``make plots`` from the noise bench's deck.
 
-The CMRR of OP1's amplifier is solved at its own pins, vmid and the summing node s1 inside the cell, from a common-mode and a differential run of OP1 in its loop: u = Ad (vmid - s1) + Acm (vmid + s1)/2, and CMRR = Ad/Acm. The worst at 20 kHz over the four corners and 20 seeds is 67.1 dB (ss_hot), and 69.2 dB at tt without mismatch. Rf1 joins s1 to the output, so the open amplifier's output impedance times the current through Rf1 sets the solved common-mode gain above a few kilohertz, and the CMRR corner follows the amplifier's dominant pole with I_K on and off alike. The stretch ratio of the two corners is therefore about 1.0.
+The CMRR of OP1's amplifier is taken at its own pins, vmid and the summing node s1 inside the cell. The cmrr bench moves the amplifier's devices off u onto a node of their own, as the loop bench does, and reads the amplifier's output current through a zero-volt source. Three runs give its Norton form i_out = Gd vd + Gc vc - Yo v_out at each frequency: a common-mode run with vmid, vin and the array's far ends driven together, a differential run with vin alone, and a current into u. The CMRR is Gd/Gc in magnitude, with I_K on and off in one netlist and one mismatch draw, and the load that Rf1 puts on the output falls out with Yo. The worst CMRR at 20 kHz over the four corners and 20 seeds is 74.7 dB (ss_hot).
+
+With nominal devices the amplifier's only common-mode path is the residual asymmetry of its mirror, and its CMRR of 123.4 dB has a corner near 17 kHz, the same with I_K on and off (tt, no mismatch). A nominal curve therefore cannot show the neutralizer. Mismatch sets the CMRR of a typical part, 75 to 97 dB at tt, and there the tail pole sets the corner, between 0.29 and 1.0 MHz with I_K off and between 1.2 and 2.4 MHz with I_K on. The stretch row takes the ratio of the two corners as the mean of 20 seeds at tt, 2.97 against a goal of 2.5 (median 2.83). One of the 20 seeds, at 93.9 dB, has a lower corner with I_K on (0.34 MHz) than off (0.81 MHz). These figures come from the cmrr bench with OP1 extracted, at tt with no mismatch and over the 20 seeds that CI runs.
 
 .. figure:: cmrr_tt.png
 
-   CMRR of OP1's amplifier at its own pins at tt with I_K on and off, OP1 extracted, drawn by ``make plots`` from the cmrr bench's deck.
+   CMRR of OP1's amplifier at its own pins at tt with I_K on and off for six mismatch seeds, and each seed's tail capacitance ratio against its bandwidth ratio, OP1 extracted, drawn by ``make plots`` from the cmrr and neutral benches.
 
 Neutralizer
 -----------
 
-OP1's amplifier has a neutralized tail. Its tail cascode M3 (sixteen W 4 L 0.5 units) sits on four sinks, and its gate g3 on a long diode. The Cgd3 current of M3 flows into the gate diode, whose voltage drives an auxiliary device biased at I_K from the ibk pin through a 2 pF coupling capacitor and 2 MOhm of poly. A PMOS mirror of gain four returns that current into M3's source, so the tail sees C_T' = C_T - K Cgd3 with the return factor K = 4 gm4/gm6. The DC part of the return is taken away by four units of the ibk reference, whose drain a cascode holds at the tail sink's drain, so I_K at zero removes the return and its sink together and leaves the tail current unchanged. I_K is one 0.5 uA unit of the bias bank. OP2, OP3 and OP4 carry no neutralizer.
+OP1's amplifier has a neutralized tail. Its tail cascode M3 (sixteen W 4 L 0.5 units) sits on four sinks, and its gate g3 on a long diode. The Cgd3 current of M3 flows into the gate diode, whose voltage drives an auxiliary device biased at I_K from the ibk pin through a 2 pF coupling capacitor and 2 MOhm of poly. A PMOS mirror of gain four, in W 2 L 2 units so that its pole lies near 6 MHz, returns that current into M3's source, so the tail sees C_T' = C_T - K Cgd3 with the return factor K = 4 gm4/gm6. The DC part of the return is taken away by four units of the ibk reference, whose drain a cascode holds at the tail sink's drain, so I_K at zero removes the return and its sink together and leaves the tail current unchanged. I_K is one 0.5 uA unit of the bias bank. OP2, OP3 and OP4 carry no neutralizer.
 
 The neutral bench drives both inputs of the amplifier with the tail's own voltage and probes the tail at 500 kHz, so the pair's gate capacitance is bootstrapped away and the probe sees the tail capacitance that the common mode sees. It sweeps I_K through the ibk pin from a bench current until that capacitance reaches zero, and fails when it does not within four times the chosen I_K.
 
@@ -269,13 +271,13 @@ The neutral bench drives both inputs of the amplifier with the tail's own voltag
 figure, OP1 extracted, no mismatch              tt      ss_cold ss_hot  ff_cold limit
 =============================================== ======= ======= ======= ======= ===============
 tail capacitance, I_K at zero (fF)              179     194     189     171
-tail capacitance, I_K chosen (fF)               61.3    62.3    67.2    58.3
-tail capacitance ratio                          2.93    3.12    2.81    2.94    at least 2.5
-return factor K                                 4.68    5.06    4.65    4.59
-latch ratio                                     1.50    1.46    1.52    1.50
+tail capacitance, I_K chosen (fF)               53.0    53.7    57.2    51.4
+tail capacitance ratio                          3.38    3.61    3.30    3.33    at least 2.5
+return factor K                                 5.00    5.38    5.02    4.86
+latch ratio                                     1.43    1.40    1.44    1.44
 =============================================== ======= ======= ======= ======= ===============
 
-Over 20 seeds the latch ratio is at least 1.32 (ss_cold), against the specification's 1.2, and the tail capacitance ratio at least 2.59 (ff_cold). A kick of 1 pC into the tail at the chosen I_K moves it by 43 to 49 mV and leaves less than 0.004 % of that after 30 us (kick bench, every corner).
+Over 20 seeds the latch ratio is at least 1.27 (ss_cold), against the specification's 1.2, and the tail capacitance ratio at least 2.55 (ff_cold). A kick of 1 pC into the tail at the chosen I_K moves it by 43 to 49 mV and leaves less than 0.004 % of that after 30 us (kick bench, every corner).
 
 Power-up and sequencing
 -----------------------
@@ -360,23 +362,23 @@ Trim yield
      - 100 %
      - 100 %
    * - gain error after trim, median and worst
-     - 0.032 %, 0.160 %
-     - 0.032 %, 0.165 %
-     - 0.031 %, 0.173 %
+     - 0.035 %, 0.176 %
+     - 0.035 %, 0.182 %
+     - 0.035 %, 0.190 %
    * - gain error before trim, worst
-     - 0.258 %
-     - 0.279 %
-     - 0.258 %
+     - 0.232 %
+     - 0.253 %
+     - 0.233 %
    * - ideal code, mean plus and minus 3 sigma
-     - 22.7 to 41.4
-     - 22.1 to 40.3
-     - 23.3 to 42.2
+     - 23.1 to 41.0
+     - 22.5 to 40.0
+     - 23.6 to 41.9
    * - trim-range failures
      - 0
      - 0
      - 0
 
-The standard deviation of R4b/R4a over the 100 samples is 0.041 %, just above the plan's budget of 0.04 %, and 0.033 % over the 20 samples that CI runs (the stretch row summer_resistor_matching of ``signoff/review.toml``). The gain error after trim stays within the specification's 0.2 % in every draw.
+The standard deviation of R4b/R4a over the 100 samples is 0.045 %, above the plan's budget of 0.04 %, and XXSUMMERXX over the 20 samples that CI runs (the stretch row summer_resistor_matching of ``signoff/review.toml``). The gain error after trim stays within the specification's 0.2 % in every draw.
 
 .. figure:: trim_yield_tt.png
 
@@ -385,7 +387,7 @@ The standard deviation of R4b/R4a over the 100 samples is 0.041 %, just above th
 Mismatch with 100 samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make mismatch`` repeats the trim, cmrr and neutral benches with 100 mismatch samples at each of their corners, with OP1 extracted. It takes about 24 minutes on 8 cores. Its run on this design gave the figures below, and every row that CI judges at 20 samples held at 100. The trim rows come from a later run of the trim bench alone with 100 samples (``signoff sim signoff/mamdera.toml trim --samples 100``), made after the tester procedure took its weight's phase from the transimpedance. Before that change the worst gain error after trim was 0.179 % (ss_cold).
+``make mismatch`` repeats the trim, cmrr and neutral benches with 100 mismatch samples at each of their corners, with OP1 extracted. It took 26 minutes on 8 cores. Its run on this design gave the figures below, and every row that CI judges at 20 samples held at 100.
 
 .. list-table::
    :header-rows: 1
@@ -394,25 +396,28 @@ Mismatch with 100 samples
      - value
      - specification
    * - OTA CMRR at 20 kHz, worst of 400
-     - 66.5 dB (ss_hot)
+     - 67.1 dB (ss_hot)
      - at least 60 dB
+   * - CMRR bandwidth ratio, mean of 100 at tt
+     - 2.78
+     - at least 2.5, stretch
    * - neutralizer margin, worst of 400
-     - 1.32 (ss_cold)
+     - 1.26 (ss_cold)
      - at least 1.2
    * - tail capacitance ratio, least of 400
-     - 2.23 (ss_hot)
+     - 2.24 (ff_cold)
      - at least 2.5 at nominal devices, project row
    * - OP1 gain error after trim, worst of 300
-     - 0.117 % (ff_cold)
+     - 0.145 % (ss_cold)
      - at most 0.2 %
    * - OP1 gain error before trim, largest of 300
-     - 0.168 % (ss_cold)
+     - 0.176 % (ff_cold)
      - reported only
    * - ideal code, mean plus and minus 3 sigma
-     - 23.1 to 41.0 over the three corners
+     - 21.9 to 43.3 over the three corners
      - within 0 to 63, stretch
 
-The project's row on the tail capacitance ratio is judged at nominal devices, where it is at least 2.81. Over the seeds the ratio falls to 2.23, because the same draw that moves the latch away lowers the ratio, and the two rows can be met together only inside a window of the return factor.
+The project's row on the tail capacitance ratio is judged at nominal devices, where it is at least 3.30. Over the seeds the ratio falls to 2.24, because the same draw that moves the latch away lowers the ratio, and the two rows can be met together only inside a window of the return factor.
 
 Model
 -----
@@ -425,7 +430,7 @@ Each amplifier has a DC gain A0, a dominant pole p1 and a second pole p2, an inp
    out    = A(f) (vd + eps(f) vc),   eps(f) = (1 + jf/fc) / CMRR0
    S(f)   = w^2 (1 + fk/f)
 
-OP1 is modelled as a block, the inverter with its array: u = -r (1 - s (code - 32)) vin / (1 + (1 + r)/A1), with r its inverting ratio at code 32 and s the step of one code. The common-mode error of OP1's amplifier has two parts, the mirror path and the tail capacitance C_T' that the common mode sees, eps(f) = eps0 + jf (eps0/fm + k C_T'), so the same parameters give the CMRR with I_K on (C_T' of 61 fF at tt) and off (179 fF). The tissue is Zt = R1 + RE/(1 + jw RE CM). Eight node equations close the chain: vin behind the 50 Ohm generator and OP1's input resistor, OP1, OP2 and electrode a, OP3 and electrode b, OP4 and its summing node with R4a, R4b and R4f || C4f. The noise spectrum adds each source's density times its transfer to vout squared: the four amplifiers' input noise, the thermal noise of Rf2, Rf3, R4a, R4b, R4f, the generator and the tissue.
+OP1 is modelled as a block, the inverter with its array: u = -r (1 - s (code - 32)) vin / (1 + (1 + r)/A1), with r its inverting ratio at code 32 and s the step of one code. The common-mode error of OP1's amplifier has two parts, the mirror path and the tail capacitance C_T' that the common mode sees, eps(f) = eps0 + jf (eps0/fm + k C_T'), so the same parameters give the CMRR with I_K on (C_T' of 53 fF at tt) and off (179 fF). The tissue is Zt = R1 + RE/(1 + jw RE CM). Eight node equations close the chain: vin behind the 50 Ohm generator and OP1's input resistor, OP1, OP2 and electrode a, OP3 and electrode b, OP4 and its summing node with R4a, R4b and R4f || C4f. The noise spectrum adds each source's density times its transfer to vout squared: the four amplifiers' input noise, the thermal noise of Rf2, Rf3, R4a, R4b, R4f, the generator and the tissue.
 
 The model bench makes these block runs:
 
@@ -436,8 +441,10 @@ The model bench makes these block runs:
      - parameters
    * - OP2, OP3 and OP4 as followers from one bias bank, each loaded as in the macro, driven once at the input and once inside the feedback
      - A0, p1, p2, CMRR0 and fc from the differential and common-mode gains solved at the amplifier's pins; the offset from the operating point; w and fk from ``.noise``
-   * - OP1 (extracted) with x and s4 held at vmid, at code 32, 0 and 63, with I_K on and off, at 27 C and 1.8 V and at the four points of supply and temperature
-     - OP1's amplifier at its own pins (vmid, s1, u), r, s, its input resistance, R4a and R4b from the current into s4, the drift of r, the CMRR parts, OP1's input noise
+   * - OP1 (extracted) with x and s4 held at vmid, at code 32, 0 and 63, at 27 C and 1.8 V and at the four points of supply and temperature
+     - OP1's amplifier at its own pins (vmid, s1, u), r, s, its input resistance, R4a and R4b from the current into s4, the drift of r, OP1's input noise
+   * - OP1 (extracted) in the cmrr bench's deck, its amplifier's Norton form from three runs with I_K on and off
+     - the CMRR parts of OP1's amplifier, eps0, fm and k
    * - OP1's amplifier with both inputs bootstrapped to the tail, at 500 kHz
      - C_T' with I_K on and off
    * - Rf2, Cf2, Rf3, Cf3, R4f and C4f alone, from their lines in ``ip/mamdera.spice``
@@ -483,7 +490,7 @@ The model bench compares the model's vout amplitude at 10 kHz with CM at 2500 pF
 
 Each is the amplitude of vout from vmid at 10 kHz and CM 2500 pF (model bench, CI run). The specification allows 1 %.
 
-The same runs give the model's dynamic range at tt and 27 C as 67.86 dB against the noise bench's 67.9 dB, and its CMRR of OP1's amplifier at 20 kHz equals the block run's by construction.
+The same runs give the model's dynamic range at tt and 27 C as 67.86 dB against the noise bench's 67.9 dB, and its CMRR of OP1's amplifier at 20 kHz with I_K on equals the Norton solve's by construction.
 
 Parameters at tt
 ~~~~~~~~~~~~~~~~

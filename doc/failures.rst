@@ -173,5 +173,5 @@ return mirror of gain two, I_K of 1 uA                                 2.14     
 NMOS mirror and return mirror at W 2 L 2                               2.64        dynamic range 66.31 dB at 70 C, against 66
 =====================================================================  ==========  ===========================================
 
-The design takes the third change with the NMOS mirror at W 2.5 L 2.5, which gave 2.83 on the schematic and a dynamic range of 66.72 dB at 70 C (noise bench, tt, extracted). On the extracted OP1 the mean ratio is 2.97 at tt and 2.90 to 3.07 at the other corners, and the worst CMRR at 20 kHz over the four corners is 74.7 dB (cmrr bench, 20 seeds). The return mirror's smaller units spread the latch more, and the worst latch ratio of 20 seeds fell from 1.32 to 1.24 (ss_cold, neutral bench, extracted).
+The design takes the third change with the NMOS mirror at W 2.5 L 2.5, which gave 2.83 on the schematic and a dynamic range of 66.72 dB at 70 C (noise bench, tt, extracted). On the extracted OP1 the mean ratio is 2.97 at tt and 2.90 to 3.07 at the other corners, and the worst CMRR at 20 kHz over the four corners is 74.7 dB (cmrr bench, 20 seeds). The return mirror's smaller units spread the latch more, and the worst latch ratio of 20 seeds fell from 1.32 to 1.27 (ss_cold, neutral bench, extracted).
 
