@@ -92,23 +92,14 @@ def control(nodes, runs, states, sweep=SWEEP):
 
 def read_run(path):
     """Frequencies and the phasors vp, vn, vout and iout of one run."""
-    if not path.is_file():
-        raise BenchError(f"{path.name} was not written")
-    frequencies, rows = [], []
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        try:
-            numbers = [float(field) for field in line.split()]
-        except ValueError:
-            raise BenchError(f"unparsed line in {path.name}: {line!r}") from None
-        if len(numbers) != 9 or not all(math.isfinite(number) for number in numbers):
-            raise BenchError(f"expected 9 finite numbers in {path.name}, read {line!r}")
-        frequencies.append(numbers[0])
-        rows.append(tuple(complex(numbers[index], numbers[index + 1]) for index in (1, 3, 5, 7)))
+    try:
+        rows = ngspice.read_columns(path, 9)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
     if len(rows) < 2:
         raise BenchError(f"{path.name} holds {len(rows)} points")
-    return frequencies, rows
+    phasors = [tuple(complex(row[index], row[index + 1]) for index in (1, 3, 5, 7)) for row in rows]
+    return [row[0] for row in rows], phasors
 
 
 def solve3(matrix, right):

@@ -113,22 +113,9 @@ quit
 
 def read_loop_gain(path):
     """Frequency, gain in dB and continuous phase in degrees from the wrdata file."""
-    if not path.is_file():
-        raise RuntimeError(f"{path.name} was not written")
-    rows = []
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 4:
-            raise RuntimeError(f"unparsed line in {path.name}: {line!r}")
-        try:
-            frequency, gain, _, phase = (float(field) for field in fields)
-        except ValueError:
-            raise RuntimeError(f"unparsed line in {path.name}: {line!r}") from None
-        rows.append((frequency, gain, phase))
+    rows = [(frequency, gain, phase) for frequency, gain, _, phase in ngspice.read_columns(path, 4)]
     if len(rows) < 2:
-        raise RuntimeError(f"{path.name} holds {len(rows)} points")
+        raise ngspice.SimulationError(f"{path.name} holds {len(rows)} points")
     return rows
 
 

@@ -272,22 +272,10 @@ def macro_deck(header, netlist, root):
 
 def read_columns(path, width):
     """Rows of numbers from a wrdata file, each of the given width."""
-    if not path.is_file():
-        raise BenchError(f"{path.name} was not written")
-    rows = []
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise BenchError(f"unparsed line in {path.name}: {line!r}") from None
-        if len(row) != width or not all(math.isfinite(value) for value in row):
-            raise BenchError(f"expected {width} finite numbers in {path.name}, read {line!r}")
-        rows.append(row)
-    if not rows:
-        raise BenchError(f"{path.name} is empty")
-    return rows
+    try:
+        return ngspice.read_columns(path, width)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_phasors(path, count):

@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 
@@ -49,3 +50,23 @@ def simulate(folder, name, text):
     log = run(folder, name, text)
     check(log, name)
     return log
+
+
+def read_columns(path, width):
+    """Rows of numbers from a wrdata file, each of the given width and all finite."""
+    if not path.is_file():
+        raise SimulationError(f"{path.name} was not written")
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise SimulationError(f"unparsed line in {path.name}: {line!r}") from None
+        if len(row) != width or not all(math.isfinite(value) for value in row):
+            raise SimulationError(f"expected {width} finite numbers in {path.name}, read {line!r}")
+        rows.append(row)
+    if not rows:
+        raise SimulationError(f"{path.name} is empty")
+    return rows

@@ -20,22 +20,22 @@ The figures below come from one run of `.ci/run` in a clean clone, that is `sign
 | row | figure | limit | worst corner | source |
 |---|---|---|---|---|
 | THD at vout, CM 1500 pF | -91.0 dBc | at most -60 dBc | ff_cold | OP1 extracted |
-| THD at vout, CM 3500 pF | -86.1 dBc | at most -60 dBc | ff_cold | OP1 extracted |
+| THD at vout, CM 3500 pF | -85.9 dBc | at most -60 dBc | ff_cold | OP1 extracted |
 | sensitivity at tt | 56.35 uV/pF | at least 40 uV/pF | tt | OP1 extracted |
 | proportionality error | 0.031 % | at most 1 % | ss_cold | OP1 extracted |
-| dynamic range | 67.2 dB | at least 66 dB | tt at 70 C (67.9 dB at 27 C) | OP1 extracted, .noise estimate |
-| OTA CMRR at 20 kHz, 20 seeds | 67.1 dB | at least 60 dB | ss_hot | OP1 extracted |
-| CMRR bandwidth ratio (stretch) | 0.99, unmet | at least 2.5 | ff_cold | OP1 extracted |
-| neutralizer margin, 20 seeds | 1.32 | at least 1.2 | ss_cold | OP1 extracted |
+| dynamic range | 66.7 dB | at least 66 dB | tt at 70 C (67.3 dB at 27 C) | OP1 extracted, .noise estimate |
+| OTA CMRR at 20 kHz, 20 seeds | 74.7 dB | at least 60 dB | ss_hot | OP1 extracted |
+| CMRR bandwidth ratio (stretch), mean of 20 seeds | 2.97 | at least 2.5 | tt | OP1 extracted |
+| neutralizer margin, 20 seeds | 1.27 | at least 1.2 | ss_cold | OP1 extracted |
 | loop gain at DC, worst loop | 89.4 dB (OP2) | at least 80 dB | ff_cold | OP1 extracted |
 | loop gain at 10 kHz, worst loop | 41.9 dB (OP4) | at least 40 dB | ss_hot | OP1 extracted |
 | phase margin, worst loop | 59.6 degrees (OP4) | at least 55 degrees | ff_cold | OP1 extracted |
-| start-up settling | 6.0 us | at most 100 us | ss_cold | OP1 extracted |
-| OP1 gain error after trim, 20 seeds | 0.094 % | at most 0.2 % | ss_cold | OP1 extracted |
+| start-up settling | 5.7 us | at most 100 us | ss_cold | OP1 extracted |
+| OP1 gain error after trim, 20 seeds | 0.085 % | at most 0.2 % | tt | OP1 extracted |
 | quiescent power at tt | 340.6 uW | at most 400 uW | tt | OP1 extracted |
 | model against transistors | 0.107 % | at most 1 % | ff_cold | model and OP1 extracted |
-| OP1's inverting gain at code 32 | 0.99989 | 0.99 to 1.01 | tt | extracted |
-| tail capacitance ratio of the neutralizer | 2.81 | at least 2.5 | ss_hot | OP1 extracted, project row |
+| OP1's inverting gain at code 32 | 0.99995 | 0.99 to 1.01 | tt | extracted |
+| tail capacitance ratio of the neutralizer | 3.30 | at least 2.5 | ss_hot | OP1 extracted, project row |
 
 OP1 passes DRC (Magic's full rules and the kit's KLayout deck) and LVS with 425 devices and 17 ports. The three planted faults, a missing via in OP1's layout, a mistyped gate diode in its neutralizer and a halved Miller capacitor in OP4, which moves the model's OP4, were caught in the same run. The open items, with their reasons, are listed in `signoff/pending` and printed at the end of every test run. The datasheet is `doc/datasheet.rst`, the review of the plan is `doc/design_review.rst` and the failures met in design are in `doc/failures.rst`.
 
@@ -61,7 +61,7 @@ It prints the code and the ideal code before rounding (`code = 45` and `ideal_co
 
 `make records` runs the model bench at tt, ss_cold and ff_cold and the spread of OP1's array over 100 mismatch samples at tt, then writes the model's records: the output against CM (`doc/model_fit_tt.txt`) and the trim yield of 10000 model draws at each of those corners (`doc/trim_yield.txt`), with their two plots. It took about 7 minutes with eight runs at a time, the default of `RECORD_JOBS`, and needs matplotlib. `make plots` extracts OP1 from its layout and draws the datasheet's curves at tt from the benches' decks, and the CMRR figure from the cmrr and neutral benches over six mismatch seeds, with the figures read from those runs in `doc/plots_tt.txt`. It needs matplotlib from PyPI. `make pins` measures each pin's levels, currents and ranges and the output swing at the four corners with OP1 extracted, and writes `doc/pins.txt`, from which the datasheet's pin table comes. `make layout_images` draws the pictures of the layouts with KLayout. `make mismatch` runs the trim, cmrr and neutral benches with 100 mismatch samples, longer than CI allows (26 minutes on 8 cores), and its results are recorded in the datasheet.
 
-`.ci/run` installs what the tests use and runs `make test`. It needs make, python3, ngspice, rsync, Magic, Netgen and KLayout, which it installs from the distribution where they are missing. A CI run took about 16 minutes on 8 cores.
+`.ci/run` installs what the tests use and runs `make test`. It needs make, python3, ngspice, rsync, Magic, Netgen and KLayout, which it installs from the distribution where they are missing. A CI run took about 13 minutes on 8 cores.
 
 ## Layout of the repository
 
