@@ -61,7 +61,7 @@ It prints the code and the ideal code before rounding (`code = 45` and `ideal_co
 
 `make records` runs the model bench at tt, ss_cold and ff_cold and the spread of OP1's array over 100 mismatch samples at tt, then writes the model's records: the output against CM (`doc/model_fit_tt.txt`) and the trim yield of 10000 model draws at each of those corners (`doc/trim_yield.txt`), with their two plots. It took about 7 minutes with eight runs at a time, the default of `RECORD_JOBS`, and needs matplotlib. `make plots` extracts OP1 from its layout and draws the datasheet's curves at tt from the benches' decks, and the CMRR figure from the cmrr and neutral benches over six mismatch seeds, with the figures read from those runs in `doc/plots_tt.txt`. It needs matplotlib from PyPI. `make pins` measures each pin's levels, currents and ranges and the output swing at the four corners with OP1 extracted, and writes `doc/pins.txt`, from which the datasheet's pin table comes. `make layout_images` draws the pictures of the layouts with KLayout. `make mismatch` runs the trim, cmrr and neutral benches with 100 mismatch samples, longer than CI allows (26 minutes on 8 cores), and its results are recorded in the datasheet.
 
-`.ci/run` installs what the tests use and runs `make test`. It needs make, python3, ngspice, rsync, Magic, Netgen and KLayout, which it installs from the distribution where they are missing. A CI run took about 13 minutes on 8 cores.
+`.ci/run` installs what the tests use and runs `make test`. It needs make, python3, ngspice, rsync, Magic, Netgen and KLayout, which it installs from the distribution where they are missing. A CI run took about 12 minutes on 8 cores.
 
 ## Layout of the repository
 
