@@ -322,10 +322,11 @@ def op1_runs(folder):
     return frequencies, first, second
 
 
-def array_parameters(folder):
+def array_parameters(folder, runs):
     """OP1's amplifier at its own pins and what its array gives: r, s, the input resistance,
-    R4a and R4b, and the drift of r. The spread mode needs no more than these."""
-    frequencies, on_a, on_b = op1_runs(folder)
+    R4a and R4b, and the drift of r, from op1_runs and the array's own runs. The spread mode
+    needs no more than these."""
+    frequencies, on_a, on_b = runs
     values = {}
 
     # op1's amplifier at its own pins: p = vmid, n = s1, out = u
@@ -383,7 +384,7 @@ def rejection_sweeps(folder):
     return sweeps
 
 
-def rejection_parameters(folder):
+def rejection_parameters(folder, sweeps):
     """The model's common-mode error of OP1's amplifier, eps = eps0 + jf (eps0/fm + k C_T'),
     from eps = Gc/Gd of the Norton solve with ik on and off and the tail capacitances C_T'.
 
@@ -395,7 +396,6 @@ def rejection_parameters(folder):
     which the form's one eps0 does not hold: the model's rejection with ik off is that far from the
     solve's at low frequency (printed as op1_cmrr_low_off_db beside op1_cmrr_db).
     """
-    sweeps = rejection_sweeps(folder)
     low = {state: 10 ** (-values[0] / 20) for state, (_, values) in sweeps.items()}
     rejection = {state: cmrr.at(frequencies, values, REJECTION_AT_HZ) for state, (frequencies, values) in sweeps.items()}
     slope_on, slope_off = (fit.slope_at(REJECTION_AT_HZ, 10 ** (-rejection[state] / 20), low[state])
@@ -420,9 +420,10 @@ def rejection_parameters(folder):
     return values, measured
 
 
-def block_parameters(folder):
-    values, measured = array_parameters(folder)
-    frequencies, on_a, on_b = op1_runs(folder)
+def block_parameters(folder, sweeps):
+    runs = op1_runs(folder)
+    values, measured = array_parameters(folder, runs)
+    frequencies, on_a, on_b = runs
 
     # followers
     for position, name in enumerate(FOLLOWERS):
@@ -437,7 +438,7 @@ def block_parameters(folder):
         values[f"{name}_white_nv"], values[f"{name}_flicker_corner_hz"] = fit.noise_fit(noise_frequencies, density)
 
     # op1's common-mode error, from the cmrr bench's runs
-    rejection, rejection_measured = rejection_parameters(folder)
+    rejection, rejection_measured = rejection_parameters(folder, sweeps)
     values.update(rejection)
 
     noise_frequencies, (density,) = read_columns_real(folder / "noise_op1.txt", 1)
@@ -505,7 +506,7 @@ def main():
     # the spread of the array's figures over mismatch samples, for the trim yield: OP1's runs alone
     if args.spread:
         ngspice.simulate(folder, "blocks", blocks_deck(header, netlist) + blocks_control("xop1.s1", spread=True))
-        values, _ = array_parameters(folder)
+        values, _ = array_parameters(folder, op1_runs(folder))
         values["summer_mismatch_pct"] = 100 * (values["r4b_ohm"] / values["r4a_ohm"] - 1)
         write_parameters(folder / SPREAD_FILE, values, f"op1's array at {corner}, from benches/model.py --spread",
                          SPREAD_NAMES)
@@ -525,7 +526,8 @@ def main():
 
 
 def evaluate(folder, temperature, corner):
-    values, measured = block_parameters(folder)
+    sweeps = rejection_sweeps(folder)
+    values, measured = block_parameters(folder, sweeps)
     values.update(passive_parameters(folder))
     values["temperature_c"] = temperature
     write_parameters(folder / PARAMETER_FILE, values, f"model parameters at {corner}, from the block runs of benches/model.py")
@@ -553,7 +555,7 @@ def evaluate(folder, temperature, corner):
     print(f"model_offset_mv = {1e3 * macro.output_offset():.4g}")
     for neutralized, state in ((True, "on"), (False, "off")):
         print(f"model_op1_cmrr20k_{state}_db = {macro.op1.rejection_db(REJECTION_AT_HZ, neutralized):.6g}")
-    print(f"model_op1_cmrr_fit_worst_db = {rejection_fit_error(macro, rejection_sweeps(folder)):.4g}")
+    print(f"model_op1_cmrr_fit_worst_db = {rejection_fit_error(macro, sweeps):.4g}")
     for name, value in measured.items():
         print(f"{name} = {value:.6g}")
 

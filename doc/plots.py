@@ -68,14 +68,20 @@ def run(deck, folder, name, outputs):
         path = folder / output
         if not path.is_file() or path.stat().st_size == 0:
             raise RuntimeError(f"ngspice wrote no {output} for {name}")
+    return {name: values[-1] for name, values in logged_figures(log).items()}
+
+
+def logged_figures(log):
+    """Each name that a log prints as name = number, with every number printed for it."""
     figures = {}
     for line in log.splitlines():
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
         if match:
             try:
-                figures[match[1]] = float(match[2])
+                value = float(match[2])
             except ValueError:
-                pass
+                continue
+            figures.setdefault(match[1], []).append(value)
     return figures
 
 
@@ -184,17 +190,12 @@ def neutral_figures(log):
     """The neutral bench's figures from one run's log, every one of them printed once."""
     if not log.is_file():
         raise RuntimeError(f"{log} was not written")
-    figures = {}
-    for line in log.read_text().splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match and match[1] in NEUTRAL_FIGURES:
-            if match[1] in figures:
-                raise RuntimeError(f"{log} prints {match[1]} twice")
-            figures[match[1]] = float(match[2])
-    missing = [name for name in NEUTRAL_FIGURES if name not in figures]
-    if missing:
-        raise RuntimeError(f"{log} prints no {', '.join(missing)}")
-    return figures
+    figures = logged_figures(log.read_text())
+    repeated = [name for name in NEUTRAL_FIGURES if len(figures.get(name, ())) > 1]
+    if repeated:
+        raise RuntimeError(f"{log} prints {repeated[0]} twice")
+    values = printed({name: values[0] for name, values in figures.items()}, NEUTRAL_FIGURES, str(log))
+    return dict(zip(NEUTRAL_FIGURES, values))
 
 
 # output noise density at vout, cm 3500 pf, by amplifier

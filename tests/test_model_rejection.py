@@ -59,7 +59,8 @@ class RejectionFromNorton(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         write_case(Path(self.folder.name))
-        self.values, self.measured = model_bench.rejection_parameters(Path(self.folder.name))
+        folder = Path(self.folder.name)
+        self.values, self.measured = model_bench.rejection_parameters(folder, model_bench.rejection_sweeps(folder))
 
     def tearDown(self):
         self.folder.cleanup()
