@@ -677,4 +677,4 @@ The noise bench prints these shares as op1_share_pct to op4_share_pct, resistor_
 Open items
 ----------
 
-The open items are listed in ``signoff/pending``, which is empty in this release. Every row of the specification and of the project is met, the stretch rows included.
+The open items are listed in ``signoff/pending``. Every row of the specification and of the project is met, the stretch rows included, so the list holds only the parts of the plan not built yet: power-down with the electrode interlock, the tissue extraction procedure, the layouts of ota, ota_summer and bias with a compacted OP1, and the drawn top cell with its LEF.

@@ -41,7 +41,7 @@ OP1 passes DRC (Magic's full rules and the kit's KLayout deck) and LVS with 425 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list. In this release all three configurations, `signoff/mamdera.toml`, `signoff/op1.toml` and `signoff/review.toml`, end SIGNOFF PASS, and the pending list is empty.
+The project needs `signoff`, the sign-off command installed on the design machines, and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list. In this release all three configurations, `signoff/mamdera.toml`, `signoff/op1.toml` and `signoff/review.toml`, end SIGNOFF PASS. No row is unmet, and the pending list holds only the parts of the plan not built yet: power-down with the electrode interlock, the tissue extraction procedure, the layouts of the other blocks and the top cell.
 
 ## Use
 
