@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test unit signoff pending chain array layout layout_images plots pins mismatch records clean
+.PHONY: test unit signoff pending chain array layout layout_images plots pins mismatch records typical_model extraction_map clean
 
 # unit tests, every configuration whole, then the open items
 test: unit layout signoff pending
@@ -83,6 +83,23 @@ records: layout
 	    >> doc/trim_yield.txt || exit 1; \
 	done
 	python3 doc/record_plots.py $(RECORDS)
+
+# The typical model that the extraction procedure uses on every die: the model bench at tt at
+# 0, 27 and 70 C, written to mamdera/typical/. Run it again whenever a block changes.
+TYPICAL = build/typical
+TYPICAL_TEMPS = 0 27 70
+typical_model: layout
+	rm -rf $(TYPICAL)
+	signoff sim signoff/mamdera.toml model --corner tt --samples 0 --at temp=0,27,70 -j 3 --out $(TYPICAL)
+	for temp in $(TYPICAL_TEMPS); do \
+	  ( echo "# written by make typical_model: benches/model.py at tt and $$temp C, OP1 extracted"; \
+	    grep -v '^#' $(TYPICAL)/spec/model/tt_temp_$$temp.0/model_parameters.txt ) > mamdera/typical/model_tt_$${temp}c.txt || exit 1; \
+	done
+
+# the extraction bench at the four corners and the datasheet's accuracy map, needs matplotlib
+extraction_map: layout
+	signoff sim signoff/review.toml extraction --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/extraction
+	python3 doc/extraction_plot.py build/extraction/spec/extraction
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@ chain with the tissue at 1500 and 3500 pF
 .include ip/ota_neutralized.spice
 .include ip/bias.spice
 .include ip/ratio_array.spice
+.include ip/interlock.spice
 .include ip/op1.spice
 .include ip/mamdera.spice
 
@@ -28,8 +29,8 @@ rt2a t2 0 1k
 rt1a t1 0 1k
 rt0a t0 0 1k
 
-xa vdd 0 vina vmid ibiasa ela elb outa t0 t1 t2 t3 t4 t5 mamdera
-xb vdd 0 vinb vmid ibiasb elc eld outb t0 t1 t2 t3 t4 t5 mamdera
+xa vdd 0 vina vmid ibiasa ela elb outa t0 t1 t2 t3 t4 t5 0 mamdera
+xb vdd 0 vinb vmid ibiasb elc eld outb t0 t1 t2 t3 t4 t5 0 mamdera
 
 * electrode pads and output loads
 cela ela 0 10p

@@ -37,7 +37,7 @@ def fixture(vdd):
     return "\n".join([
         "vdd vdd 0 {vdd}",
         "ibias vdd ibias 5u",
-        "xbias ibias ib1 ib2 ibk_bank ib1_2 ib2_2 ib1_3 ib2_3 ib1_4 ib2_4 vdd 0 bias",
+        "xbias ibias ib1 ib2 ibk_bank ib1_2 ib2_2 ib1_3 ib2_3 ib1_4 ib2_4 0 vdd 0 bias",
         "",
         "* other amplifiers' inputs, diodes sized as the ota's own references",
         *(line for index in (2, 3, 4) for line in (
@@ -62,7 +62,7 @@ def fixture(vdd):
         "iinject 0 u dc 0 ac 0",
         trim_sources(MID_CODE, vdd),
         "",
-        "xdut in u x s4 vmid t0 t1 t2 t3 t4 t5 ib1 ib2 ibk vdd 0 pw op1",
+        "xdut in u x s4 vmid t0 t1 t2 t3 t4 t5 ib1 ib2 ibk 0 vdd 0 pw op1",
         "xwell pw vdd well_diode area=360 pj=84",
         "",
         "* The switch p-well follows vmid through its tie, and in the drawn cell it couples to the",

@@ -8,7 +8,7 @@ rmid vmidg vmid 100
 
 * bias bank fed from vdd, op2's outputs into the ota
 ibias vdd ibias 5u
-xbias ibias ib1_1 ib2_1 ibk_1 ib1 ib2 ib1_3 ib2_3 ib1_4 ib2_4 vdd 0 bias
+xbias ibias ib1_1 ib2_1 ibk_1 ib1 ib2 ib1_3 ib2_3 ib1_4 ib2_4 0 vdd 0 bias
 
 * other amplifiers' inputs, diodes sized as the ota's own references
 xib1_1 ib1_1 ib1_1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -34,7 +34,7 @@ cservo servo driven 1
 rload out common 5.73k
 cload out 0 10p
 
-xdut inp inn out ib1 ib2 vdd 0 ota
+xdut inp inn out ib1 ib2 0 vdd 0 ota
 
 .control
 * lowest common mode of op2 and op3, then the middle of their range

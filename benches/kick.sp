@@ -12,7 +12,7 @@ rin vmidg in 50
 rx vmidg x 50
 rs4 vmidg s4 50
 ibias vdd ibias pwl(0 0 10u 5u)
-xbias ibias ib1 ib2 ibk ib1_2 ib2_2 ib1_3 ib2_3 ib1_4 ib2_4 vdd 0 bias
+xbias ibias ib1 ib2 ibk ib1_2 ib2_2 ib1_3 ib2_3 ib1_4 ib2_4 0 vdd 0 bias
 
 * other amplifiers' inputs, diodes sized as the ota's own references
 xib1_2 ib1_2 ib1_2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -30,7 +30,7 @@ rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
 
-xdut in u x s4 vmid t0 t1 t2 t3 t4 t5 ib1 ib2 ibk vdd 0 pw op1
+xdut in u x s4 vmid t0 t1 t2 t3 t4 t5 ib1 ib2 ibk 0 vdd 0 pw op1
 xwell pw vdd well_diode area=360 pj=84
 cu u 0 0.2p
 

@@ -192,7 +192,7 @@ def fixture(tissue):
         "rt2 t2 0 1k",
         "rt1 t1 0 1k",
         "rt0 t0 0 1k",
-        "xdut vdd 0 vin vmid ibias ela elb vout t0 t1 t2 t3 t4 t5 mamdera",
+        "xdut vdd 0 vin vmid ibias ela elb vout t0 t1 t2 t3 t4 t5 0 mamdera",
         "cela ela 0 10p",
         "celb elb 0 10p",
         "cout vout 0 5p",

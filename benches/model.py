@@ -61,7 +61,7 @@ def bias_fixture():
     return """\
 vdd vdd 0 {vdd}
 ibias vdd ibias 5u
-xbias ibias ib1_1 ib2_1 ibk_bank ib1_2 ib2_2 ib1_3 ib2_3 ib1_4 ib2_4 vdd 0 bias
+xbias ibias ib1_1 ib2_1 ibk_bank ib1_2 ib2_2 ib1_3 ib2_3 ib1_4 ib2_4 0 vdd 0 bias
 vchosen ibk_bank ibk_copy 0
 xcopy ibk_copy ibk_copy 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 iik vdd ibk 0
@@ -74,7 +74,7 @@ def blocks_deck(header, netlist):
         followers += [
             f"* {name} as a follower, with a second source inside its feedback",
             f"vp_{name} p_{name} quiet dc 0 ac 0",
-            f"xamp_{name} p_{name} n_{name} out_{name} {bias} vdd 0 {cell}",
+            f"xamp_{name} p_{name} n_{name} out_{name} {bias} 0 vdd 0 {cell}",
             f"vf_{name} n_{name} out_{name} dc 0 ac 0",
             f"rl_{name} out_{name} quiet {load_ohm}",
             f"cl_{name} out_{name} quiet {load_f}",
@@ -97,7 +97,7 @@ def blocks_deck(header, netlist):
         "vs4 s4 vmidg dc 0 ac 0",
         f"cu u 0 {U_LOAD}",
         trim_sources(MID_CODE, TEST_VDD),
-        "xop1 in u x s4 vmid t0 t1 t2 t3 t4 t5 ib1_1 ib2_1 ibk vdd 0 pw op1",
+        "xop1 in u x s4 vmid t0 t1 t2 t3 t4 t5 ib1_1 ib2_1 ibk 0 vdd 0 pw op1",
         "xwell pw vdd well_diode area=360 pj=84",
         "",
         *followers,
@@ -179,7 +179,7 @@ def tail_deck(header, netlist, tail, s1):
         "cservo u_low 0 1",
         f"es1 xdut.{s1} vmid u_low cm 1",
         trim_sources(MID_CODE, TEST_VDD),
-        "xdut cm u cm cm vmid t0 t1 t2 t3 t4 t5 ib1_1 ib2_1 ibk vdd 0 pw op1",
+        "xdut cm u cm cm vmid t0 t1 t2 t3 t4 t5 ib1_1 ib2_1 ibk 0 vdd 0 pw op1",
         "xwell pw vdd well_diode area=360 pj=84",
         "cpw pw 0 1",
         f"iprobe 0 xdut.{tail} dc 0 ac 1",
@@ -252,7 +252,7 @@ def macro_deck(header, netlist, root):
         "rgen vexc vin 50",
         "rt5 vdd t5 1k",
         *(f"rt{index} t{index} 0 1k" for index in range(5)),
-        "xdut vdd 0 vin vmid ibias ela elb vout t0 t1 t2 t3 t4 t5 mamdera",
+        "xdut vdd 0 vin vmid ibias ela elb vout t0 t1 t2 t3 t4 t5 0 mamdera",
         "cela ela 0 10p",
         "celb elb 0 10p",
         "cout vout 0 5p",

@@ -6,7 +6,7 @@ neutralizer of op1's amplifier, tail capacitance against ik
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 5u
-xbias ibias ib1 ib2 ibk_bank ib1_2 ib2_2 ib1_3 ib2_3 ib1_4 ib2_4 vdd 0 bias
+xbias ibias ib1 ib2 ibk_bank ib1_2 ib2_2 ib1_3 ib2_3 ib1_4 ib2_4 0 vdd 0 bias
 
 * other amplifiers' inputs, diodes sized as the ota's own references
 xib1_2 ib1_2 ib1_2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,7 +42,7 @@ rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
 
-xdut cm u cm cm vmid t0 t1 t2 t3 t4 t5 ib1 ib2 ibk vdd 0 pw op1
+xdut cm u cm cm vmid t0 t1 t2 t3 t4 t5 ib1 ib2 ibk 0 vdd 0 pw op1
 xwell pw vdd well_diode area=360 pj=84
 
 * The switch p-well follows vmid through its tie, and in the drawn cell it couples to the ibk

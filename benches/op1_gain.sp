@@ -23,7 +23,7 @@ rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
 
-xdut in u x s4 vmid t0 t1 t2 t3 t4 t5 ib1 ib2 ibk vdd 0 pw op1
+xdut in u x s4 vmid t0 t1 t2 t3 t4 t5 ib1 ib2 ibk 0 vdd 0 pw op1
 xwell pw vdd well_diode area=360 pj=84
 cu u 0 5p
 

@@ -4,6 +4,7 @@ pin levels and currents after a supply ramp, on skin, lifted, and at ibias 4.5 a
 .include ip/ota_neutralized.spice
 .include ip/bias.spice
 .include ip/ratio_array.spice
+.include ip/interlock.spice
 .include ip/op1.spice
 .include ip/mamdera.spice
 
@@ -66,10 +67,10 @@ rt2d t2d 0 1k
 rt1d t1d 0 1k
 rt0d t0d 0 1k
 
-xa vdda 0 vina vmida ibiasa ela elb outa t0a t1a t2a t3a t4a t5a mamdera
-xb vddb 0 vinb vmidb ibiasb elc eld outb t0b t1b t2b t3b t4b t5b mamdera
-xc vddc 0 vinc vmidc ibiasc ele elf outc t0c t1c t2c t3c t4c t5c mamdera
-xd vddd 0 vind vmidd ibiasd elg elh outd t0d t1d t2d t3d t4d t5d mamdera
+xa vdda 0 vina vmida ibiasa ela elb outa t0a t1a t2a t3a t4a t5a 0 mamdera
+xb vddb 0 vinb vmidb ibiasb elc eld outb t0b t1b t2b t3b t4b t5b 0 mamdera
+xc vddc 0 vinc vmidc ibiasc ele elf outc t0c t1c t2c t3c t4c t5c 0 mamdera
+xd vddd 0 vind vmidd ibiasd elg elh outd t0d t1d t2d t3d t4d t5d 0 mamdera
 
 * electrode pads and output loads
 cela ela 0 10p

@@ -4,6 +4,7 @@ threshold and input current of each trim pin, one pin ramped at a time from code
 .include ip/ota_neutralized.spice
 .include ip/bias.spice
 .include ip/ratio_array.spice
+.include ip/interlock.spice
 .include ip/op1.spice
 .include ip/mamdera.spice
 
@@ -23,7 +24,7 @@ vt3 t3 0 pwl(0 0 135u 0 150u {vdd} 155u {vdd} 155.1u 0)
 vt4 t4 0 pwl(0 0 165u 0 180u {vdd} 185u {vdd} 185.1u 0)
 vt5 t5 0 pwl(0 0 10u {vdd} 190u {vdd} 190.1u 0 195u 0 210u {vdd})
 
-xdut vdd 0 vin vmid ibias ela elb vout t0 t1 t2 t3 t4 t5 mamdera
+xdut vdd 0 vin vmid ibias ela elb vout t0 t1 t2 t3 t4 t5 0 mamdera
 cela ela 0 10p
 celb elb 0 10p
 cout vout 0 5p

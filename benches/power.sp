@@ -4,6 +4,7 @@ idle power with the excitation off
 .include ip/ota_neutralized.spice
 .include ip/bias.spice
 .include ip/ratio_array.spice
+.include ip/interlock.spice
 .include ip/op1.spice
 .include ip/mamdera.spice
 
@@ -23,7 +24,7 @@ rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
 
-xdut vdd 0 vin vmid ibias ela elb vout t0 t1 t2 t3 t4 t5 mamdera
+xdut vdd 0 vin vmid ibias ela elb vout t0 t1 t2 t3 t4 t5 0 mamdera
 cela ela 0 10p
 celb elb 0 10p
 cout vout 0 5p

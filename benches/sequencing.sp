@@ -4,6 +4,7 @@ power sequencing, vmid before vdd and ibias late
 .include ip/ota_neutralized.spice
 .include ip/bias.spice
 .include ip/ratio_array.spice
+.include ip/interlock.spice
 .include ip/op1.spice
 .include ip/mamdera.spice
 
@@ -40,8 +41,8 @@ rt2b t2b 0 1k
 rt1b t1b 0 1k
 rt0b t0b 0 1k
 
-xa vdda 0 vina vmida ibiasa elaa elba outa t0a t1a t2a t3a t4a t5a mamdera
-xb vddb 0 vinb vmidb ibiasb elab elbb outb t0b t1b t2b t3b t4b t5b mamdera
+xa vdda 0 vina vmida ibiasa elaa elba outa t0a t1a t2a t3a t4a t5a 0 mamdera
+xb vddb 0 vinb vmidb ibiasb elab elbb outb t0b t1b t2b t3b t4b t5b 0 mamdera
 
 * electrodes, tissue at 3500 pF and output loads
 cela elaa 0 10p

@@ -4,6 +4,7 @@ start-up with the excitation held at vmid
 .include ip/ota_neutralized.spice
 .include ip/bias.spice
 .include ip/ratio_array.spice
+.include ip/interlock.spice
 .include ip/op1.spice
 .include ip/mamdera.spice
 
@@ -21,7 +22,7 @@ rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
 
-xdut vdd 0 vin vmid ibias ela elb vout t0 t1 t2 t3 t4 t5 mamdera
+xdut vdd 0 vin vmid ibias ela elb vout t0 t1 t2 t3 t4 t5 0 mamdera
 cela ela 0 10p
 celb elb 0 10p
 cout vout 0 5p
@@ -34,6 +35,12 @@ tran 0.1u 300u 0 0.1u uic
 meas tran end_supply avg i(vdd) from=280u to=300u
 let end_supply_ua = -end_supply*1e6
 set end_supply_value = "$&end_supply_ua"
+
+* dc tissue current at the end, with the membrane charged
+meas tran ela_end find v(ela) at=300u
+meas tran elb_end find v(elb) at=300u
+let dc_tissue_na = abs(ela_end - elb_end)/10k*1e9
+set dc_tissue_value = "$&dc_tissue_na"
 linearize v(xdut.u) v(xdut.x) v(xdut.y) v(vout) v(vmid)
 
 * last sample of any output outside 50 mV of vmid
@@ -51,7 +58,8 @@ let settle_us = (time[last] + 0.1u - 9u)*1e6
 let settle_us = (settle_us + abs(settle_us))/2
 let final_mv = worst[samples - 1]*1e3
 let end_supply_ua = $end_supply_value
-print settle_us final_mv end_supply_ua
+let dc_tissue_na = $dc_tissue_value
+print settle_us final_mv end_supply_ua dc_tissue_na
 quit
 .endc
 .end

@@ -4,6 +4,7 @@ tester points, 8 kOhm and 100 kOhm in place of the tissue
 .include ip/ota_neutralized.spice
 .include ip/bias.spice
 .include ip/ratio_array.spice
+.include ip/interlock.spice
 .include ip/op1.spice
 .include ip/mamdera.spice
 
@@ -33,8 +34,8 @@ rt1a t1 0 1k
 rt0a t0 0 1k
 
 * a: 8 kOhm tester point, b: 100 kOhm tester point
-xa vdd 0 vina vmid ibiasa ela elb outa t0 t1 t2 t3 t4 t5 mamdera
-xb vdd 0 vinb vmid ibiasb elc eld outb t0 t1 t2 t3 t4 t5 mamdera
+xa vdd 0 vina vmid ibiasa ela elb outa t0 t1 t2 t3 t4 t5 0 mamdera
+xb vdd 0 vinb vmid ibiasb elc eld outb t0 t1 t2 t3 t4 t5 0 mamdera
 rtestera ela elb 8k
 rtesterb elc eld 100k
 

@@ -44,7 +44,7 @@ Cela ela 0 10p
 Celb elb 0 10p
 Cload vout 0 5p
 {trim_sources}
-Xdut vdd vss vin vmid ibias ela elb vout t0 t1 t2 t3 t4 t5 mamdera
+Xdut vdd vss vin vmid ibias ela elb vout t0 t1 t2 t3 t4 t5 vss mamdera
 """
 
 RESPONSE = "let h = (v(vout) - v(vmid)) / (v(vin) - v(vmid))"
@@ -72,13 +72,12 @@ def trim_sources(code, vdd):
     return "\n".join(lines)
 
 
-def check_point(vdd, temp):
-    """Lines that move supply and temperature away from the test conditions and measure OP1.
+def move_to(vdd, temp, name):
+    """Lines that move supply and temperature away from the test conditions with the code kept.
 
     The trim pins are driven from the supply, so every pin level is set again from the same
-    vdd as the supply, and the levels as ngspice holds them are echoed for main() to check.
+    vdd as the supply, and the levels as ngspice holds them are echoed for check_levels.
     """
-    name = check_point_name(vdd, temp)
     lines = [f"option temp={temp}", f"alter vsupply dc={vdd}"]
     for index in range(6):
         weight = 2**index
@@ -87,13 +86,18 @@ def check_point(vdd, temp):
     lines.append("let supply = @vsupply[dc]")
     lines += [f"let pin{index} = @vtrim{index}[dc]" for index in range(6)]
     lines.append(f"echo {LEVELS_PREFIX}{name} = $&supply " + " ".join(f"$&pin{index}" for index in range(6)))
-    lines += ["ac lin 1 10k 10k", OP1_GAIN.format(name=name), f"print {name}"]
     return lines
 
 
-def check_levels(log, code):
-    """Fails unless each check point ran at its supply with the code's pins at that supply."""
-    for vdd, temp in CHECK_POINTS:
+def check_point(vdd, temp):
+    """Lines that move to a point of supply and temperature and measure OP1 there."""
+    name = check_point_name(vdd, temp)
+    return move_to(vdd, temp, name) + ["ac lin 1 10k 10k", OP1_GAIN.format(name=name), f"print {name}"]
+
+
+def check_levels(log, code, points=CHECK_POINTS):
+    """Fails unless each point ran at its supply with the code's pins at that supply."""
+    for vdd, temp in points:
         name = check_point_name(vdd, temp)
         rows = re.findall(rf"^{LEVELS_PREFIX}{name} = (.*)$", log, re.MULTILINE)
         if len(rows) != 1:

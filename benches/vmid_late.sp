@@ -4,6 +4,7 @@ vmid arriving 50 us after vdd and ibias, against a normal start
 .include ip/ota_neutralized.spice
 .include ip/bias.spice
 .include ip/ratio_array.spice
+.include ip/interlock.spice
 .include ip/op1.spice
 .include ip/mamdera.spice
 
@@ -41,8 +42,8 @@ rt2n t2n 0 1k
 rt1n t1n 0 1k
 rt0n t0n 0 1k
 
-xl vddl 0 vinl vmidl ibiasl elal elbl outl t0l t1l t2l t3l t4l t5l mamdera
-xn vddn 0 vinn vmidn ibiasn elan elbn outn t0n t1n t2n t3n t4n t5n mamdera
+xl vddl 0 vinl vmidl ibiasl elal elbl outl t0l t1l t2l t3l t4l t5l 0 mamdera
+xn vddn 0 vinn vmidn ibiasn elan elbn outn t0n t1n t2n t3n t4n t5n 0 mamdera
 
 * electrodes, tissue at 3500 pF and output loads
 cela elal 0 10p

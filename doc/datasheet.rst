@@ -7,7 +7,7 @@ Mamdera is a skin-impedance front end for a wearable dermatology sensor, a hard 
 
 A 53 pF capacitor across OP4's 75 kOhm feedback resistor places a pole at 40 kHz, which limits the band of the output noise and lowers the output amplitude at 10 kHz by 0.26 dB.
 
-The four amplifiers are two-stage folded cascodes with an NMOS input pair in weak inversion, Miller compensation with a nulling resistor and a push-pull output stage. They come in three cells. ``ota`` serves OP2 and OP3, ``ota_summer`` serves OP4 with twice the first-stage current and its own compensation, and ``ota_neutralized`` serves OP1. The tail cascode of OP1's amplifier is neutralized by an auxiliary device biased at I_K, which returns part of the cascode's gate-drain current into its source to extend the CMRR bandwidth. A bias block mirrors the 5 uA ibias into the bias currents of each amplifier (ib1, ib2, and ibk for OP1 alone). OP1 inverts the excitation through a common-centroid resistor array that also holds OP4's two input resistors and a 6-bit trim of OP1's gain. The macro holds no clocked or synthesised logic. The trim pins are static and drive transistor inverters inside the array.
+The four amplifiers are two-stage folded cascodes with an NMOS input pair in weak inversion, Miller compensation with a nulling resistor and a push-pull output stage. They come in three cells. ``ota`` serves OP2 and OP3, ``ota_summer`` serves OP4 with twice the first-stage current and its own compensation, and ``ota_neutralized`` serves OP1. The tail cascode of OP1's amplifier is neutralized by an auxiliary device biased at I_K, which returns part of the cascode's gate-drain current into its source to extend the CMRR bandwidth. A bias block mirrors the 5 uA ibias into the bias currents of each amplifier (ib1, ib2, and ibk for OP1 alone). An interlock block holds every other block in power-down while the pin pd is high, and while vmid, the bias or vin's DC level is wrong, so that no DC flows through the tissue. OP1 inverts the excitation through a common-centroid resistor array that also holds OP4's two input resistors and a 6-bit trim of OP1's gain. The macro holds no clocked or synthesised logic. The trim pins are static and drive transistor inverters inside the array.
 
 Every figure below names the run that made it and its source. "Extracted" marks a run in which OP1 is simulated from the netlist that Magic extracts from its layout, and the bias bank and OP2 to OP4 from their schematics with estimated wire loads between blocks. Every bench of the project runs so. "Model" marks a figure of the Python model, whose parameters come from block runs at the same corner. Unless a figure says otherwise it comes from one run of ``.ci/run``, which runs ``signoff run`` on ``signoff/mamdera.toml``, ``signoff/review.toml`` and ``signoff/op1.toml``. signoff's report calls such a run "on the schematic" because not every block is drawn. The curves drawn by ``make plots`` come from the same benches' decks at tt, and the figures read from those runs are in ``doc/plots_tt.txt``.
 
@@ -62,8 +62,13 @@ Pins
      - input
      - 0 V to vdd, switching at 0.77 to 0.93 V
      - gain-trim code of OP1, t5 the most significant, input current below 1 pA
+   * - pd
+     - CMOS static
+     - input
+     - 0 V to vdd
+     - power-down when high, gates only, see Power-down and the interlock
 
-The figures come from ``make pins`` (``doc/pins.txt``, extracted, every corner, no mismatch).
+The figures come from ``make pins`` (``doc/pins.txt``, extracted, every corner, no mismatch), run before the power-down devices and the interlock were added and not run since. The interlock draws 0.32 to 0.66 uA more from vdd (interlock bench), and pd is not yet in ``doc/pins.txt``.
 
 Default conditions
 ------------------
@@ -97,11 +102,13 @@ Every figure assumes the conditions below unless it names others. They are the f
      - 32 (t5 high), each pin driven through 1 kOhm, the trimmed code where a figure says so
    * - power-up
      - vdd, vmid and ibias ramp together in 10 us in every transient, and nothing starts from an operating point
+   * - pd
+     - low, except in the benches of power-down
 
 Operation
 ---------
 
-The tissue is modelled as R1 of 2 kOhm in series with RE of 8 kOhm parallel to the membrane capacitance CM. At 10 kHz and 100 mV peak excitation, a CM of 1500 pF gives about 25 uA of tissue current and 0.21 V peak at vout, and 3500 pF gives about 38 uA and 0.33 V peak. The change of the output amplitude with CM is the sensitivity, 56.35 uV/pF at tt (chain bench, extracted). The tissue current stays far below the 350 uA safety limit.
+The tissue is modelled as R1 of 2 kOhm in series with RE of 8 kOhm parallel to the membrane capacitance CM. At 10 kHz and 100 mV peak excitation, a CM of 1500 pF gives about 25 uA of tissue current and 0.21 V peak at vout, and 3500 pF gives about 38 uA and 0.33 V peak. The change of the output amplitude with CM is the sensitivity, 56.34 uV/pF at tt (chain bench, extracted). The tissue current at 10 kHz stays far below the 350 uA limit on the signal current, and its DC part is held to IEC 60601-1's 10 uA of patient auxiliary current (Power-down and the interlock).
 
 .. figure:: chain_tt.png
 
@@ -133,21 +140,21 @@ The worst value is over the corners tt (1.80 V, 27 C), ss_cold and ss_hot (ss, 1
      - specification
      - source
    * - THD at vout, CM 1500 pF (dBc)
-     - -94.2
-     - -99.1
-     - -96.5
-     - -91.0
+     - -94.6
+     - -98.4
+     - -94.9
+     - -91.1
      - at most -60
      - chain bench, extracted
    * - THD at vout, CM 3500 pF (dBc)
-     - -88.9
-     - -95.2
-     - -92.0
+     - -89.9
+     - -95.9
+     - -91.9
      - -85.9
      - at most -60
      - chain bench, extracted
    * - sensitivity (uV/pF)
-     - 56.35
+     - 56.34
      -
      -
      -
@@ -155,8 +162,8 @@ The worst value is over the corners tt (1.80 V, 27 C), ss_cold and ss_hot (ss, 1
      - chain bench, extracted
    * - proportionality error (%)
      - 0.027
-     - 0.031
-     - 0.031
+     - 0.032
+     - 0.032
      - 0.021
      - at most 1
      - chain bench, extracted
@@ -168,30 +175,30 @@ The worst value is over the corners tt (1.80 V, 27 C), ss_cold and ss_hot (ss, 1
      - at least 66 at tt
      - noise bench, extracted, .noise estimate
    * - OTA CMRR at 20 kHz, 20 seeds (dB)
+     - 75.0
+     - 74.1
+     - 74.4
      - 75.2
-     - 75.1
-     - 74.7
-     - 75.7
      - at least 60
      - cmrr bench, extracted
    * - CMRR bandwidth ratio, mean of 20 seeds
-     - 2.97
+     - 2.85
      -
      -
      -
      - at least 2.5 at tt, stretch
      - cmrr bench, extracted
    * - neutralizer margin, 20 seeds
+     - 1.28
+     - 1.24
      - 1.31
-     - 1.27
-     - 1.33
-     - 1.31
+     - 1.28
      - at least 1.2
      - neutral bench, extracted
    * - DC loop gain, worst loop (dB)
      - 91.3 (OP2)
-     - 92.8 (OP2)
-     - 91.2 (OP2)
+     - 92.7 (OP2)
+     - 91.1 (OP2)
      - 89.4 (OP2)
      - at least 80
      - loop benches, extracted
@@ -204,27 +211,27 @@ The worst value is over the corners tt (1.80 V, 27 C), ss_cold and ss_hot (ss, 1
      - loop benches, extracted
    * - phase margin, worst loop (degrees)
      - 68.4 (OP4)
-     - 76.2 (OP4)
-     - 75.6 (OP4)
-     - 59.6 (OP4)
+     - 76.1 (OP4)
+     - 75.5 (OP4)
+     - 59.5 (OP4)
      - at least 55
      - loop benches, extracted
    * - start-up settling (us)
-     - 1.8
-     - 5.7
-     - 3.1
-     - 1.4
+     - 7.4
+     - 8.6
+     - 8.2
+     - 6.7
      - at most 100
      - startup bench, extracted
    * - OP1 gain error after trim, 20 seeds (%)
-     - 0.085
-     - 0.085
+     - 0.124
+     - 0.128
      -
-     - 0.081
+     - 0.119
      - at most 0.2
      - trim bench, extracted
    * - quiescent power (uW)
-     - 340.6
+     - 336.4
      -
      -
      -
@@ -237,6 +244,20 @@ The worst value is over the corners tt (1.80 V, 27 C), ss_cold and ss_hot (ss, 1
      - 0.107
      - at most 1
      - model bench, model and extracted
+   * - CM extracted with R1 recorded, phase-error gain at most 10 (%)
+     - 0.015
+     - 0.21
+     - 0.83
+     - 0.48
+     - at most 1, project row
+     - extraction bench, procedure on extracted phasors
+   * - CM extracted with R1 measured, phase-error gain at most 3 (%)
+     - 0.040
+     - 0.43
+     - 0.82
+     - 0.47
+     - at most 1, project row
+     - extraction bench, procedure on extracted phasors
 
 The report of each configuration, ``build/signoff/NAME/spec/table.md``, gives the least and greatest value of each row.
 
@@ -254,7 +275,7 @@ The dynamic range is a .noise estimate, the rms output amplitude at CM 3500 pF o
 
 The CMRR of OP1's amplifier is taken at its own pins, vmid and the summing node s1 inside the cell. The cmrr bench moves the amplifier's devices off u onto a node of their own, as the loop bench does, and reads the amplifier's output current through a zero-volt source. Three runs give its Norton form i_out = Gd vd + Gc vc - Yo v_out at each frequency: a common-mode run with vmid, vin and the array's far ends driven together, a differential run with vin alone, and a current into u. The CMRR is Gd/Gc in magnitude, with I_K on and off in one netlist and one mismatch draw, and the load that Rf1 puts on the output falls out with Yo. The worst CMRR at 20 kHz over the four corners and 20 seeds is 74.7 dB (ss_hot).
 
-With nominal devices the amplifier's only common-mode path is the residual asymmetry of its mirror, and its CMRR of 123.4 dB has a corner near 17 kHz, the same with I_K on and off (tt, no mismatch). A nominal curve therefore cannot show the neutralizer. Mismatch sets the CMRR of a typical part, 75 to 97 dB at tt, and there the tail pole sets the corner, between 0.29 and 1.0 MHz with I_K off and between 1.2 and 2.4 MHz with I_K on. The stretch row takes the ratio of the two corners as the mean of 20 seeds at tt, 2.97 against a goal of 2.5 (median 2.83). One of the 20 seeds, at 93.9 dB, has a lower corner with I_K on (0.34 MHz) than off (0.81 MHz). These figures come from the cmrr bench with OP1 extracted, at tt with no mismatch and over the 20 seeds that CI runs.
+With nominal devices the amplifier's only common-mode path is the residual asymmetry of its mirror, and its CMRR of 123.4 dB has a corner near 17 kHz, the same with I_K on and off (tt, no mismatch). A nominal curve therefore cannot show the neutralizer. Mismatch sets the CMRR of a typical part, 75 to 100 dB at tt, and there the tail pole sets the corner, between 0.17 and 1.03 MHz with I_K off and between 0.31 and 2.31 MHz with I_K on. The stretch row takes the ratio of the two corners as the mean of 20 seeds at tt, 2.85 against a goal of 2.5 (median 2.82). One of the 20 seeds, at 97.4 dB, has almost the same corner with I_K on (0.32 MHz) as off (0.31 MHz). These figures come from the cmrr bench with OP1 extracted, at tt with no mismatch and over the 20 seeds that CI runs.
 
 .. figure:: cmrr_tt.png
 
@@ -277,16 +298,128 @@ return factor K                                 5.00    5.38    5.02    4.86
 latch ratio                                     1.43    1.40    1.44    1.44
 =============================================== ======= ======= ======= ======= ===============
 
-Over 20 seeds the latch ratio is at least 1.27 (ss_cold), against the specification's 1.2, and the tail capacitance ratio at least 2.55 (ff_cold). A kick of 1 pC into the tail at the chosen I_K moves it by 43 to 50 mV and leaves less than 0.004 % of that after 30 us (kick bench, every corner).
+Over 20 seeds the latch ratio is at least 1.24 (ss_cold), against the specification's 1.2, and the tail capacitance ratio at least 2.57 (ff_cold). A kick of 1 pC into the tail at the chosen I_K moves it by 43 to 50 mV and leaves less than 0.004 % of that after 30 us (kick bench, every corner).
 
 Power-up and sequencing
 -----------------------
 
-vdd, vmid and ibias may ramp together, and the macro settles within 5.7 us of vdd reaching 90 % (startup bench at ss_cold, excitation held at vmid). The supply current at the end of that bench is 189.2 uA at tt, within 0.1 % of the power bench's figure, so no block is left in a wrong bias state.
+vdd, vmid and ibias may ramp together, and the macro settles within 8.6 us of vdd reaching 90 % (startup bench, worst at ss_cold, excitation held at vmid). The supply current at the end of that bench is 185.8 uA at tt, within 5 % of the power bench's figure, so no block is left in a wrong bias state.
 
-The p-well of the trim switches is tied to vmid through 100 kOhm, so vmid arriving 50 us before vdd draws at most 7.8 uA from vmid, and the macro settles within 4.8 us after vdd arrives. With ibias arriving 50 us after vdd it settles within 2.8 us after ibias. These are the worst of the four corners in the sequencing bench of ``signoff/review.toml``.
+Power-down
+~~~~~~~~~~
 
-When vmid arrives 50 us after vdd and ibias with vin already at 0.9 V, OP1 and OP3 saturate and OP2 drives DC through the tissue, at most 97.2 uA (ss_cold), under a third of the 350 uA tissue-current limit. The overload couples each output stage's sink gate high. Every amplifier therefore has an overload tie: a replica of its sink at 1/38 of the width lifts a hold node when the sink carries more than about ten times its quiescent current in OP2 and OP3, and five times in OP1 and OP4, whose loads draw little current. The hold node closes a second tie of the sink gate to its mirror for about 100 us. The macro settles within 24.0 us of vmid arriving, and 300 us later the supply current is within 1 % of a normal start (vmid_late bench, every corner). The tie stays open in normal operation up to the largest excitation given under operation.
+The pin pd, high, puts every block in power-down. The bias bank's PMOS gate line goes to vdd, which turns off every output and its reference. In each amplifier ib1, ib2 (and ibk in OP1) go to vss and the PMOS reference to vdd, the first-stage output goes to vdd and the sink gate to vss, so both output devices are off, and the overload detector's output goes to vdd and its hold node to vss. Every node that gates a current path has a defined level, and u, x, y, vout and both electrodes are left at high impedance. With no DC path they rest at vin's level, within 13 uV in the power_down bench at every corner, so no DC flows through the tissue even with the excitation running (at most 15 pA, tissue_dc bench).
+
+The switches on the high-impedance sink gate and hold node are W 0.42 L 8. In operation at 70 C the sink gate's switch leaks 0.13 pA at ss and 0.34 pA with the ff models at 1.62 V, against the 100 pA of the sink gate's bias stack (the CI run's startup deck at ss_hot, run again with the device currents printed, once as it was and once with the ff models).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - limit
+   * - supply current in power-down, ibias off (nA)
+     - 2.91
+     - 0.32
+     - 2.72
+     - 11.32
+     - at most 100 at tt, 1000 at every corner
+   * - supply current in power-down, ibias on, its 5 uA included (uA)
+     - 7.49
+     - 7.32
+     - 7.33
+     - 7.71
+     - printed only
+   * - settling after pd falls (us)
+     - 8.6
+     - 9.3
+     - 8.5
+     - 7.7
+     - at most 100
+   * - supply 250 to 300 us after wake-up over that of a power-up (%)
+     - -0.9
+     - -4.6
+     - -3.4
+     - -0.8
+     - within 5
+   * - THD at vout, CM 3500 pF, 1 ms after a 200 us power-down (dBc)
+     - -88.3
+     - -94.4
+     - -90.7
+     - -85.7
+     - at most -60
+
+The figures come from the power_down and pd_toggle benches of ``signoff/review.toml`` in the CI run, OP1 extracted. The power-down current is the mean from 18 to 20 ms after pd rose, with ibias off from 20 us after it, so that a floating node would have drifted. A run of that bench at tt with the overload detector's two switches taken out drew 3.5 nA 2 ms after pd rose and 280 nA after 10 ms.
+
+ibias may stay on during power-down. Its current then flows to vss through the bank's input diode, the pin keeps its operating voltage, and the bank's reference branches and the interlock draw about 2.5 uA more. The interlock keeps watching vin while ibias is on, so a wake-up into a wrong vin level never starts the amplifiers.
+
+Wake-up is a start-up without a supply ramp. The inverted power-down line in each amplifier lifts the overload tie's hold node when pd falls, and the tie holds the sink gate on its mirror for about 100 us while the loops settle. The sink gate then settles on its bias stack with a time constant of 0.2 to 0.6 ms. At ss_cold the supply current 250 to 300 us after wake-up is 4.6 % below that of a power-up at the same time, and both are below the value reached after some milliseconds, so the supply settles more slowly than the outputs in the slow corner.
+
+The fault summer_output_switch_phase of ``signoff/mamdera.toml`` gates OP4's first-stage output switch by pd in place of its inverse, a slip in the power-down wiring. OP4's output device is then off in operation, and the startup bench catches it at every corner in CI.
+
+The interlock
+~~~~~~~~~~~~~
+
+The DC across the tissue is 2 (vin - vmid), so the interlock holds every block in power-down, as the pin does, while vmid or the bias is missing and while vin's DC level stands off vmid. It is a static transistor circuit fed from ibias, and with ibias off it draws below 0.1 nA and holds the blocks off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - holds power-down while, over the four corners
+     - circuit
+   * - bias
+     - ibias is below 11.5 to 34.1 % of its 5 uA
+     - two bank units against a long PMOS stack
+   * - vmid
+     - vmid is below 0.751 to 0.780 V
+     - a long NMOS stack on vmid against a 28 nA reference
+   * - vin's DC level
+     - vin's DC level stands more than 31 to 41 mV above or below vmid
+     - a weak-inversion gm-C filter of about 15 pF returned to vmid, and two comparators whose threshold comes from a 2 to 5 ratio of their input pairs
+
+The filter's pair is odd-symmetric, so the 100 mV excitation cancels on its capacitor. With vin at vmid the filtered level stays within 9.7 mV of vmid at 1 and 10 kHz, and off never rose at any corner or in 20 mismatch samples at tt. A 50 mV step of vin's level trips the window after 2.5 to 6.4 ms at the four corners. Because the capacitor returns to vmid, the filtered level starts at vmid at power-up, and the interlock releases the blocks within about a microsecond of the supply ramp's end. These figures come from the interlock bench, the block alone on the bias bank, in the CI run. signoff notes that one operating point of that bench converged only through ngspice's transient fallback. That point gives the leakage into the filtered node, 0.30 to 0.42 % of the filter's tail current.
+
+The interlock bench's filter figure, the leakage into the filtered node against its tail current, reads the devices by their schematic names.
+
+DC tissue current
+~~~~~~~~~~~~~~~~~
+
+IEC 60601-1 allows 10 uA of DC patient auxiliary current in normal condition. The tissue_dc and tissue_window benches give the mean tissue current over the last millisecond of each case, with the specification's tissue of 2 + 8 kOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - worst of the four corners
+   * - power-down, excitation running
+     - 15 pA
+   * - vmid at 0 V, vin at 0.9 V
+     - 17 pA
+   * - vmid held at 0.6 V, vin at 0.9 V
+     - 20 pA
+   * - vmid held at 0.8 V, vin at 0.9 V
+     - 19 pA
+   * - vin's DC level 50 mV above or below vmid
+     - 18 pA
+   * - largest current while ibias is 50 us late
+     - 0.54 uA
+   * - largest current while vmid is 50 us late, vin at 0.9 V
+     - 0.18 uA
+   * - operation, worst of 20 mismatch samples at tt
+     - 0.67 uA
+
+vmid held at 0.8 V and a vin level 50 mV off are caught by the window alone, which needs up to 7.5 ms after power-up (tissue_window bench, worst corner). Until then the macro runs and the tissue carries up to 20 uA for 0.8 V and 10 uA for 50 mV. Holding pd high through power-up avoids that, since the filter settles while the blocks are off. A fault inside the macro is not covered, and the single-fault condition of the standard, 50 uA, needs DC-blocking capacitors at the electrodes in the system.
+
+Sequencing
+~~~~~~~~~~
+
+The p-well of the trim switches is tied to vmid through 100 kOhm, so vmid arriving 50 us before vdd draws at most 8.9 uA from vmid, and the macro settles within 8.4 us after vdd arrives. With ibias arriving 50 us after vdd it settles within 5.5 us after ibias. When vmid arrives 50 us after vdd and ibias with vin already at 0.9 V, the interlock holds the blocks off until vmid passes about 0.75 V, the macro settles within 9.3 us of vmid arriving, and 300 us later the supply current is within 2.0 % of a normal start. These are the worst of the four corners in the sequencing and vmid_late benches of ``signoff/review.toml``.
+
+Every amplifier has an overload tie. A replica of its sink at 1/38 of the width lifts the hold node when the sink carries more than about ten times its quiescent current in OP2 and OP3, and five times in OP1 and OP4, whose loads draw little current. The hold node closes a second tie of the sink gate to its mirror for about 100 us, because an overload couples the sink gate high and its bias stack alone would take milliseconds to bring it back. The tie stays open in normal operation up to the largest excitation given under operation.
 
 Gain trim
 ---------
@@ -331,15 +464,15 @@ Trim figures
      - specification
      - source
    * - gain error after trim, worst
-     - 0.085 % (tt)
+     - 0.128 % (ss_cold)
      - at most 0.2 %
      - trim bench, extracted
    * - gain error before trim, largest
-     - 0.166 % (ff_cold)
+     - 0.201 % (ss_cold)
      - reported only
      - trim bench, extracted
    * - ideal code, mean plus and minus 3 sigma
-     - 22.4 to 45.2 over the three corners
+     - 21.5 to 41.8 over the three corners
      - within 0 to 63, stretch
      - trim bench, extracted
 
@@ -378,7 +511,7 @@ Trim yield
      - 0
      - 0
 
-The standard deviation of R4b/R4a over the 100 samples is 0.045 %, above the plan's budget of 0.04 %, and 0.032 % over the 20 samples that CI runs (the stretch row summer_resistor_matching of ``signoff/review.toml``). The gain error after trim stays within the specification's 0.2 % in every draw.
+The standard deviation of R4b/R4a over the 100 samples is 0.045 %, above the plan's budget of 0.04 %, and 0.035 % over the 20 samples that CI runs (the stretch row summer_resistor_matching of ``signoff/review.toml``). The gain error after trim stays within the specification's 0.2 % in every draw.
 
 .. figure:: trim_yield_tt.png
 
@@ -593,14 +726,178 @@ Planted fault
 
 The fault summer_miller_halved of ``signoff/mamdera.toml`` types OP4's three Miller capacitor units as 26 by 13 um in place of 26 by 26 um. In the model it moves OP4's dominant pole from 20.7 to 41.1 Hz and its second pole from 1.93 to 1.57 MHz at tt, which doubles OP4's gain at 10 kHz from 579 to 1148 (model bench with the patch applied, tt). The model still agrees with the transistors, within 0.095 %, because it follows the circuit. The fault is caught by OP4's loop bench, whose phase margin falls to 33.1, 41.3, 41.4 and 23.5 degrees at tt, ss_cold, ss_hot and ff_cold against the specification's 55 (``signoff sim signoff/mamdera.toml loop_op4`` with the patch applied, each corner), and CI runs it at every corner.
 
+Tissue extraction
+-----------------
+
+The user wants CM and RE, not volts. ``mamdera/extract.py`` turns the output phasor into the tissue. H is (vout - vmid)/(vin - vmid) at the excitation frequency, in the tester's format. The chain is linear and the tissue is one two-terminal admittance Y between the electrodes, so H is bilinear in Y::
+
+   H  = (a + b Y)/(1 + c Y)
+   Zt = 1/Y,   Y' = 1/(Zt - R1)
+   RE = 1/Re(Y'),   CM = Im(Y')/(2 pi f)
+
+a is the excitation feed-through, b the transimpedance and c the amplifiers' finite gain, which makes the transimpedance depend on the tissue. The procedure takes a, b and c from the model at three admittances and inverts H exactly. The model is the typical one, because a die's process corner is unknown. What the die measured on the tester carries it from the typical model to that die.
+
+Calibration
+~~~~~~~~~~~
+
+The tester's two points of the gain trim are also the extraction's calibration. In production the tester measures both resistors at 1 kHz and at 10 kHz, at code 32, 27 C and 1.8 V, so it writes four files in the format of the tester procedure. The procedure uses them in three steps.
+
+1. The die's high-resistance poly and MIM capacitors stand off the typical model by one scale each. The two scales are fitted so that the model gives the magnitude of the tester's transimpedance B at both frequencies. At 1 kHz B follows the resistors, and at 10 kHz the summer's pole R4f C4f adds the capacitors. Each amplifier's Miller capacitor is a MIM capacitor, so its gain-bandwidth, which sets c, moves inversely with the capacitors' scale. A scale outside 0.7 to 1.3 is no corner of the kit, and the procedure refuses it.
+2. At each frequency the die's response is taken as an offset plus a scale times the scaled model's, both from the two points (A and B of the tester procedure, of the die and of the model). This removes what remains of the die's feed-through and transimpedance. The model of the calibration holds the pads of the tester's fixture and the model in use holds the user's electrodes, so the capacitance of each is subtracted where it was present.
+3. The model is then set to the trimmed code, the die temperature and the user's electrode capacitance, which gives a, b and c for the inversion. The code moves OP1's gain and so the feed-through and the voltage across the tissue. The temperature moves every poly resistor, about 2.3 % from 27 to 70 C in Rf2 alone, and the amplifiers' gain-bandwidth. The typical model holds the block runs at tt at 0, 27 and 70 C (``mamdera/typical/``, written by ``make typical_model``), and each parameter is interpolated through the three. That set must be written again whenever a block changes.
+
+Inputs
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - option
+     - range
+   * - phasors of the tissue, one line for each frequency
+     - MEASURED (one or more files)
+     - frequencies that the calibration holds
+   * - tester files with the 8 kOhm resistor
+     - ``--low``, once for each file
+     - 1 kHz and 10 kHz, code 32
+   * - tester files with the 100 kOhm resistor
+     - ``--high``, once for each file
+     - 1 kHz and 10 kHz, code 32
+   * - trim code applied to the die
+     - ``--code``
+     - 0 to 63
+   * - die temperature
+     - ``--temperature``
+     - 0 to 70 C
+   * - R1 as recorded, with one frequency
+     - ``--r1``
+     - 0 Ohm or more
+   * - each electrode's capacitance to vss
+     - ``--electrode-pf``
+     - 10 pF by default
+   * - each tester pad's capacitance to vss
+     - ``--tester-pf``
+     - 10 pF by default, the production fixture's
+   * - typical model
+     - ``--model``, once for each temperature
+     - ``mamdera/typical/`` by default
+
+The supply is not an input. The calibration is taken at 1.8 V, and the accuracy below includes the corners at 1.62 and 1.98 V.
+
+One phasor at 10 kHz gives RE and CM with R1 as recorded. Phasors at 1 and 10 kHz together give R1 as well, by least squares on the two impedances with each misfit relative to its impedance. The command is::
+
+   python3 -m mamdera.extract tissue.txt --low h_low.txt --low h_low_1k.txt \
+       --high h_high.txt --high h_high_1k.txt --code 31 --temperature 36 --r1 2000
+
+It prints ``re_ohm``, ``cm_pf``, ``r1_ohm`` where R1 is measured, the tissue's phase-error gain and whether the tissue lies inside the stated range below. It never clamps or guesses a value, and refuses unusable input with a one-line reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - exit status
+   * - file missing or unreadable, line not parsed, value not finite, frequency given twice
+     - 2
+   * - measured frequency with no calibration, or calibration at one frequency only
+     - 2
+   * - tester files swapped or inverted, or a die scale outside 0.7 to 1.3
+     - 2
+   * - no R1 with one frequency, or R1 with two
+     - 2
+   * - code outside 0 to 63, temperature outside the model's 0 to 70 C, negative R1 or capacitance
+     - 2
+   * - RE, CM or R1 comes out negative, or the fit over two frequencies does not converge
+     - 3
+
+Accuracy
+~~~~~~~~
+
+The arithmetic is exact, but its error gain is not small. A relative error e of the transimpedance moves CM by e (1 + 2 R1/RE), and an error dR1 in R1 moves it by 2 dR1/RE. A phase error p of the transimpedance moves CM by p times the phase-error gain::
+
+   M = (G + (G^2 - B^2) R1)/B,   G = 1/RE,   B = 2 pi f CM
+
+At 10 kHz M is 0.68 at the specification's tissue (R1 2 kOhm, RE 8 kOhm, CM 2.5 nF) and 477 at R1 10 kOhm, RE 2 kOhm and CM 0.1 nF. After calibration the die still differs from the typical model in ways that its two points cannot show, chiefly the gain-bandwidth of the amplifiers at another supply and temperature, and that residue enters CM through M. The accuracy is therefore stated over the tissues whose M is at most 10 with R1 recorded, and at most 3 with R1 measured, the bounds inside which the worst corner keeps CM within 1 %.
+
+The extraction bench of ``signoff/review.toml`` simulates the tester's four points at 27 C and 1.8 V, trims with the tester procedure, and runs 225 tissues at each corner's own supply and temperature: R1 of 0.5, 1, 2, 5 and 10 kOhm, RE of 2, 5, 8, 20 and 50 kOhm and CM of 0.1, 0.2, 0.5, 1, 1.5, 2.5, 3.5, 5 and 10 nF, each at 1 and 10 kHz. It applies the procedure to every phasor and compares with the tissue it simulated. Each run is an AC analysis of the macro with OP1 extracted, so the figures assume an excitation small enough to keep every output within its swing. At 100 mV peak that is a tissue of at least 3.3 kOhm at 10 kHz (vout within 0.52 V at 1.62 V), and a lower tissue needs a smaller excitation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - extraction bench, OP1 extracted
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - limit
+   * - code found by the tester procedure
+     - 32
+     - 31
+     - 31
+     - 33
+     -
+   * - die scales, resistors and capacitors
+     - 1.000, 1.000
+     - 1.123, 1.123
+     - 1.123, 1.123
+     - 0.865, 0.883
+     -
+   * - CM error, R1 recorded, 177 tissues with M at most 10
+     - 0.015 %
+     - 0.21 %
+     - 0.83 %
+     - 0.48 %
+     - at most 1 %, project row
+   * - RE error, same tissues
+     - 0.32 %
+     - 1.88 %
+     - 2.64 %
+     - 1.01 %
+     - reported
+   * - CM error, R1 measured, 129 tissues with M at most 3
+     - 0.040 %
+     - 0.43 %
+     - 0.82 %
+     - 0.47 %
+     - at most 1 %, project row
+   * - R1 error, same tissues
+     - 0.22 %
+     - 7.00 %
+     - 2.98 %
+     - 1.55 %
+     - reported
+   * - CM error over all 225 tissues, R1 recorded
+     - 0.19 %
+     - 11.0 %
+     - 18.3 %
+     - 5.1 %
+     - reported
+
+RE is less certain than CM where CM dominates the tissue's admittance, up to 2.6 % inside the range. R1 measured from two frequencies is the weakest figure. It separates from RE only through the change of the tissue's phase between 1 and 10 kHz, which is small when RE CM is short, and one tissue of the sweep (R1 0.5 kOhm, RE 2 kOhm, CM 0.1 nF) is refused with R1 measured at ss_cold and at ss_hot. The rows are extraction_cm_error and extraction_cm_error_r1_measured of ``signoff/review.toml``.
+
+.. figure:: extraction_accuracy.png
+
+   Worst CM error with R1 recorded at each R1/RE and CM of the sweep, over the tissues that share them, at each corner. A cross marks a point where any of them lies outside the stated range. Drawn by ``doc/extraction_plot.py``, the plot of ``make extraction_map``, from the extraction bench of the CI run, OP1 extracted.
+
+Worked example
+~~~~~~~~~~~~~~
+
+The specification's tissue at 2.5 nF, at tt (extraction bench of the CI run, OP1 extracted, with the procedure's intermediate values computed from that run's files). The tester's points give B of -16049.5 + j4425.8 Ohm at 10 kHz and -17173.7 + j471.5 Ohm at 1 kHz, so the die scales are 1.00001 and 0.99987. At 10 kHz the offset is -0.00058 - j0.00203 and the scale 1.0000 - j0.00006. With R1 of 2 kOhm recorded, the procedure runs as follows.
+
+1. The measured H at code 32 is -2.41501 - j0.98414. Taken back to the model, it is -2.41436 - j0.98225.
+2. The model at code 32 and 27 C gives a = -0.00227 - j0.00851, b = -16070.6 + j4353.1 Ohm and c = 0.61 + j33.20 Ohm. Inverting gives Y = 1.23766e-4 + j9.45558e-5 S, so Zt = 5101.90 - j3897.80 Ohm, against the 5101.81 - j3897.85 Ohm of the tissue.
+3. Y' = 1/(Zt - 2000) = 1.25003e-4 + j1.57077e-4 S, so RE is 7999.8 Ohm and CM is 2.49995 nF.
+
+Both are within 0.003 % of the tissue. M is 0.68 here, so a phase error of 1 mrad would move CM by 0.07 %.
+
 Layout
 ------
 
-OP1 is drawn as one cell, op1, 2133 by 168 um, from the Magic scripts ``layout/ratio_array.tcl``, ``layout/ota_neutralized.tcl`` and ``layout/op1.tcl``, which use the kit's device generators. It passes Magic's full DRC and the kit's KLayout deck, and LVS with 425 devices and 17 ports (``signoff/op1.toml``).
+OP1 is drawn as one cell, op1, 2133 by 168 um, from the Magic scripts ``layout/ratio_array.tcl``, ``layout/ota_neutralized.tcl`` and ``layout/op1.tcl``, which use the kit's device generators. It passes Magic's full DRC and the kit's KLayout deck, and LVS with 435 devices and 18 ports (``signoff/op1.toml``).
 
 The ratio array, 1950 by 135 um, places the 255 strips of Rin1, Rf1, R4a and R4b in one row in the common-centroid order that ``ip/ratio_array.py`` writes, with two dummies at each end. R4a and R4b each take one third-metal track above the row and one below, in swapped positions, and meet at one point for s4, so their wiring is matched in length, width and vias (50126.02 and 50126.05 Ohm in Magic's RC extraction at tt). The trim switches sit in one p-well of 30 by 12 um in deep n-well with an n-well ring at vdd. Magic extracts the p-well's junction to the deep n-well only as a capacitance, so the p-well is the port pw and ``ip/mamdera.spice`` places the junction on it.
 
-The amplifier, 172.5 by 86.8 um, has its input pair in ABBA order, the NMOS mirror and the folding sources interdigitated, and the neutralizer's reference, auxiliary device and DC sinks in one row, each with dummies.
+The amplifier, 172.5 by 86.8 um, has its input pair in ABBA order, the NMOS mirror and the folding sources interdigitated, and the neutralizer's reference, auxiliary device and DC sinks in one row, each with dummies. Its ten power-down devices match nothing and sit at the free ends of the rows, so the cell kept its size.
 
 .. figure:: op1_layout.png
 
@@ -617,7 +914,7 @@ The amplifier, 172.5 by 86.8 um, has its input pair in ABBA order, the NMOS mirr
 Changes from the plan
 ---------------------
 
-The plan drew the output sink's DC bias as a pseudo-resistor from its mirror. That node settled in seconds, so the sink is biased by a stack of three long gate-biased NMOS devices fed by a replica, with a start-up tie and the overload tie described under power-up. OP1's amplifier is a cell of its own with the neutralizer, and OP4's is another, so the macro has three amplifier cells. The failure log gives the runs behind each change.
+The plan drew the output sink's DC bias as a pseudo-resistor from its mirror. That node settled in seconds, so the sink is biased by a stack of three long gate-biased NMOS devices fed by a replica, with a start-up tie and the overload tie described under power-up. OP1's amplifier is a cell of its own with the neutralizer, and OP4's is another, so the macro has three amplifier cells. At wake-up the overload tie, not the start-up tie, holds each sink gate on its mirror, because the start-up tie's kick drains away while ib2 is still off. The overload tie's hold capacitor therefore returns to the inverted power-down line and not to vss. The tissue extraction carries the typical model to each die by two scales, of its resistors and of its capacitors, fitted to the tester's transimpedance at 1 and 10 kHz, which the plan did not have. The failure log gives the runs behind each change.
 
 Design notes
 ------------
@@ -677,4 +974,6 @@ The noise bench prints these shares as op1_share_pct to op4_share_pct, resistor_
 Open items
 ----------
 
-The open items are listed in ``signoff/pending``. Every row of the specification and of the project is met, the stretch rows included, so the list holds only the parts of the plan not built yet: power-down with the electrode interlock, the tissue extraction procedure, the layouts of ota, ota_summer and bias with a compacted OP1, and the drawn top cell with its LEF.
+The open items are listed in ``signoff/pending``. Every row of the specification and of the project is met, the stretch rows included, so the list holds only the parts of the plan not built yet: the layouts of ota, ota_summer, bias and the interlock with a compacted OP1, the drawn top cell with its LEF, and the cmrr bench's p-well, which the bench still holds at AC ground where the macro leaves it on its tie (review finding RV7), so the CMRR bandwidth ratio reads about 5 % high.
+
+The records of ``make pins``, ``make plots``, ``make records`` and ``make mismatch`` were taken before the power-down devices and the interlock were added, and have not been run again. Their figures in this datasheet describe the macro without them.

@@ -166,27 +166,32 @@ The plan of the macro was reviewed before any design work, by working concrete c
      - With vmid 50 us late, the macro drives 90.6 uA of DC through the tissue at ss_cold, with elb clipped at vss while ela holds vin. The project's row judges this against 350 uA, a bound meant for the tissue current at 10 kHz, but a device on skin is held to the patient auxiliary current of IEC 60601-1, 10 uA DC in normal condition. Any moment with vin present and vmid or the bias missing does the same.
      - patient safety
      - A power-down state with the electrodes and outputs at high impedance, entered from a pin and forced while vmid or the bias is missing. The DC tissue current stays at most 10 uA in every sequencing case, in power-down, and in operation over 20 seeds.
-     - not built yet; the power-down and interlock work adds rows of the DC tissue current in every sequencing case and over seeds
+     - power_down, tissue_dc, tissue_window and vmid_late benches of ``signoff/review.toml`` at every corner, rows pd_high_impedance, dc_tissue_current_asleep, dc_tissue_current_vmid_absent, dc_tissue_current_vmid_low, dc_tissue_current_vmid_high, dc_tissue_current_vin_offset, dc_tissue_current_bias_late and vmid_late_tissue_current (now at most 10 uA), and dc_tissue_current_operation over 20 mismatch samples at tt
    * - RV6
      - Macro.solve in the model ignored a source name that it did not know, so a misspelt noise source added nothing and no check could see it.
      - a check that cannot fail
      - Macro.solve raises on an unknown source name.
      - tests/test_model.py
+   * - RV7
+     - The cmrr bench holds the trim switches' p-well at AC ground with a 1 F capacitor. In the macro the p-well sits on its poly tie to vmid and its junction to the deep n-well, so it follows vmid in the common-mode run, and in the drawn cell it couples to the ibk line. Without the capacitor the review's five seeds at tt gave a mean bandwidth ratio of 2.55 against 2.68.
+     - minor, the stretch row reads about 5 % high
+     - The bench leaves the p-well on its tie and well diode as the macro does, and the compact OP1 keeps the p-well clear of the ibk line or shields it.
+     - not built yet; the bench still holds the capacitor, and the item stands in ``signoff/pending`` until the cmrr bench and the compact OP1 take the fix
    * - RP1
      - The DC across the tissue is 2 (vin - vmid). With vin's DC level at 0.9 V and vmid held at 0.6 V by a slow or filtered source, an interlock that compares vmid with half its nominal value lets the macro run. OP1 then asks for u of 0.3 V, below OP3's input range, and 20 to 90 uA flows through R1 and RE. A vin 50 mV off vmid in operation gives 10 uA. The sequencing benches ramp vmid in 10 us and never see this.
      - blocks the DC tissue current row
-     - The interlock also holds power-down while vin's DC level stands more than about 40 mV off vmid. If such a window cannot be built at a sensible size, the datasheet's application circuit puts DC-blocking capacitors at the electrodes.
-     - not built yet; the power-down and interlock work adds DC tissue current cases with vmid held at 0, 0.6 and 0.8 V under vin at 0.9 V, and with vin's DC level 50 mV off vmid
+     - The interlock also holds power-down while vin's DC level stands more than about 40 mV off vmid. If such a window cannot be built at a sensible size, the datasheet's application circuit puts DC-blocking capacitors at the electrodes. As built, a weak-inversion gm-C filter of about 15 pF returned to vmid takes vin's DC level and two comparators trip about 35 mV either side of vmid, so no capacitors are needed.
+     - tissue_dc and tissue_window benches, rows dc_tissue_current_vmid_absent, dc_tissue_current_vmid_low, dc_tissue_current_vmid_high, dc_tissue_current_vin_offset and dc_tissue_current_window_time, and the interlock bench's rows at every corner and over 20 mismatch samples at tt
    * - RP2
      - In power-down both devices on the overload detector's output are off, so that node floats and drifts low. The hold node rearm then rises to vdd and the two diodes under it draw about 0.8 uA in each amplifier, about 3.3 uA at tt and 9 uA at ff_cold for four amplifiers against the budget of 100 nA and 1 uA. rearm also starts high at wake-up and holds the sink gate tied for 100 us.
      - blocks the power-down current row
-     - Every node that gates a current path gets a defined power-down state, the detector's output and rearm included. The power-down current is measured by a transient long enough for floating nodes to drift, not by an operating point.
-     - not built yet; the power-down work adds the power-down current row at every corner, from a transient
+     - Every node that gates a current path gets a defined power-down state, the detector's output and rearm included. The power-down current is measured by a transient long enough for floating nodes to drift, not by an operating point. As built, a pmos switch holds the detector's output at vdd and an nmos switch holds rearm at vss in every amplifier. At wake-up rearm is lifted on purpose, by its hold capacitor returned to run, so that the sink gate is tied to its mirror while it settles (design failures).
+     - power_down bench at every corner, 18 to 20 ms after pd rose, rows pd_supply_current, pd_supply_current_corners, pd_wake_settling and pd_wake_supply. A run of that bench at tt with the two switches taken out (schematic, before the interlock was added) drew 3.5 nA 2 ms after pd rose and 280 nA after 10 ms, which sets the bench's 20 ms.
    * - RP3
      - The tissue extraction is exact arithmetic with a large error gain. A transimpedance error e moves CM by e (1 + 2 R1/RE), and Rf2's temperature coefficient moves the transimpedance 2.3 % between a calibration at 27 C and 70 C, which is 3.5 % of CM at the design tissue and 25 % at R1 of 10 kOhm and RE of 2 kOhm. A phase error is multiplied by up to about 480 at R1 of 10 kOhm and CM of 0.1 nF, and the tester's calibration taken at code 32 is off by up to 0.4 % at the trimmed code.
      - the product's figure is wrong where it matters
-     - The calibration is scaled to the trimmed code, the feed-through and the electrodes' capacitance are subtracted, the die temperature enters with the model's temperature coefficients, and the model corrects the amplifiers' finite gain. Two excitation frequencies measure R1. The accuracy is published over a stated tissue range, narrowed where 1 % is not met.
-     - not built yet; the extraction work adds an extraction bench over a tissue sweep at every corner and tests of the procedure
+     - The calibration is scaled to the trimmed code, the feed-through and the electrodes' capacitance are subtracted, the die temperature enters with the model's temperature coefficients, and the model corrects the amplifiers' finite gain. Two excitation frequencies measure R1. The accuracy is published over a stated tissue range, narrowed where 1 % is not met. As built, the model is the typical one at 0, 27 and 70 C, moved to the die by scales of its resistors and capacitors fitted to the tester's transimpedance at 1 and 10 kHz, because an offset and a scale alone left 7.6 % at ss_hot (design failures). The stated range is a phase-error gain of at most 10 with R1 recorded and 3 with R1 measured.
+     - extraction bench of ``signoff/review.toml`` over 225 tissues at every corner, rows extraction_cm_error and extraction_cm_error_r1_measured; tests/test_extract.py for the procedure, its refusals and the bench's picks
    * - RP4
      - At the unit sizes of ip/ratio_array.py the parts of OP1 already sum to 0.0606 square millimetres before taps, buses, the tracks of R4a and R4b and the power-down devices, so an OP1 of 0.06 square millimetres cannot be drawn.
      - blocks the area budget
@@ -201,4 +206,4 @@ Beyond the four corners of the specification, the project's own configuration ru
 Changes after the review
 ------------------------
 
-The sink bias stack and the nulling resistor of the first cut were read in the review of the first cut, from which FC4 and FC5 came. Three changes were made after the review of the updated plan and have not been given a review of their own. OP1's amplifier is a cell of its own with the return-gain neutralizer, a doubled first stage and a wide tail cascode. Every OTA carries the overload tie of its sink gate. The noise changes of the datasheet's design notes split the summer's gain and add a pole across R4f. The failure log gives the runs behind each, and the rows named above cover them.
+The sink bias stack and the nulling resistor of the first cut were read in the review of the first cut, from which FC4 and FC5 came. Three changes were made after the review of the updated plan and have not been given a review of their own. OP1's amplifier is a cell of its own with the return-gain neutralizer, a doubled first stage and a wide tail cascode. Every OTA carries the overload tie of its sink gate. The noise changes of the datasheet's design notes split the summer's gain and add a pole across R4f. Power-down and the electrode interlock were built after the review of the plan for them and have not been reviewed as built. The interlock block and the return of the overload hold capacitor to the inverted power-down line are the parts that the plan did not draw. The failure log gives the runs behind each, and the rows named above cover them.

@@ -34,14 +34,14 @@ The noise bench gives a dynamic range of 57.1 dB at 27 C and 56.6 dB at 70 C (tt
 
 Three attempts were recorded on a single OTA at tt.
 
-==========================================  ===============================  ===============
-change                                      input noise at 100 Hz to 100 kHz phase margin
-==========================================  ===============================  ===============
-pair W 40 L 2, loads W 4 L 8                609, 220, 91, 56 nV/rtHz         44 degrees
-pair W 60 L 3, loads W 4 L 8                532, 188, 80, 53 nV/rtHz         39 degrees
-pair W 40 L 2, loads W 2 L 2                943, 351, 139, 70 nV/rtHz        56 degrees
-pair W 40 L 2, loads W 4 L 4                691, 253, 103, 60 nV/rtHz        52 degrees
-==========================================  ===============================  ===============
+==========================================  =================================  ===============
+change                                      input noise at 100 Hz to 100 kHz   phase margin
+==========================================  =================================  ===============
+pair W 40 L 2, loads W 4 L 8                609, 220, 91, 56 nV/rtHz           44 degrees
+pair W 60 L 3, loads W 4 L 8                532, 188, 80, 53 nV/rtHz           39 degrees
+pair W 40 L 2, loads W 2 L 2                943, 351, 139, 70 nV/rtHz          56 degrees
+pair W 40 L 2, loads W 4 L 4                691, 253, 103, 60 nV/rtHz          52 degrees
+==========================================  =================================  ===============
 
 Every change that lowers the flicker noise enough adds input and load capacitance that costs phase margin below the 55 degrees that every loop needs. The row stayed open with its best figure of 57.1 dB until the changes in the datasheet's design notes.
 
@@ -175,3 +175,15 @@ NMOS mirror and return mirror at W 2 L 2                               2.64     
 
 The design takes the third change with the NMOS mirror at W 2.5 L 2.5, which gave 2.83 on the schematic and a dynamic range of 66.72 dB at 70 C (noise bench, tt, extracted). On the extracted OP1 the mean ratio is 2.97 at tt and 2.90 to 3.07 at the other corners, and the worst CMRR at 20 kHz over the four corners is 74.7 dB (cmrr bench, 20 seeds). The return mirror's smaller units spread the latch more, and the worst latch ratio of 20 seeds fell from 1.32 to 1.27 (ss_cold, neutral bench, extracted).
 
+
+Extraction off at the process corners
+-------------------------------------
+
+The first cut of the extraction procedure carried the typical model to the die with an offset and a scale at each frequency, taken from the tester's two points, and nothing more. On the extraction bench (OP1 extracted) the worst CM error with R1 recorded, over the tissues with R1 at most RE and CM of at least 0.5 nF, was 0.03 % at tt but 2.07 % at ss_cold and 7.60 % at ss_hot, and over the whole sweep 45 % at ss_cold. The same procedure applied to model parameters from the model bench at ss_cold, ss_hot and ff_cold, with the die's parameters set back to the typical ones one group at a time, showed the cause. With the passives typical the worst error over the same tissues at ss_hot fell from 8.9 to 2.5 %, and with OP2's or OP4's amplifier typical only to 7.7 and 8.6 %. The die's feedback resistors set the finite-gain term c through Zf/A, its MIM capacitors set the amplifiers' gain-bandwidth and the summer's pole, and the pole's move with temperature depends on both. An offset and a scale hold none of these.
+
+The procedure now scales the typical model's poly resistors and MIM capacitors, and each amplifier's dominant pole inversely with the capacitors, by two factors fitted to the magnitude of the tester's transimpedance at 1 and 10 kHz. The bench then gave 0.31, 1.65 and 0.94 % at ss_cold, ss_hot and ff_cold over the same tissues. The remaining error grows with the phase-error gain of the design review's finding RP3, so the stated range is that gain at most 10 with R1 recorded, where the worst is 0.82 % at ss_hot.
+
+Sink gates slow after wake-up
+-----------------------------
+
+The first power-down kicked each amplifier's start-up tie at wake-up by returning its capacitor XCT to run in place of vdd. The supply current 250 to 300 us after pd fell was 23 % below that of a normal start (power_down bench at tt, schematic, OP1 from its schematic), because the sink gates sat about 0.1 V under their mirrors and crept up through the bias stack. The tie's diode XMT2 drains the kick into ib2 while ib2 is still held off, so the tie's gate ends near 0.74 V and the tie is almost open. Holding the tie's gate at vdd in power-down drew 11 uA through XMT2, and a slow inverter for run left the figure at -21.6 %. The fix returns the overload hold capacitor XCR to run, so run's edge lifts rearm and the overload tie holds each sink gate on its mirror for its usual 100 us. The same bench then gave -2.0 % and settling within 8.3 us.

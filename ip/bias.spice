@@ -1,4 +1,4 @@
-.subckt bias ibias ib1_1 ib2_1 ibk_1 ib1_2 ib2_2 ib1_3 ib2_3 ib1_4 ib2_4 vdd vss
+.subckt bias ibias ib1_1 ib2_1 ibk_1 ib1_2 ib2_2 ib1_3 ib2_3 ib1_4 ib2_4 pd vdd vss
 
 * input diode, ten 0.5 uA units, long for matching
 * The cascodes hold every lower unit near 0.2 V drain, so the reference sink copies exactly
@@ -104,5 +104,12 @@ XMib2_4a ib2_4_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.5
 XMib2_4b ib2_4_drain pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib2_4a ib2_4 pcascode ib2_4_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKib2_4b ib2_4 pcascode ib2_4_drain vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power-down, the pmos gate line to vdd turns every output and the reference off
+* The nmos side is left as it is, so that a bias current kept on in power-down still
+* flows through the input diode and the pin holds its operating voltage.
+XPDP run pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPDN run pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSPM pmirror run vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias

@@ -1,4 +1,4 @@
-.subckt ota_neutralized inp inn out ib1 ib2 ibk vdd vss
+.subckt ota_neutralized inp inn out ib1 ib2 ibk pd vdd vss
 
 * first-stage reference, 2 uA from the bank
 XMB1 ib1 ib1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -144,7 +144,10 @@ XMT1 ib2 tie_gate g2 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd
 XML1 overload g2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XML2 overload pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML3 rearm overload vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCR rearm vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* The hold capacitor returns to run, not to vss. Wake-up has no supply ramp to kick the
+* start-up tie, and XMT2 drains that kick while ib2 is still off, so run's edge lifts rearm
+* instead and holds the sink gate on its mirror while the amplifier settles.
+XCR rearm run sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XML5 rearm rearm rearm_middle vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XML6 rearm_middle rearm_middle vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XML4 ib2 rearm g2 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -160,5 +163,21 @@ XMO1 out o2 vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=43.
 * below the output stage's pole, where the first cut's 28 kOhm had it.
 XRZ out z vss sky130_fd_pr__res_high_po W=0.35 L=15
 XCC z o2 sky130_fd_pr__cap_mim_m3_1 W=37 L=37
+
+* power-down, run is its inverse
+XPDP run pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPDN run pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* references to their off rails
+XSI1 ib1 pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSI2 ib2 pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSIK ibk pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPB pb run vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* first-stage output and sink gate off, so the output is left at high impedance
+XSO2 o2 run vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Long, so that its leakage at 70 C stays far below the stack's 100 pA.
+XSG2 g2 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* overload detector's output high and its hold node low, else the hold stack draws current
+XSOV overload run vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSRA rearm pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends ota_neutralized

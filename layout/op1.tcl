@@ -77,13 +77,14 @@ via via3 [expr {$x - 0.5}] [expr {[line_middle u] - 1.5}] [expr {$x + 0.5}] [exp
 
 # bias inputs, from the amplifier's bottom edge to tracks under it
 # The leftmost pin takes the highest track, so no pin's drop crosses another's track.
-set track [expr {$amplifier_y - 0.7}]
-foreach {net offset} {ib2 2.6 ib1 1.8 ibk 1.0} {
+# Four tracks fit between the array's pw line and the amplifier at a pitch of 0.7 um.
+set track [expr {$amplifier_y - 0.2}]
+foreach {net offset} {pd 3.4 ib2 2.6 ib1 1.8 ibk 1.0} {
     set x [expr {$amplifier_right - $offset}]
     set line($net) [list [expr {$track - 0.4}] $track]
     rect metal3 [expr {$x - 0.19}] [expr {$track - 0.4}] [expr {$x + 0.19}] [expr {$amplifier_y + 0.38}]
     rect metal3 0 [expr {$track - 0.4}] [expr {$x + 0.19}] $track
-    set track [expr {$track - 0.8}]
+    set track [expr {$track - 0.7}]
 }
 
 # supplies, from the amplifier's rails down the left edge on second metal
@@ -98,7 +99,7 @@ foreach {net rail x} [list vdd $rail_vdd 1.4 vss $rail_vss 3.6] {
 
 # ports, on the left edge in the schematic's order
 set index 1
-foreach net {in u x s4 vmid t0 t1 t2 t3 t4 t5 ib1 ib2 ibk vdd vss pw} {
+foreach net {in u x s4 vmid t0 t1 t2 t3 t4 t5 ib1 ib2 ibk pd vdd vss pw} {
     pin $net 0 [lindex $line($net) 0] 1 [lindex $line($net) 1] $index
     incr index
 }

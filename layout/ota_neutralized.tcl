@@ -397,18 +397,18 @@ set width [expr {$column_b + 38.0}]
 
 # nmos rows from the vss rail up, each with the channel above it
 set y [row N4 n 0 5 none c_N4]
-set y [channel c_N4 $y {out rearm tie_gate g2 bias_gate ib2 pc pb s ib1 ibk}]
+set y [channel c_N4 $y {{out pd} rearm tie_gate g2 bias_gate ib2 pc pb s ib1 ibk}]
 set y [row N3 n $y 8 c_N4 c_N3]
-set y [channel c_N3 $y {ibk gk s kd m4d}]
+set y [channel c_N3 $y {{ibk pd} gk s kd m4d}]
 set y [row N2 n $y 4 c_N3 c_N2]
-set y [channel c_N2 $y {tail ibk pk g3 nc overload ib2 rearm g2}]
+set y [channel c_N2 $y {{tail pd} ibk pk g3 nc overload ib2 rearm g2}]
 set y [row N1 n $y 10 c_N2 c_N1]
 # Nets in braces share one track, at spans that do not overlap.
-set y [channel c_N1 $y {{inn rearm} inp f1 f2 m1 m2 nc o1 o2 s pk pc g3 out overload}]
+set y [channel c_N1 $y {{inn rearm} {inp pd} {f1 run} f2 m1 m2 nc o1 o2 s pk pc g3 out overload}]
 set well_bottom [expr {$y + 0.2}]
 set y [expr {$y + 5 + 2.1}]
 row P2 p $y 5 c_N1 c_P2
-set y [channel c_P2 $y {f1 f2 pb nc {bias_gate overload}}]
+set y [channel c_P2 $y {{f1 run} f2 pb nc {bias_gate overload}}]
 set top [expr {$y + 4 + 2.1}]
 row P1 p $top 4 c_P2 none
 rect nwell [expr {$row_left - 0.6}] $well_bottom [expr {$row_right + 0.6}] [expr {$top + 0.2}]
@@ -474,6 +474,15 @@ gate XM7 ibk up
 stub XM4 d m4d up
 gate XM4 gk up
 
+# power-down, the references' switches
+foreach name {XSI1 XSI2 XSIK} {dev $name 1 0.5}
+foreach {name net} {XSI1 ib1 XSI2 ib2 XSIK ibk} {
+    rail $name s
+    stub $name d $net down
+}
+bar XSI1 XSIK
+gate XSI1 pd up
+
 # tail cascode
 in_row N2
 dummy N2d1 4 0.5
@@ -517,6 +526,15 @@ stub XML4 l ib2 up
 stub XML4 r g2 up
 gate XML4 rearm up
 
+# power-down, sink gate and hold node to vss
+dev XSG2 0.42 8 1 1
+dev XSRA 0.42 8
+foreach {name net} {XSG2 g2 XSRA rearm} {
+    rail $name s
+    stub $name d $net up
+    gate $name pd up
+}
+
 # input pair and nmos mirror
 in_row N1
 dummy N1d1 10 2
@@ -547,13 +565,21 @@ stub XMN3 r o1 up
 stub XMN4 l m2 up
 stub XMN4 r o2 up
 
+# power-down inverter, its nmos
+dev XPDN 0.42 0.5
+rail XPDN s
+stub XPDN d run up
+gate XPDN pd up -0.395
+
 # cascodes, return mirror and output source
 in_row P2
 dummy P2d1 2 2
 foreach name {XP2a XP2b XP1 XP2c XP2d} {dev $name 2 2}
 dummy P2d2 2 2
 # the cascodes stay clear of the drops from the folding sources' row
-space 14.0
+space [expr {14.0 - [footprint 0.5 1] - $device_gap}]
+# power-down inverter, its pmos, in that clearance with its drops going down
+dev XPDP 0.84 0.5
 dev XMP3 4 1
 dev XMB5 0.5 4
 dev XMP4 4 1
@@ -574,6 +600,9 @@ stub XMP4 d o2 down
 gate XMP4 pc down
 stub XMB8 d g3 down
 gate XMB8 pb up
+rail XPDP s
+stub XPDP d run down
+gate XPDP pd down -0.395
 bar XMO1 XMO1
 stub XMO1 d out down
 gate XMO1 o2 down -0.395
@@ -614,6 +643,17 @@ rail XML2 s
 stub XML2 d overload down
 gate XML2 pb down
 
+# power-down, pmos reference, detector output and first-stage output to vdd
+foreach {name w l} {XSPB 1 0.5 XSOV 0.42 1 XSO2 0.42 1} {dev $name $w $l}
+foreach name {XSPB XSOV XSO2} {rail $name s}
+stub XSPB d pb down
+gate XSPB run down -0.395
+stub XSOV d overload down
+gate XSOV run down
+gate XSO2 run down
+# o2 straight down past the row's end onto its track in c_N1
+drop o2 [strip XSO2 1] $D(XSO2,cy) c_N1
+
 # spines between channels
 spine ibk 7.0 {c_N2 c_N3 c_N4}
 spine f1 9.0 {c_P2 c_N1}
@@ -632,6 +672,8 @@ spine rearm 79.4 {c_N1 c_N2}
 spine ib2 52.0 {c_N2 c_N4}
 spine rearm 53.2 {c_N2 c_N4}
 spine g2 54.4 {c_N2 c_N4}
+spine pd 47.0 {c_N1 c_N2 c_N3 c_N4}
+spine run 80.5 {c_P2 c_N1}
 
 # passives
 # (x, y) is the lower left corner of the dielectric. The bottom plate's via column is
@@ -733,7 +775,7 @@ claim metal3 vdd [expr {$x - 0.2}] [expr {$ct_y + 12}] [expr {$x + 0.2}] [expr {
 via2 vdd $x [expr {$top - 0.4}]
 via1 vdd $x [expr {$top - 0.4}]
 
-# overload tie's capacitor, vss below and rearm on top
+# overload tie's capacitor, run below and rearm on top
 set cr_x [expr {$column_b + 26.0}]
 set cr_y 20.0
 cap 10 10 $cr_x $cr_y
@@ -741,14 +783,16 @@ set x [expr {$column_b + 30.0}]
 via3 rearm $x [track_y c_N4 rearm]
 use_track c_N4 rearm $x
 claim metal4 rearm [expr {$x - 0.2}] [track_y c_N4 rearm] [expr {$x + 0.2}] [expr {$cr_y + 1.0}]
+# run from its spine over the miller capacitor and down the right edge
 set x [expr {$cr_x + 11.4}]
-claim metal4 vss [expr {$x - 0.2}] 0.4 [expr {$x + 0.2}] [expr {$cr_y + 0.5}]
-via3 vss $x 0.4
-via2 vss $x 0.4
-via1 vss $x 0.4
+set y [expr {$top - 1.3}]
+set run_x 80.5
+claim metal4 run [expr {$run_x - 0.2}] [track_y c_P2 run] [expr {$run_x + 0.2}] [expr {$y + 0.2}]
+claim metal4 run [expr {$run_x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+claim metal4 run [expr {$x - 0.2}] [expr {$cr_y + 9.5}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 
 # ports
-foreach {net x} {ibk 1.0 ib1 1.8 ib2 2.6} {
+foreach {net x} {ibk 1.0 ib1 1.8 ib2 2.6 pd 3.4} {
     use_track c_N4 $net $x
     claim metal3 $net [expr {$x - 0.19}] 0 [expr {$x + 0.19}] [track_y c_N4 $net]
 }
@@ -773,8 +817,9 @@ pin out metal3 [expr {$width - 0.38}] [expr {[track_y c_N4 out] - 0.19}] $width 
 pin ib1 metal3 1.61 0 1.99 0.38 4
 pin ib2 metal3 2.41 0 2.79 0.38 5
 pin ibk metal3 0.81 0 1.19 0.38 6
-pin vdd metal1 0 [expr {$top - $tap_height}] $width $top 7
-pin vss metal1 0 0 $width $tap_height 8
+pin pd metal3 3.21 0 3.59 0.38 7
+pin vdd metal1 0 [expr {$top - $tap_height}] $width $top 8
+pin vss metal1 0 0 $width $tap_height 9
 
 if {$conflicts > 0} {
     puts "layout not written: $conflicts conflicts"

@@ -67,8 +67,7 @@ def _measured(name, phasor):
     return phasor
 
 
-def read_phasor(path):
-    """The phasor in a file of one line, 'frequency real imaginary', at the test frequency."""
+def _rows(path):
     path = Path(path)
     try:
         text = path.read_text()
@@ -78,22 +77,71 @@ def read_phasor(path):
         raise ValueError(f"{path}: cannot be read ({error.strerror or error})") from None
     except UnicodeDecodeError:
         raise ValueError(f"{path}: cannot be read as text") from None
+    return [line.split() for line in text.splitlines() if line.strip()]
 
-    rows = [line.split() for line in text.splitlines() if line.strip()]
+
+def _point(path, fields):
+    if len(fields) != 3:
+        raise ValueError(f"{path}: expected 'frequency real imaginary', found {len(fields)} fields")
+    try:
+        frequency, real, imaginary = (float(value) for value in fields)
+    except ValueError:
+        raise ValueError(f"{path}: expected three numbers, found '{' '.join(fields)}'") from None
+    if not all(math.isfinite(value) for value in (frequency, real, imaginary)):
+        raise ValueError(f"{path}: a value is not finite in '{' '.join(fields)}'")
+    return frequency, complex(real, imaginary)
+
+
+def same_frequency(first, second):
+    return abs(first - second) <= FREQUENCY_TOLERANCE * max(abs(first), abs(second))
+
+
+def read_phasor(path):
+    """The phasor in a file of one line, 'frequency real imaginary', at the test frequency."""
+    rows = _rows(path)
     if len(rows) != 1:
         raise ValueError(f"{path}: expected one line 'frequency real imaginary', found {len(rows)} lines")
-    if len(rows[0]) != 3:
-        raise ValueError(f"{path}: expected 'frequency real imaginary', found {len(rows[0])} fields")
-    try:
-        frequency, real, imaginary = (float(value) for value in rows[0])
-    except ValueError:
-        raise ValueError(f"{path}: expected three numbers, found '{' '.join(rows[0])}'") from None
-
-    if not all(math.isfinite(value) for value in (frequency, real, imaginary)):
-        raise ValueError(f"{path}: a value is not finite in '{' '.join(rows[0])}'")
-    if abs(frequency - TEST_FREQUENCY) > FREQUENCY_TOLERANCE * TEST_FREQUENCY:
+    frequency, phasor = _point(path, rows[0])
+    if not same_frequency(frequency, TEST_FREQUENCY):
         raise ValueError(f"{path}: taken at {frequency:.10g} Hz, expected {TEST_FREQUENCY:g} Hz")
-    return complex(real, imaginary)
+    return phasor
+
+
+def read_phasors(path):
+    """The phasors of a file of lines 'frequency real imaginary', by frequency, each frequency once."""
+    rows = _rows(path)
+    if not rows:
+        raise ValueError(f"{path}: holds no line 'frequency real imaginary'")
+    phasors = {}
+    for fields in rows:
+        frequency, phasor = _point(path, fields)
+        if frequency <= 0:
+            raise ValueError(f"{path}: frequency {frequency:.10g} Hz is not positive")
+        if any(same_frequency(frequency, known) for known in phasors):
+            raise ValueError(f"{path}: {frequency:.10g} Hz is given twice")
+        phasors[frequency] = phasor
+    return phasors
+
+
+def two_points(h_low, h_high, r_low=TESTER_OHMS[0], r_high=TESTER_OHMS[1]):
+    """Feed-through A and transimpedance B of H = A + B/Rt from the two tester points."""
+    h_low = _measured("the low-resistor measurement", h_low)
+    h_high = _measured("the high-resistor measurement", h_high)
+    if not 0 < r_low < r_high:
+        raise ValueError(f"tester resistors {r_low} and {r_high} Ohm must be positive and in rising order")
+
+    # the low resistor carries the larger tissue current, and the feed-through is far smaller
+    if abs(h_low) <= abs(h_high):
+        raise ValueError(f"the low-resistor measurement, magnitude {abs(h_low):.4g}, is not larger than the "
+                         f"high-resistor one, {abs(h_high):.4g}, so the two are swapped")
+
+    b = (h_low - h_high) / (1 / r_low - 1 / r_high)
+    a = h_low - b / r_low
+
+    # B = -(R4f/R4a) Rf2 (1 + g) times the summer's pole is negative whatever the code
+    if b.real >= 0:
+        raise ValueError(f"transimpedance {b.real:.4g} Ohm is not negative, so the reference is inverted")
+    return a, b
 
 
 def within_trim_range(ideal_code):
@@ -106,23 +154,7 @@ def trim_code(h_low, h_high, r_low=TESTER_OHMS[0], r_high=TESTER_OHMS[1], u_weig
     h_low and h_high are (vout - vmid)/(vin - vmid) at 10 kHz, taken at the mid code
     with the tester resistors r_low and r_high in place of the tissue.
     """
-    h_low = _measured("the low-resistor measurement", h_low)
-    h_high = _measured("the high-resistor measurement", h_high)
-    if not 0 < r_low < r_high:
-        raise ValueError(f"tester resistors {r_low} and {r_high} Ohm must be positive and in rising order")
-
-    # the low resistor carries the larger tissue current, and the feed-through is far smaller
-    if abs(h_low) <= abs(h_high):
-        raise ValueError(f"the low-resistor measurement, magnitude {abs(h_low):.4g}, is not larger than the "
-                         f"high-resistor one, {abs(h_high):.4g}, so the two are swapped")
-
-    # H = A + B/Rt at both points
-    b = (h_low - h_high) / (1 / r_low - 1 / r_high)
-    a = h_low - b / r_low
-
-    # B = -(R4f/R4a) Rf2 (1 + g) times the summer's pole is negative whatever the code
-    if b.real >= 0:
-        raise ValueError(f"transimpedance {b.real:.4g} Ohm is not negative, so the reference is inverted")
+    a, b = two_points(h_low, h_high, r_low, r_high)
 
     # A = (-R4f/R4a + g R4f/R4b) times the pole, and each code step lowers g by step.
     # The electrode capacitance adds a feed-through in quadrature, which stays out of the real

@@ -1,6 +1,6 @@
 # Mamdera
 
-Mamdera is a skin-impedance front end for a wearable dermatology sensor, built as a hard macro on SKY130 from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 devices. It drives a pair of electrodes with an excitation and its inverted copy, carries the tissue current through the feedback resistors of two amplifiers and sums their outputs so that the excitation cancels. The output is vmid minus 8.6 kOhm times the tissue current, about 56 uV for each picofarad of membrane capacitance. The amplifiers are two-stage folded-cascode OTAs in three cells, and OP1's has its tail capacitance neutralized to extend its CMRR bandwidth. A 6-bit trim, set once in production by the tester procedure in `mamdera/tester.py`, matches OP1's inverting gain to the summer. A Python model of the macro, `mamdera/model.py`, takes its parameters from block runs at each corner and agrees with the transistors within the specification's 1 %. The macro holds no synthesised logic, since the trim pins are static and drive transistor inverters inside the array, so it has no logic bench and no OpenROAD flow.
+Mamdera is a skin-impedance front end for a wearable dermatology sensor, built as a hard macro on SKY130 from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 devices. It drives a pair of electrodes with an excitation and its inverted copy, carries the tissue current through the feedback resistors of two amplifiers and sums their outputs so that the excitation cancels. The output is vmid minus 8.6 kOhm times the tissue current, about 56 uV for each picofarad of membrane capacitance. The amplifiers are two-stage folded-cascode OTAs in three cells, and OP1's has its tail capacitance neutralized to extend its CMRR bandwidth. A 6-bit trim, set once in production by the tester procedure in `mamdera/tester.py`, matches OP1's inverting gain to the summer. A Python model of the macro, `mamdera/model.py`, takes its parameters from block runs at each corner and agrees with the transistors within the specification's 1 %. The extraction procedure, `mamdera/extract.py`, turns the output phasors into the tissue's RE and CM, and R1 where two frequencies are measured, from the tester's calibration of the same die and the model at tt. The pin pd powers the macro down with its outputs and electrodes at high impedance, and an interlock holds it down while vmid, the bias or vin's DC level is wrong, so that no DC flows through the tissue. The macro holds no synthesised logic, since the trim pins and pd are static and drive transistor inverters inside the blocks, so it has no logic bench and no OpenROAD flow.
 
 ```
  vin ─┬────────────────────► OP2 (+)     OP2 (-) ─ ela ── electrode A
@@ -19,29 +19,38 @@ The figures below come from one run of `.ci/run` in a clean clone, that is `sign
 
 | row | figure | limit | worst corner | source |
 |---|---|---|---|---|
-| THD at vout, CM 1500 pF | -91.0 dBc | at most -60 dBc | ff_cold | OP1 extracted |
+| THD at vout, CM 1500 pF | -91.1 dBc | at most -60 dBc | ff_cold | OP1 extracted |
 | THD at vout, CM 3500 pF | -85.9 dBc | at most -60 dBc | ff_cold | OP1 extracted |
-| sensitivity at tt | 56.35 uV/pF | at least 40 uV/pF | tt | OP1 extracted |
-| proportionality error | 0.031 % | at most 1 % | ss_cold | OP1 extracted |
+| sensitivity at tt | 56.34 uV/pF | at least 40 uV/pF | tt | OP1 extracted |
+| proportionality error | 0.032 % | at most 1 % | ss_hot | OP1 extracted |
 | dynamic range | 66.7 dB | at least 66 dB | tt at 70 C (67.3 dB at 27 C) | OP1 extracted, .noise estimate |
-| OTA CMRR at 20 kHz, 20 seeds | 74.7 dB | at least 60 dB | ss_hot | OP1 extracted |
-| CMRR bandwidth ratio (stretch), mean of 20 seeds | 2.97 | at least 2.5 | tt | OP1 extracted |
-| neutralizer margin, 20 seeds | 1.27 | at least 1.2 | ss_cold | OP1 extracted |
+| OTA CMRR at 20 kHz, 20 seeds | 74.1 dB | at least 60 dB | ss_cold | OP1 extracted |
+| CMRR bandwidth ratio (stretch), mean of 20 seeds | 2.85 | at least 2.5 | tt | OP1 extracted |
+| neutralizer margin, 20 seeds | 1.24 | at least 1.2 | ss_cold | OP1 extracted |
 | loop gain at DC, worst loop | 89.4 dB (OP2) | at least 80 dB | ff_cold | OP1 extracted |
 | loop gain at 10 kHz, worst loop | 41.9 dB (OP4) | at least 40 dB | ss_hot | OP1 extracted |
-| phase margin, worst loop | 59.6 degrees (OP4) | at least 55 degrees | ff_cold | OP1 extracted |
-| start-up settling | 5.7 us | at most 100 us | ss_cold | OP1 extracted |
-| OP1 gain error after trim, 20 seeds | 0.085 % | at most 0.2 % | tt | OP1 extracted |
-| quiescent power at tt | 340.6 uW | at most 400 uW | tt | OP1 extracted |
+| phase margin, worst loop | 59.5 degrees (OP4) | at least 55 degrees | ff_cold | OP1 extracted |
+| start-up settling | 8.6 us | at most 100 us | ss_cold | OP1 extracted |
+| OP1 gain error after trim, 20 seeds | 0.128 % | at most 0.2 % | ss_cold | OP1 extracted |
+| quiescent power at tt | 336.4 uW | at most 400 uW | tt | OP1 extracted |
 | model against transistors | 0.107 % | at most 1 % | ff_cold | model and OP1 extracted |
 | OP1's inverting gain at code 32 | 0.99995 | 0.99 to 1.01 | tt | extracted |
 | tail capacitance ratio of the neutralizer | 3.30 | at least 2.5 | ss_hot | OP1 extracted, project row |
+| CM extracted with R1 recorded, 177 tissues with phase-error gain at most 10 | 0.83 % | at most 1 % | ss_hot | procedure on the macro's phasors, OP1 extracted, project row |
+| CM extracted with R1 measured, 129 tissues with phase-error gain at most 3 | 0.82 % | at most 1 % | ss_hot | procedure on the macro's phasors, OP1 extracted, project row |
+| supply current in power-down, ibias off | 2.9 nA at tt, 11.3 nA at ff_cold | at most 100 nA at tt, 1 uA at every corner | ff_cold | OP1 extracted, project row |
+| settling after pd falls | 9.3 us | at most 100 us | ss_cold | OP1 extracted, project row |
+| supply 250 to 300 us after wake-up against a power-up | -4.6 % | within 5 % | ss_cold | OP1 extracted, project row |
+| THD at vout, CM 3500 pF, 1 ms after a 200 us power-down | -85.7 dBc | at most -60 dBc | ff_cold | OP1 extracted, project row |
+| DC tissue current, power-down and every case of vmid, vin or the bias wrong | 0.54 uA | at most 10 uA | ss_cold, ibias late | OP1 extracted, project rows |
+| DC tissue current in operation, 20 seeds | 0.67 uA | at most 10 uA | tt | OP1 extracted, project row |
+| interlock's window on vin's DC level | 31 to 41 mV | 25 to 50 mV | ff_cold, ss_hot | interlock block on its schematic with the bias bank, project rows |
 
-OP1 passes DRC (Magic's full rules and the kit's KLayout deck) and LVS with 425 devices and 17 ports. The three planted faults, a missing via in OP1's layout, a mistyped gate diode in its neutralizer and a halved Miller capacitor in OP4, which moves the model's OP4, were caught in the same run. The open items, with their reasons, are listed in `signoff/pending` and printed at the end of every test run. The datasheet is `doc/datasheet.rst`, the review of the plan is `doc/design_review.rst` and the failures met in design are in `doc/failures.rst`.
+OP1 passes DRC (Magic's full rules and the kit's KLayout deck) and LVS with 435 devices and 18 ports. The four planted faults, a missing via in OP1's layout, a mistyped gate diode in its neutralizer, a halved Miller capacitor in OP4, which moves the model's OP4, and OP4's first-stage output switch gated by the wrong phase of pd, were caught in the same run. The open items, with their reasons, are listed in `signoff/pending` and printed at the end of every test run. The datasheet is `doc/datasheet.rst`, the review of the plan is `doc/design_review.rst` and the failures met in design are in `doc/failures.rst`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list. In this release all three configurations, `signoff/mamdera.toml`, `signoff/op1.toml` and `signoff/review.toml`, end SIGNOFF PASS. No row is unmet, and the pending list holds only the parts of the plan not built yet: power-down with the electrode interlock, the tissue extraction procedure, the layouts of the other blocks and the top cell.
+The project needs `signoff`, the sign-off command installed on the design machines, and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list. In this release all three configurations, `signoff/mamdera.toml`, `signoff/op1.toml` and `signoff/review.toml`, end SIGNOFF PASS. No row is unmet, and the pending list holds only the parts of the plan not built yet: the layouts of the other blocks and the top cell, and the cmrr bench's p-well tie of review finding RV7.
 
 ## Use
 
@@ -49,7 +58,7 @@ The main job draws OP1's layout where it is not built yet, then runs the chain a
 
     make chain
 
-`make layout` runs the Magic scripts in `layout/` and writes the drawn cells to build/layout/. The tests run the unit tests of the tester procedure and the measurements, draw the layouts, then run `signoff run` on each configuration in `signoff/`, and print the pending list:
+`make layout` runs the Magic scripts in `layout/` and writes the drawn cells to build/layout/. The tests run the unit tests of the tester and extraction procedures and the measurements, draw the layouts, then run `signoff run` on each configuration in `signoff/`, and print the pending list:
 
     make test
 
@@ -59,9 +68,16 @@ The tester procedure takes the two phasor files that the tester writes at code 3
 
 It prints the code and the ideal code before rounding (`code = 45` and `ideal_code = 44.7001`) and exits with 0. A missing, unreadable or unparsed file, a frequency other than 10 kHz, a value that is not finite, swapped files or an inverted reference end it with status 2 and a one-line reason on standard error that names the files involved. An ideal code outside the trim range 0 to 63 is never clamped and ends it with status 3. The trim bench reads its files with the same procedure.
 
+The extraction procedure takes the tissue's phasor file, in the same format with one line for each frequency, and the tester's files at 1 and 10 kHz, with the trim code and the die temperature. With one frequency it needs R1 as recorded, and with 1 and 10 kHz it measures R1 too:
+
+    python3 -m mamdera.extract tissue.txt --low h_low.txt --low h_low_1k.txt \
+        --high h_high.txt --high h_high_1k.txt --code 31 --temperature 36 --r1 2000
+
+It prints `re_ohm`, `cm_pf`, `r1_ohm` where R1 is measured, the tissue's phase-error gain and whether the tissue lies inside the stated range of the datasheet. Unusable input ends it with status 2 and a tissue that comes out negative with status 3, each with a one-line reason. The procedure uses the model at tt at 0, 27 and 70 C in `mamdera/typical/`, which `make typical_model` writes again from the model bench (about 3 minutes), and which must be written again whenever a block changes. `make extraction_map` runs the extraction bench at the four corners and draws the datasheet's accuracy map (about 4 minutes, needs matplotlib).
+
 `make records` runs the model bench at tt, ss_cold and ff_cold and the spread of OP1's array over 100 mismatch samples at tt, then writes the model's records: the output against CM (`doc/model_fit_tt.txt`) and the trim yield of 10000 model draws at each of those corners (`doc/trim_yield.txt`), with their two plots. It took about 7 minutes with eight runs at a time, the default of `RECORD_JOBS`, and needs matplotlib. `make plots` extracts OP1 from its layout and draws the datasheet's curves at tt from the benches' decks, and the CMRR figure from the cmrr and neutral benches over six mismatch seeds, with the figures read from those runs in `doc/plots_tt.txt`. It needs matplotlib from PyPI. `make pins` measures each pin's levels, currents and ranges and the output swing at the four corners with OP1 extracted, and writes `doc/pins.txt`, from which the datasheet's pin table comes. `make layout_images` draws the pictures of the layouts with KLayout. `make mismatch` runs the trim, cmrr and neutral benches with 100 mismatch samples, longer than CI allows (26 minutes on 8 cores), and its results are recorded in the datasheet.
 
-`.ci/run` installs what the tests use and runs `make test`. It needs make, python3, ngspice, rsync, Magic, Netgen and KLayout, which it installs from the distribution where they are missing. A CI run took about 12 minutes on 8 cores.
+`.ci/run` installs what the tests use and runs `make test`. It needs make, python3, ngspice, rsync, Magic, Netgen and KLayout, which it installs from the distribution where they are missing. The last CI run took 28 minutes on 8 cores and 200 minutes of CPU time (the user time of `time .ci/run`), so a two-core machine needs about 100 minutes.
 
 ## Layout of the repository
 
@@ -70,7 +86,7 @@ It prints the code and the ideal code before rounding (`code = 45` and `ideal_co
 | ip/ | the blocks as hand-written SPICE subcircuits, and the script that types out the ratio array |
 | layout/ | Magic scripts that draw ratio_array, ota_neutralized and op1 into build/layout/ (`make layout`) |
 | benches/ | ngspice decks and the command benches for loops, trim and the model |
-| mamdera/ | the production tester procedure, the model of the macro, its fits and its records |
+| mamdera/ | the production tester procedure, the tissue extraction with its typical model, the model of the macro, its fits and its records |
 | signoff/ | the configurations, the copy of the specification's limits, and the pending list |
 | tests/ | unit tests, with the decks and tester files they use in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review and failure log, the datasheet's pictures and the scripts that draw them |
