@@ -7,21 +7,6 @@ load op1 -silent
 
 source layout/paint.tcl
 
-# a via with both metals 0.1 um beyond the cut area
-proc via {layer x1 y1 x2 y2} {
-    array set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
-    foreach metal $metals($layer) {
-        rect $metal [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-    rect $layer $x1 $y1 $x2 $y2
-}
-
-proc pin {net x1 y1 x2 y2 index} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $net FreeSans 0.3 0 0 0 c metal3
-    port make $index
-}
-
 # floorplan
 # The array's ports all leave its left edge on third metal. The amplifier stands to its
 # left, mirrored so that its inputs face the array, and the array's port lines run left
@@ -100,7 +85,7 @@ foreach {net rail x} [list vdd $rail_vdd 1.4 vss $rail_vss 3.6] {
 # ports, on the left edge in the schematic's order
 set index 1
 foreach net {in u x s4 vmid t0 t1 t2 t3 t4 t5 ib1 ib2 ibk pd vdd vss pw} {
-    pin $net 0 [lindex $line($net) 0] 1 [lindex $line($net) 1] $index
+    pin $net metal3 0 [lindex $line($net) 0] 1 [lindex $line($net) 1] $index
     incr index
 }
 
