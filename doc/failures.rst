@@ -191,6 +191,6 @@ The first power-down kicked each amplifier's start-up tie at wake-up by returnin
 Tall pair devices and capacitor spacing in the plain amplifiers' layouts
 ------------------------------------------------------------------------
 
-The first cut of layout/ota.tcl drew the input pair of W 20 L 4 units as single fingers 20 um tall on one tap strip below them, like the shorter rows of ota_neutralized. Magic's full rules then reported LU.2 (n-diffusion more than 15 um from a p-tap) on the top of every pair device. The pair's row in ota and ota_summer now has a second tap strip above its gate contacts, which keeps every point within about 11 um of a tap.
+The first cut of layout/ota.tcl drew the input pair of W 20 L 4 units as single fingers 20 um tall on one tap strip below them, like the shorter rows of ota_neutralized. Magic's full rules in ``signoff run signoff/ota.toml`` then reported LU.2 (n-diffusion more than 15 um from a p-tap) on the top of every pair device. The pair's row in ota and ota_summer now has a second tap strip above its gate contacts, which keeps every point within about 11 um of a tap.
 
-The same cut put the sink, start-up and hold capacitors 0.3 um apart and two miller capacitors 0.6 um apart, by the metal3 spacing of the wires. A MIM's bottom plate needs 1.2 um to another bottom plate or to unrelated metal3 (capm.2b, capm.2b_a), a capacitor's dielectric needs 1.34 um to unrelated metal3 (capm.11), and metal3 wider than 3 um needs 0.4 um (m3.3cd). The capacitors now stand 1.34 um or more apart, measured from one's dielectric to the other's bottom plate, and the nulling resistors' via stack stands 1.4 um from the miller capacitors' bottom plates. A via3 placed over a miller capacitor's own via3 column gave via3.1_b and via3.2 in KLayout; the track now ends in the bottom plate's metal3 instead.
+The same cut put the sink, start-up and hold capacitors 0.3 um apart and two miller capacitors 0.6 um apart, by the metal3 spacing of the wires, and the same run failed its DRC on both. A MIM's bottom plate needs 1.2 um to another bottom plate or to unrelated metal3 (capm.2b, capm.2b_a), a capacitor's dielectric needs 1.34 um to unrelated metal3 (capm.11), and metal3 wider than 3 um needs 0.4 um (m3.3cd). The capacitors now stand 1.34 um or more apart, measured from one's dielectric to the other's bottom plate, and the nulling resistors' via stack stands 1.4 um from the miller capacitors' bottom plates. A via3 placed over a miller capacitor's own via3 column gave via3.1_b and via3.2 in KLayout in ``signoff run signoff/ota_summer.toml``; the track now ends in the bottom plate's metal3 instead.

@@ -84,7 +84,7 @@ It prints `re_ohm`, `cm_pf`, `r1_ohm` where R1 is measured, the tissue's phase-e
 | path | contents |
 |---|---|
 | ip/ | the blocks as hand-written SPICE subcircuits, and the script that types out the ratio array |
-| layout/ | Magic scripts that draw ratio_array, ota_neutralized, op1, ota and ota_summer into build/layout/ (`make layout`) |
+| layout/ | Magic scripts that draw ratio_array, ota_neutralized and op1 into build/layout/ (`make layout`) |
 | benches/ | ngspice decks and the command benches for loops, trim and the model |
 | mamdera/ | the production tester procedure, the tissue extraction with its typical model, the model of the macro, its fits and its records |
 | signoff/ | the configurations, the copy of the specification's limits, and the pending list |
