@@ -29,7 +29,8 @@ ip/ratio_array.spice: ip/ratio_array.py
 # the drawn cells, each drawn by layout/CELL.tcl into build/layout/ (CELL.gds and the .mag views)
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS = build/layout/ratio_array.gds build/layout/ota_neutralized.gds build/layout/op1.gds
+LAYOUTS = build/layout/ratio_array.gds build/layout/ota_neutralized.gds build/layout/op1.gds \
+	build/layout/bias.gds
 
 layout: $(LAYOUTS)
 
@@ -41,6 +42,7 @@ build/layout/%.gds: layout/%.tcl
 build/layout/ratio_array.gds: ip/ratio_array.spice
 build/layout/op1.gds: build/layout/ratio_array.gds build/layout/ota_neutralized.gds layout/paint.tcl
 build/layout/ota_neutralized.gds: layout/paint.tcl
+build/layout/bias.gds: layout/paint.tcl
 
 # the datasheet's pictures of the layouts
 layout_images: layout

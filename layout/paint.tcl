@@ -305,6 +305,13 @@ proc jumper {lower upper side} {
     }
 }
 
+# a second-metal link between two contact strips at one x
+proc link {net x y1 y2} {
+    via1 $net $x $y1
+    claim metal2 $net [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+    via1 $net $x $y2
+}
+
 proc gate_column {lower upper} {
     global D
     set x $D($lower,cx)
