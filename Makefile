@@ -30,7 +30,7 @@ ip/ratio_array.spice: ip/ratio_array.py
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = build/layout/ratio_array.gds build/layout/ota_neutralized.gds build/layout/op1.gds \
-	build/layout/bias.gds
+	build/layout/bias.gds build/layout/interlock.gds
 
 layout: $(LAYOUTS)
 
@@ -43,6 +43,7 @@ build/layout/ratio_array.gds: ip/ratio_array.spice
 build/layout/op1.gds: build/layout/ratio_array.gds build/layout/ota_neutralized.gds layout/paint.tcl
 build/layout/ota_neutralized.gds: layout/paint.tcl
 build/layout/bias.gds: layout/paint.tcl
+build/layout/interlock.gds: layout/paint.tcl
 
 # the datasheet's pictures of the layouts
 layout_images: layout
