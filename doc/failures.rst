@@ -187,3 +187,13 @@ Sink gates slow after wake-up
 -----------------------------
 
 The first power-down kicked each amplifier's start-up tie at wake-up by returning its capacitor XCT to run in place of vdd. The supply current 250 to 300 us after pd fell was 23 % below that of a normal start (power_down bench at tt, schematic, OP1 from its schematic), because the sink gates sat about 0.1 V under their mirrors and crept up through the bias stack. The tie's diode XMT2 drains the kick into ib2 while ib2 is still held off, so the tie's gate ends near 0.74 V and the tie is almost open. Holding the tie's gate at vdd in power-down drew 11 uA through XMT2, and a slow inverter for run left the figure at -21.6 %. The fix returns the overload hold capacitor XCR to run, so run's edge lifts rearm and the overload tie holds each sink gate on its mirror for its usual 100 us. The same bench then gave -2.0 % and settling within 8.3 us.
+
+Bias bank's output units on private drain nodes
+-----------------------------------------------
+
+The first layout of the bias bank joined each PMOS mirror unit to the cascode below it by a short second-metal link and nothing more. LVS found 46 PMOS devices in the layout against 24 in the schematic after merging, because the schematic ties the drains of all units of one output to one node, and a chain of unit and cascode per column is a different network with the same currents. The links of each output now meet on a third-metal track between the two tiers, and LVS matches (``signoff run signoff/bias.toml --only lvs``).
+
+Gate capacitor rows against the MIM and latch-up rules
+------------------------------------------------------
+
+The interlock's filter capacitor, PMOS gate units of W 20 L 20 with MIM units over them, first stood over its channel like a logic row at a pitch of 22.2 um. Magic and KLayout reported four rules (``signoff run signoff/interlock.toml --only drc``). The channel's tracks were 0.8 um from the bottom plates and 1.0 um from the MIM, against 1.2 and 1.34 um (capm.2b_a, capm.11). The bottom plate reaches 1.66 um right of its MIM for its via column, which left 0.74 um to the next unit's MIM. The generator draws an n-well 0.47 um round each device, which stood below the drawn well and left notches between units (nwell.2a). A tap above a 20 um tall device leaves its lower half more than 15 um from a tap (LU.3). The rows now stand 0.8 um higher over their channels with a second tap strip below each row, the units are at a pitch of 23 um, and the drawn well reaches 0.2 um below the row's channel edge.
