@@ -24,8 +24,6 @@ set row_right 96.0
 set width 97.6
 set cap_right 93.6
 set cap_pitch 23.0
-set stack_pitch 1.45
-set stack_width [expr {[footprint 8 1] + $device_gap}]
 
 # nmos rows, each with the channel above it
 set y [row N3 n 0 5 none c3]
@@ -64,31 +62,21 @@ set row_right 96.0
 # Long narrow devices stand in columns of up to four at 1.45 um, their ends joined beside
 # the gate contacts and their gates by a first-metal column.
 in_row N3
-proc stack_column {names} {
-    global cursor R current_row stack_pitch stack_width
-    set x [expr {$cursor + [footprint 8 1] / 2.0}]
-    set y [expr {$R($current_row,edge) + 0.21}]
-    foreach name $names {
-        put $name n 0.42 8 1 $x $y top
-        set y [expr {$y + $stack_pitch}]
-    }
-    space $stack_width
-}
-stack_column {XSB0 XSB1}
+column 8 {XSB0 XSB1}
 rail XSB0 l
 jumper XSB0 XSB1 r
 gate_column XSB0 XSB1
 stub XSB1 l pbias up
 gate XSB1 ibias up
 
-stack_column {XHT1 XHT0}
+column 8 {XHT1 XHT0}
 rail XHT1 l
 jumper XHT1 XHT0 r
 gate_column XHT1 XHT0
 stub XHT0 l high_tail up
 gate XHT0 ibias up
 
-stack_column {XIT3 XIT2 XIT1 XIT0}
+column 8 {XIT3 XIT2 XIT1 XIT0}
 rail XIT3 l
 jumper XIT3 XIT2 r
 jumper XIT2 XIT1 l
@@ -97,7 +85,7 @@ gate_column XIT3 XIT0
 stub XIT0 l filter_tail up
 gate XIT0 nslow up
 
-stack_column {XNS0 XNS1}
+column 8 {XNS0 XNS1}
 rail XNS0 l
 jumper XNS0 XNS1 l
 jumper XNS0 XNS1 r
@@ -106,14 +94,14 @@ diode XNS1 r
 stub XNS1 r nslow up
 
 # sense stack in two columns joined at the top
-stack_column {XVS7 XVS6 XVS5 XVS4}
+column 8 {XVS7 XVS6 XVS5 XVS4}
 jumper XVS7 XVS6 l
 jumper XVS6 XVS5 r
 jumper XVS5 XVS4 l
 gate_column XVS7 XVS4
 stub XVS7 r sense_8 up
 gate XVS4 vmid up
-stack_column {XVS0 XVS1 XVS2 XVS3}
+column 8 {XVS0 XVS1 XVS2 XVS3}
 jumper XVS0 XVS1 r
 jumper XVS1 XVS2 l
 jumper XVS2 XVS3 r
@@ -122,7 +110,7 @@ stub XVS0 l vmid_low up
 gate XVS3 vmid up
 rect metal1 [expr {[strip XVS4 1] - 0.115}] [expr {$D(XVS4,cy) - 0.1}] [expr {[strip XVS3 0] + 0.115}] [expr {$D(XVS4,cy) + 0.1}]
 
-stack_column {XLT1 XLT0}
+column 8 {XLT1 XLT0}
 rail XLT1 l
 jumper XLT1 XLT0 r
 gate_column XLT1 XLT0
@@ -269,22 +257,12 @@ stub XLP2 d low_out down
 
 # bias detector's stack, the pmos reference and its copies
 in_row P2
-proc hang_column {names} {
-    global cursor R current_row stack_pitch stack_width
-    set x [expr {$cursor + [footprint 8 1] / 2.0}]
-    set y [expr {$R($current_row,edge) - 0.21}]
-    foreach name $names {
-        put $name p 0.42 8 1 $x $y bottom
-        set y [expr {$y - $stack_pitch}]
-    }
-    space $stack_width
-}
-hang_column {XDP5 XDP4 XDP3}
+column 8 {XDP5 XDP4 XDP3}
 rail XDP5 l
 jumper XDP4 XDP5 r
 jumper XDP3 XDP4 l
 gate_column XDP3 XDP5
-hang_column {XDP0 XDP1 XDP2}
+column 8 {XDP0 XDP1 XDP2}
 jumper XDP1 XDP0 l
 jumper XDP2 XDP1 r
 gate_column XDP2 XDP0
@@ -293,7 +271,7 @@ rect metal1 [expr {[strip XDP3 1] - 0.115}] [expr {$D(XDP3,cy) - 0.1}] [expr {[s
 gate XDP3 vss down
 gate XDP2 vss down
 
-hang_column {XPS0 XPS1 XPS2 XPS3}
+column 8 {XPS0 XPS1 XPS2 XPS3}
 rail XPS0 l
 jumper XPS1 XPS0 r
 jumper XPS2 XPS1 l
@@ -302,7 +280,7 @@ gate_column XPS3 XPS0
 stub XPS3 l nslow down
 gate XPS3 pbias down
 
-hang_column {XPB0 XPB1}
+column 8 {XPB0 XPB1}
 rail XPB0 l
 jumper XPB1 XPB0 l
 jumper XPB1 XPB0 r
@@ -310,7 +288,7 @@ gate_column XPB1 XPB0
 diode XPB1 r
 stub XPB1 r pbias down
 
-hang_column {XVR0 XVR1}
+column 8 {XVR0 XVR1}
 rail XVR0 l
 jumper XVR1 XVR0 l
 jumper XVR1 XVR0 r

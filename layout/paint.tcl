@@ -305,6 +305,21 @@ proc jumper {lower upper side} {
     }
 }
 
+# Narrow long devices of the current row in a column at the cursor, from the row's edge
+# away from its tap at 1.45 um.
+proc column {l names} {
+    global R current_row cursor device_gap
+    set type $R($current_row,type)
+    set x [expr {$cursor + [footprint $l 1] / 2.0}]
+    set step [expr {$type eq "n" ? 1.45 : -1.45}]
+    set y [expr {$R($current_row,edge) + ($type eq "n" ? 0.21 : -0.21)}]
+    foreach name $names {
+        put $name $type 0.42 $l 1 $x $y [expr {$type eq "n" ? "top" : "bottom"}]
+        set y [expr {$y + $step}]
+    }
+    set cursor [expr {$cursor + [footprint $l 1] + $device_gap}]
+}
+
 # a second-metal link between two contact strips at one x
 proc link {net x y1 y2} {
     via1 $net $x $y1
