@@ -194,3 +194,13 @@ Tall pair devices and capacitor spacing in the plain amplifiers' layouts
 The first cut of layout/ota.tcl drew the input pair of W 20 L 4 units as single fingers 20 um tall on one tap strip below them, like the shorter rows of ota_neutralized. Magic's full rules in ``signoff run signoff/ota.toml`` then reported LU.2 (n-diffusion more than 15 um from a p-tap) on the top of every pair device. The pair's row in ota and ota_summer now has a second tap strip above its gate contacts, which keeps every point within about 11 um of a tap.
 
 The same cut put the sink, start-up and hold capacitors 0.3 um apart and two miller capacitors 0.6 um apart, by the metal3 spacing of the wires, and the same run failed its DRC on both. A MIM's bottom plate needs 1.2 um to another bottom plate or to unrelated metal3 (capm.2b, capm.2b_a), a capacitor's dielectric needs 1.34 um to unrelated metal3 (capm.11), and metal3 wider than 3 um needs 0.4 um (m3.3cd). The capacitors now stand 1.34 um or more apart, measured from one's dielectric to the other's bottom plate, and the nulling resistors' via stack stands 1.4 um from the miller capacitors' bottom plates. A via3 placed over a miller capacitor's own via3 column gave via3.1_b and via3.2 in KLayout in ``signoff run signoff/ota_summer.toml``; the track now ends in the bottom plate's metal3 instead.
+
+Bias bank's output units on private drain nodes
+-----------------------------------------------
+
+The first layout of the bias bank joined each PMOS mirror unit to the cascode below it by a short second-metal link and nothing more. LVS found 46 PMOS devices in the layout against 24 in the schematic after merging, because the schematic ties the drains of all units of one output to one node, and a chain of unit and cascode per column is a different network with the same currents. The links of each output now meet on a third-metal track between the two tiers, and LVS matches (``signoff run signoff/bias.toml --only lvs``).
+
+Gate capacitor rows against the MIM and latch-up rules
+------------------------------------------------------
+
+The interlock's filter capacitor, PMOS gate units of W 20 L 20 with MIM units over them, first stood over its channel like a logic row at a pitch of 22.2 um. Magic and KLayout reported four rules (``signoff run signoff/interlock.toml --only drc``). The channel's tracks were 0.8 um from the bottom plates and 1.0 um from the MIM, against 1.2 and 1.34 um (capm.2b_a, capm.11). The bottom plate reaches 1.66 um right of its MIM for its via column, which left 0.74 um to the next unit's MIM. The generator draws an n-well 0.47 um round each device, which stood below the drawn well and left notches between units (nwell.2a). A tap above a 20 um tall device leaves its lower half more than 15 um from a tap (LU.3). The rows now stand 0.8 um higher over their channels with a second tap strip below each row, the units are at a pitch of 23 um, and the drawn well reaches 0.2 um below the row's channel edge.
