@@ -63,11 +63,9 @@ def fixture(vdd):
         trim_sources(MID_CODE, vdd),
         "",
         "xdut in u x s4 vmid t0 t1 t2 t3 t4 t5 ib1 ib2 ibk 0 vdd 0 pw op1",
+        "* The switch p-well rests on its tie to vmid and its junction to the deep n-well, as in",
+        "* the macro, so it follows vmid in the common-mode run.",
         "xwell pw vdd well_diode area=360 pj=84",
-        "",
-        "* The switch p-well follows vmid through its tie, and in the drawn cell it couples to the",
-        "* ibk line. vmid is a quiet reference in use, so the p-well is held at AC ground as in use.",
-        "cpw pw 0 1",
         "",
     ])
 

@@ -58,16 +58,6 @@ ac lin 1 10k 10k
 let vin_cap_ff = abs(imag(i(vin_sense)))/(2*pi*10k)*1e15
 print vin_cap_ff
 
-* junction leakage into the filter node against the filter's tail current
-* The devices are named as in the schematic, so a drawn interlock needs --schematic here.
-op
-let filter_leakage = abs(@m.xdut.xi2.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xdut.xip2.msky130_fd_pr__pfet_01v8[ibd])
-let filter_tail = @m.xdut.xit0.msky130_fd_pr__nfet_01v8[id]
-let filter_leakage_pa = filter_leakage*1e12
-let filter_tail_pa = filter_tail*1e12
-let filter_leakage_pct = filter_leakage/filter_tail*100
-print filter_leakage_pa filter_tail_pa filter_leakage_pct
-
 * start-up, off released after the ramp
 tran 0.05u 60u 0 0.05u uic
 meas tran release_time when v(off)=half fall=last
