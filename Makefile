@@ -38,7 +38,7 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< </dev/null
 	test -s $@
 
-build/layout/ratio_array.gds: ip/ratio_array.spice
+build/layout/ratio_array.gds: ip/ratio_array.spice layout/paint.tcl
 build/layout/op1.gds: build/layout/ratio_array.gds build/layout/ota_neutralized.gds layout/paint.tcl
 build/layout/ota_neutralized.gds: layout/paint.tcl
 

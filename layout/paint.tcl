@@ -416,3 +416,45 @@ proc via {layer x1 y1 x2 y2} {
     }
     rect $layer $x1 $y1 $x2 $y2
 }
+
+# a tap of any shape, at least 0.5 um across, with its contacts, local interconnect and first metal
+proc tap {type x1 y1 x2 y2} {
+    set diffusion [expr {$type eq "n" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$type eq "n" ? "nsubdiffcont" : "psubdiffcont"}]
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top [expr {max($y1, $y2)}]
+    rect $diffusion $left $bottom $right $top
+    rect locali $left $bottom $right $top
+    rect metal1 $left $bottom $right $top
+    rect $contact [expr {$left + 0.165}] [expr {$bottom + 0.165}] [expr {$right - 0.165}] [expr {$top - 0.165}]
+    rect viali [expr {$left + 0.165}] [expr {$bottom + 0.165}] [expr {$right - 0.165}] [expr {$top - 0.165}]
+}
+
+# vias from metal bottom up to metal top over the cut area x1 y1 x2 y2, each metal 0.1 um
+# beyond it; an area smaller than a via's least (0.26, 0.28 and 0.32 um) grows about its centre
+proc lift {net bottom top x1 y1 x2 y2} {
+    array set least {via1 0.26 via2 0.28 via3 0.32}
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set on 0
+    foreach {cut below metal} {via1 metal1 metal2 via2 metal2 metal3 via3 metal3 metal4} {
+        if {$below eq $bottom} {set on 1}
+        if {!$on} continue
+        set half_x [expr {max(abs($x2 - $x1), $least($cut)) / 2.0}]
+        set half_y [expr {max(abs($y2 - $y1), $least($cut)) / 2.0}]
+        set left [expr {$cx - $half_x - 0.1}]
+        set right [expr {$cx + $half_x + 0.1}]
+        set lower [expr {$cy - $half_y - 0.1}]
+        set upper [expr {$cy + $half_y + 0.1}]
+        if {$below eq "metal1"} {
+            rect metal1 $left $lower $right $upper
+        } else {
+            claim $below $net $left $lower $right $upper
+        }
+        claim $metal $net $left $lower $right $upper
+        rect $cut [expr {$cx - $half_x}] [expr {$cy - $half_y}] [expr {$cx + $half_x}] [expr {$cy + $half_y}]
+        if {$metal eq $top} break
+    }
+}

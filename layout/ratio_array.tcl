@@ -1,379 +1,430 @@
 set netlist ip/ratio_array.spice
 set out build/layout
 file mkdir $out
+drc off
+snap internal
+load ratio_array -silent
 
-# drawing helpers
+source layout/paint.tcl
 
-proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
-proc um {v} { return [format %.3fum [g $v]] }
-proc i {v} { return [expr {round($v / 0.005)}] }
-proc R {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [i $x1] [i $y1] [i $x2] [i $y2]
-    paint $layer
-}
-# Cuts and contacts are painted last, over the metal that surrounds them.
-set ::cuts {}
-proc cut {layer x1 y1 x2 y2} { lappend ::cuts [list $layer $x1 $y1 $x2 $y2] }
-# a via between two metals, with each metal 0.1 um beyond the cut area
-array set below {via1 m1 via2 m2 via3 m3 mcon li}
-array set above {via1 m2 via2 m3 via3 m4 mcon m1}
-proc V {via x1 y1 x2 y2 {over 0.1}} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    R $::below($via) [expr {$x1 - $over}] [expr {$y1 - $over}] [expr {$x2 + $over}] [expr {$y2 + $over}]
-    R $::above($via) [expr {$x1 - $over}] [expr {$y1 - $over}] [expr {$x2 + $over}] [expr {$y2 + $over}]
-    cut $via $x1 $y1 $x2 $y2
-}
-# a stack of vias from m1 up to the given metal
-proc stack {top x1 y1 x2 y2} {
-    foreach via {via1 via2 via3} metal {m2 m3 m4} {
-        V $via $x1 $y1 $x2 $y2
-        if {$metal eq $top} break
-    }
-}
-# a tap strip (psd or nsd) with contacts, li and m1 over it; at least 0.5 um wide
-proc tap {kind x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    set contact [dict get {psd psc nsd nsc} $kind]
-    R $kind $x1 $y1 $x2 $y2
-    R li $x1 $y1 $x2 $y2
-    R m1 $x1 $y1 $x2 $y2
-    set i 0.165
-    cut $contact [expr {$x1 + $i}] [expr {$y1 + $i}] [expr {$x2 - $i}] [expr {$y2 - $i}]
-    cut mcon [expr {$x1 + $i}] [expr {$y1 + $i}] [expr {$x2 - $i}] [expr {$y2 - $i}]
-}
-proc place {cellname x y {orient 0}} {
-    getcell $cellname $orient child 0 0 parent [um $x] [um $y]
-}
-proc pin {name layer x1 y1 x2 y2} {
-    R $layer $x1 $y1 $x2 $y2
-    box values [i $x1] [i $y1] [i $x2] [i $y2]
-    label $name c $layer
-    port make
-}
+# The array is drawn in op1's own frame: op1 places it at its origin and the amplifier in
+# the notch left above the long row. Every port line of the array ends at x = 0.
 
-# netlist
-
-set text [read [open $netlist]]
-set order ""
-set units {}
-set reading 0
-foreach line [split $text \n] {
-    if {[string match "* placement*" $line]} { set reading 1; continue }
-    if {$reading && [regexp {^\* ([ABCD]+)$} $line -> part]} { append order $part; continue }
-    if {$reading && $order ne ""} { set reading 0 }
-    if {[regexp {^Xunit(\d+) (\S+) (\S+) \S+ \S+ W=(\S+) L=(\S+)} $line -> slot a b w l]} {
-        lappend units [list [scan $slot %d] $a $b $w $l]
-    }
-    if {[regexp {^Xdummy\d+ } $line]} { incr dummies }
-}
-set dummies [expr {$dummies / 2}]
-if {[string length $order] != [llength $units]} { error "placement comment and units disagree" }
-foreach u $units { lassign $u slot a b w l; set unitof($slot) $u }
-
-# devices
-
-set short_l 0; set long_l 0
-foreach u $units { lassign $u slot a b w l; if {$l > $long_l} { set long_l $l }; if {$short_l == 0 || $l < $short_l} { set short_l $l } }
-set unit_w [lindex $units 0 3]
-set SHORT [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 w $unit_w l $short_l guard 0]
-set LONG [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 w $unit_w l $long_l guard 0]
-set ladder_l {}
-foreach {all name l} [regexp -all -inline -line {^X(divider_top|divider_bottom|leg\d[ab]|series\d|end_[ab]|tie) \S+ \S+ \S+ \S+ W=0.35 L=(\S+)} $text] {
-    dict set ladder_l $name $l
-}
-proc narrow {l} { return [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l $l guard 0] }
-set SWITCH [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 8 l 0.35 nf 1 guard 0 topc 0 botc 1]
-set INV_N [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 0 topc 0 botc 1]
-set INV_P [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 1 botc 0]
-
-cellname create ratio_array
-load ratio_array
-box values 0 0 0 0
-
-# unit row
-
-set P [expr {$unit_w + 0.48}]           ;# strip pitch, the generator's own spacing of 0.48 um
-set X0 238.16                            ;# centre of the first dummy
-set nslots [expr {[string length $order] + 2 * $dummies}]
-proc xs {phys} { return [expr {$::X0 + $phys * $::P}] }
-# heads: the generator draws the body l - 0.16 long and a 2.16 um head at each end
-proc ends {l} {
-    set body [expr {($l - 0.16) / 2.0}]
-    return [list [expr {$body + 0.055}] [expr {$body + 2.10}]]   ;# first metal over the head, from the centre
-}
-lassign [ends $short_l] S_in S_out
-lassign [ends $long_l] L_in L_out
-set hw 2.845                             ;# half width of first metal over a head
-
-# tracks and buses (third metal), y ranges
-set T(C,top) {48 52};  set T(D,top) {53 57}
-set T(D,bot) {-52 -48}; set T(C,bot) {-57 -53}
-set BUS(s1) {58.5 62.5}; set BUS(u) {-62.5 -58.5}; set BUS(in) {-67.5 -63.5}; set BUS(s4) {-72.5 -68.5}
-set ring_in 46.3; set ring_out 46.8
-
-for {set p 0} {$p < $nslots} {incr p} {
-    set slot [expr {$p - $dummies}]
-    if {$slot < 0 || $slot >= [string length $order]} {
-        place $SHORT [xs $p] 0
-        set letter_at($p) dummy
+# netlist and placement
+set file [open $netlist]
+set text [read $file]
+close $file
+set short_rows {}
+foreach entry [split $text \n] {
+    if {[regexp {^\* long row: ([CD]+)$} $entry -> long_row]} continue
+    if {[regexp {^\* short row (\d+): ([AB.]+)$} $entry -> r pattern]} {
+        set short_row([scan $r %d]) $pattern
         continue
     }
-    set letter [string index $order $slot]
-    set letter_at($p) $letter
-    lassign $unitof($slot) - a b w l
-    place [expr {$l == $long_l ? $LONG : $SHORT}] [xs $p] 0
-    if {![info exists k($letter)]} { set k($letter) 0 }
-    # unit k of its resistor runs from the bottom head up when k is even, down when odd
-    if {$k($letter) % 2 == 0} { set sa bot; set sb top } else { set sa top; set sb bot }
-    incr k($letter)
-    lappend heads($a) [list $p $sa $letter]
-    lappend heads($b) [list $p $sb $letter]
-}
-
-proc head_y {p side} {
-    set long [expr {$::letter_at($p) eq "C" || $::letter_at($p) eq "D"}]
-    set in [expr {$long ? $::L_in : $::S_in}]
-    set outr [expr {$long ? $::L_out : $::S_out}]
-    if {$side eq "top"} { return [list $in $outr] } else { return [list [expr {-$outr}] [expr {-$in}]] }
-}
-proc sgn {side} { return [expr {$side eq "top" ? 1 : -1}] }
-
-# the row's links and ports
-set ports {in s1 u x s4}
-set spans {}
-set stubs {}
-foreach node [lsort [array names heads]] {
-    set hs $heads($node)
-    if {$node in $ports} {
-        foreach h $hs { lappend stubs [list $node {*}$h] }
-        continue
-    }
-    if {[llength $hs] != 2} { error "node $node has [llength $hs] heads" }
-    lassign [lsort -integer -index 0 $hs] h1 h2
-    lassign $h1 p1 s1 c1
-    lassign $h2 p2 s2 c2
-    if {$s1 ne $s2 || $c1 ne $c2} { error "link $node crosses sides" }
-    if {$c1 eq "C" || $c1 eq "D"} {
-        lappend tracklinks [list $c1 $s1 $p1 $p2]
-    } elseif {$p2 == $p1 + 1} {
-        # neighbours: first metal across the gap
-        lassign [head_y $p1 $s1] y1 y2
-        R m1 [expr {[xs $p1] + 2}] $y1 [expr {[xs $p2] - 2}] $y2
-    } else {
-        lappend spans [list $s1 $p1 $p2 $c1]
-    }
-}
-# spans: over other strips, Rin1 (A) on second metal along the outer half of the head row and
-# Rf1 (B) on third metal along its inner half, so that each letter's spans never overlap.
-# Second metal, the more resistive, widens outward past the head by M2EXT, chosen so that the
-# wiring keeps Rf1 / Rin1 at 126 / 125 in Magic's rc extraction (within 0.002 % at tt; about
-# 700 Ohm of wiring, mostly heads and vias, in each of the two)
-set spans_on(top) {}; set spans_on(bot) {}
-set M2EXT 0.565
-foreach s [lsort -integer -index 2 $spans] {
-    lassign $s side p1 p2 c
-    set layer [expr {$c eq "A" ? "m2" : "m3"}]
-    foreach t [lsearch -all -inline -index 2 $spans_on($side) $layer] {
-        if {$p1 <= [lindex $t 1] && $p2 >= [lindex $t 0]} { error "spans overlap at $p1" }
-    }
-    lappend spans_on($side) [list $p1 $p2 $layer]
-    lassign [head_y $p1 $side] y1 y2
-    # the row: outer or inner half of the head, 0.8 um wide (where the vias sit)
-    set outer [expr {$side eq "top" ? $y2 : $y1}]
-    set inner [expr {$side eq "top" ? $y1 : $y2}]
-    set edge [expr {$layer eq "m2" ? $outer : $inner}]
-    if {($layer eq "m2") == ($side eq "top")} { set ya [expr {$edge - 0.91}]; set yb [expr {$edge - 0.11}] } else { set ya [expr {$edge + 0.11}]; set yb [expr {$edge + 0.91}] }
-    set ra $ya; set rb $yb
-    if {$layer eq "m2"} { if {$side eq "top"} { set rb [expr {$yb + $::M2EXT}] } else { set ra [expr {$ya - $::M2EXT}] } }
-    R $layer [expr {[xs $p1] - 2.5}] $ra [expr {[xs $p2] + 2.5}] $rb
-    foreach p [list $p1 $p2] {
-        V via1 [expr {[xs $p] - 2.3}] [expr {$ya + 0.1}] [expr {[xs $p] + 2.3}] [expr {$yb - 0.1}]
-        if {$layer eq "m3"} { V via2 [expr {[xs $p] - 2.3}] [expr {$ya + 0.1}] [expr {[xs $p] + 2.3}] [expr {$yb - 0.1}] }
-    }
-}
-proc under_span {p side {layers {m2 m3}}} {
-    foreach t $::spans_on($side) {
-        if {[lindex $t 2] in $layers && $p >= [lindex $t 0] && $p <= [lindex $t 1]} { return 1 }
-    }
-    return 0
-}
-
-# a stub from a long head to its track: via1 on the head, second metal out, via2 on the track
-proc track_stub {p side track} {
-    lassign [head_y $p $side] y1 y2
-    lassign $track t1 t2
-    set x [xs $p]
-    V via1 [expr {$x - 2.3}] [expr {$y1 + 0.2}] [expr {$x + 2.3}] [expr {$y2 - 0.2}]
-    R m2 [expr {$x - 2.5}] [expr {$side eq "top" ? $y1 + 0.1 : $y2 - 0.1}] [expr {$x + 2.5}] [expr {$side eq "top" ? $t2 : $t1}]
-    V via2 [expr {$x - 2.3}] [expr {$t1 + 0.3}] [expr {$x + 2.3}] [expr {$t2 - 0.3}]
-}
-foreach tl $tracklinks {
-    lassign $tl c side p1 p2
-    track_stub $p1 $side $T($c,$side)
-    track_stub $p2 $side $T($c,$side)
-    R m3 [expr {[xs $p1] - 2.5}] {*}[lindex $T($c,$side) 0] [expr {[xs $p2] + 2.5}] [lindex $T($c,$side) 1]
-}
-
-# the point where R4a and R4b meet for s4, right of the row
-set XJ [expr {[xs [expr {$nslots - 1}]] + 8}]
-set XL_EDGE 0
-foreach st $stubs {
-    lassign $st node p side c
-    set x [xs $p]
-    if {$c eq "C" || $c eq "D"} {
-        if {$side ne "bot"} { error "port $node of $c is not at the bottom" }
-        track_stub $p bot $T($c,bot)
-        lassign $T($c,bot) t1 t2
-        if {$node eq "s4"} {
-            R m3 [expr {$x - 2.5}] $t1 [expr {$XJ + 2}] $t2
+    if {[regexp {^X(short|long)_(\d+)(?:_(\d+))? (\S+) (\S+) \S+ \S+ W=(\S+) L=(\S+)} $entry -> kind i j a b w l]} {
+        if {$kind eq "short"} {
+            set key short,[scan $i %d],[scan $j %d]
+            set short_l $l
         } else {
-            R m3 $XL_EDGE $t1 [expr {$x + 2.5}] $t2
-            set portside($node) [list $c $t1 $t2]
+            set key long,[scan $i %d]
+            set long_l $l
         }
+        # the first node is at the bottom head
+        lappend heads($a) [list $key bottom]
+        lappend heads($b) [list $key top]
+        set unit_at($key) 1
+    }
+}
+set rows [array size short_row]
+set columns [string length $short_row(0)]
+regexp -line {^\.subckt ratio_array (.*)$} $text -> ports
+proc ladder_length {name} {
+    global text
+    if {![regexp -line "^X$name \\S+ \\S+ \\S+ \\S+ W=0.35 L=(\\S+)" $text -> l]} {error "no ladder device $name"}
+    return $l
+}
+
+# port lines at the left edge (third metal), bottom and top
+set channel_nets {pw vss vdd pd ibk ib2 ib1 t5 t4 t3 t2 t1 t0 vmid s4}
+set k 0
+foreach net $channel_nets {
+    set line($net) [list [expr {0.4 + 0.8 * $k}] [expr {0.8 + 0.8 * $k}]]
+    incr k
+}
+proc line_y {net} {
+    global line
+    return [expr {([lindex $line($net) 0] + [lindex $line($net) 1]) / 2.0}]
+}
+proc port_line {net x2} {
+    global line
+    claim metal3 $net 0 [lindex $line($net) 0] $x2 [lindex $line($net) 1]
+}
+
+# long row
+# Twenty long units and a dummy at each end, at the generator's pitch. Heads carry first
+# metal from 0.055 um to 2.1 um beyond the body.
+set long_pitch 6.21
+set long_y 60.08
+set long_half [expr {($long_l - 0.16) / 2.0}]
+set long_slots [string length $long_row]
+proc long_x {slot} {return [expr {7.85 + 6.21 * ($slot + 1)}]}
+proc long_head {side} {
+    global long_y long_half
+    if {$side eq "top"} {
+        return [list [expr {$long_y + $long_half + 0.055}] [expr {$long_y + $long_half + 2.1}]]
+    }
+    return [list [expr {$long_y - $long_half - 2.1}] [expr {$long_y - $long_half - 0.055}]]
+}
+set long_params [list w 5.73 l $long_l guard 0]
+for {set slot -1} {$slot <= $long_slots} {incr slot} {
+    place sky130_fd_pr__res_high_po_5p73 $long_params [long_x $slot] $long_y
+}
+
+# long ring of p-taps at vss, dummies tied to it
+set long_left [expr {[long_x -1] - 2.865 - 0.98 - 0.5}]
+set long_right [expr {[long_x $long_slots] + 2.865 + 0.98 + 0.5}]
+set long_bottom [expr {$long_y - $long_half - 2.16 - 0.72 - 0.5}]
+set long_top [expr {$long_y + $long_half + 2.16 + 0.72 + 0.5}]
+tap p $long_left $long_bottom $long_right [expr {$long_bottom + 0.5}]
+tap p $long_left [expr {$long_top - 0.5}] $long_right $long_top
+tap p $long_left $long_bottom [expr {$long_left + 0.5}] $long_top
+tap p [expr {$long_right - 0.5}] $long_bottom $long_right $long_top
+foreach side {top bottom} {
+    lassign [long_head $side] y1 y2
+    rect metal1 $long_left $y1 [expr {[long_x -1] + 2.845}] $y2
+    rect metal1 [expr {[long_x $long_slots] - 2.845}] $y1 $long_right $y2
+}
+
+# Links between long units: neighbours by first metal across the gap, others by a third
+# metal bar over the heads between them, each head landed by one via array of 2.0 by 1.2 um.
+proc long_land {net slot side {dx 0} {half all}} {
+    lassign [long_head $side] y1 y2
+    switch $half {
+        all {set ya [expr {$y1 + 0.45}]; set yb [expr {$y2 - 0.45}]}
+        lower {set ya [expr {$y1 + 0.25}]; set yb [expr {$y1 + 0.75}]}
+        upper {set ya [expr {$y2 - 0.75}]; set yb [expr {$y2 - 0.25}]}
+    }
+    set x [expr {[long_x $slot] + $dx}]
+    lift $net metal1 metal3 [expr {$x - 0.4}] $ya [expr {$x + 0.4}] $yb
+}
+set long_ports {}
+foreach node [lsort [array names heads]] {
+    set list {}
+    foreach h $heads($node) {
+        lassign $h key side
+        if {[string match long,* $key]} {lappend list [list [lindex [split $key ,] 1] $side]}
+    }
+    if {$list eq ""} continue
+    if {$node in $ports} {
+        foreach h $list {lappend long_ports [list $node {*}$h]}
         continue
     }
-    # a short unit's end: a stub to the net's bus, through fourth metal where the bus is on the other side
-    lassign $BUS($node) b1 b2
-    set busside [expr {$b1 > 0 ? "top" : "bot"}]
-    lassign [head_y $p $side] y1 y2
-    if {$busside eq $side} {
-        if {[under_span $p $side m2]} { error "port $node at $p lies under a span" }
-        V via1 [expr {$x - 2.3}] [expr {$y1 + 0.2}] [expr {$x + 2.3}] [expr {$y2 - 0.2}]
-        R m2 [expr {$x - 2.5}] [expr {$side eq "top" ? $y1 + 0.1 : $y2 - 0.1}] [expr {$x + 2.5}] [expr {$side eq "top" ? $b2 : $b1}]
-        V via2 [expr {$x - 2.3}] [expr {$b1 + 0.3}] [expr {$x + 2.3}] [expr {$b2 - 0.3}]
+    if {[llength $list] != 2} {error "long node $node has [llength $list] heads"}
+    lassign [lsort -integer -index 0 $list] h1 h2
+    lassign $h1 p1 s1
+    lassign $h2 p2 s2
+    if {$s1 ne $s2} {error "long link $node crosses sides"}
+    lassign [long_head $s1] y1 y2
+    if {$p2 == $p1 + 1} {
+        rect metal1 [expr {[long_x $p1] + 2.0}] $y1 [expr {[long_x $p2] - 2.0}] $y2
+        continue
+    }
+    long_land $node $p1 $s1
+    long_land $node $p2 $s1
+    claim metal3 $node [expr {[long_x $p1] - 1.0}] [expr {$y1 + 0.35}] [expr {[long_x $p2] + 1.0}] [expr {$y2 - 0.35}]
+}
+
+# The ports of R4a and R4b are matched: u lands on the right of slot 0's top head and x on
+# the left of slot 1's, each by one via array, u in the head's upper half and x in its lower
+# half, and each on a line of the same width from the left edge. The s4 ends, slots 18 and 19,
+# land alike and meet in the middle between them.
+lassign [long_head top] top1 top2
+set line(u) [list [expr {$top2 - 0.8}] [expr {$top2 - 0.2}]]
+set line(x) [list [expr {$top1 + 0.2}] [expr {$top1 + 0.8}]]
+foreach port $long_ports {
+    lassign $port node slot side
+    if {$side ne "top"} {error "long port $node is not at the top"}
+    lappend ports_at($node) $slot
+}
+if {$ports_at(u) != 0 || $ports_at(x) != 1} {error "long ports u and x are not at slots 0 and 1"}
+long_land u 0 top 2.0 upper
+port_line u [expr {[long_x 0] + 2.5}]
+long_land x 1 top -2.0 lower
+port_line x [expr {[long_x 1] - 1.5}]
+lassign [lsort -integer $ports_at(s4)] s4a s4b
+if {$s4b != $s4a + 1} {error "the s4 ends are not neighbours"}
+long_land s4 $s4a top 2.0 upper
+long_land s4 $s4b top -2.0 upper
+set s4_middle [expr {([long_x $s4a] + [long_x $s4b]) / 2.0}]
+claim metal3 s4 [expr {[long_x $s4a] + 1.5}] [expr {$top2 - 0.8}] [expr {[long_x $s4b] - 1.5}] [expr {$top2 - 0.2}]
+claim metal3 s4 [expr {$s4_middle - 0.3}] [expr {$top1 + 0.2}] [expr {$s4_middle + 0.3}] [expr {$top2 - 0.2}]
+set s4_x 143.8
+claim metal3 s4 [expr {$s4_middle - 0.3}] [expr {$top1 + 0.2}] [expr {$s4_x + 0.3}] [expr {$top1 + 0.8}]
+lift s4 metal3 metal4 [expr {$s4_x - 0.15}] [expr {$top1 + 0.35}] [expr {$s4_x + 0.15}] [expr {$top1 + 0.65}]
+claim metal4 s4 [expr {$s4_x - 0.2}] [line_y s4] [expr {$s4_x + 0.2}] [expr {$top1 + 0.75}]
+lift s4 metal3 metal4 [expr {$s4_x - 0.15}] [expr {[line_y s4] - 0.1}] [expr {$s4_x + 0.15}] [expr {[line_y s4] + 0.1}]
+port_line s4 [expr {$s4_x + 0.3}]
+
+# short block
+# 11 rows of 25 units inside a ring of dummies, at the generator's pitch of 3.33 um across and
+# 0.6 um between the heads of neighbouring rows.
+set short_half [expr {($short_l - 0.16) / 2.0}]
+set short_pitch 3.33
+set row_pitch [expr {2 * $short_half + 4.32 + 0.6}]
+set block_left 181.0
+set block_bottom 102.5
+proc short_x {c} {global block_left; return [expr {$block_left + 0.5 + 0.98 + 1.425 + 3.33 * ($c + 1)}]}
+proc short_y {r} {global block_bottom row_pitch short_half; return [expr {$block_bottom + 0.5 + 0.72 + $short_half + 2.16 + $row_pitch * ($r + 1)}]}
+proc short_head {r side} {
+    global short_half
+    set y [short_y $r]
+    if {$side eq "top"} {
+        return [list [expr {$y + $short_half + 0.055}] [expr {$y + $short_half + 2.1}]]
+    }
+    return [list [expr {$y - $short_half - 2.1}] [expr {$y - $short_half - 0.055}]]
+}
+set short_params [list w 2.85 l $short_l guard 0]
+for {set r -1} {$r <= $rows} {incr r} {
+    for {set c -1} {$c <= $columns} {incr c} {
+        place sky130_fd_pr__res_high_po_2p85 $short_params [short_x $c] [short_y $r]
+    }
+}
+set block_right [expr {[short_x $columns] + 1.425 + 0.98 + 0.5}]
+set block_top [expr {[short_y $rows] + $short_half + 2.16 + 0.72 + 0.5}]
+tap p $block_left $block_bottom $block_right [expr {$block_bottom + 0.5}]
+tap p $block_left [expr {$block_top - 0.5}] $block_right $block_top
+tap p $block_left $block_bottom [expr {$block_left + 0.5}] $block_top
+tap p [expr {$block_right - 0.5}] $block_bottom $block_right $block_top
+
+# dummies: the ring rows by bars across all heads, the ring columns and the dummies at the
+# ends of the B rows by first metal out to the side taps
+foreach r [list -1 $rows] {
+    foreach side {top bottom} {
+        lassign [short_head $r $side] y1 y2
+        rect metal1 $block_left $y1 $block_right $y2
+    }
+}
+for {set r 0} {$r < $rows} {incr r} {
+    set first [string first [string trimleft $short_row($r) .] $short_row($r)]
+    set last [expr {[string length [string trimright $short_row($r) .]] - 1}]
+    foreach side {top bottom} {
+        lassign [short_head $r $side] y1 y2
+        rect metal1 $block_left $y1 [expr {[short_x [expr {$first - 1}]] + 1.405}] $y2
+        rect metal1 [expr {[short_x [expr {$last + 1}]] - 1.405}] $y1 $block_right $y2
+    }
+}
+
+# short links
+proc short_land {net r c side top} {
+    lassign [short_head $r $side] y1 y2
+    set x [short_x $c]
+    lift $net metal1 $top [expr {$x - 0.8}] [expr {$y1 + 0.45}] [expr {$x + 0.8}] [expr {$y2 - 0.45}]
+}
+set short_ports {}
+foreach node [lsort [array names heads]] {
+    set list {}
+    foreach h $heads($node) {
+        lassign $h key side
+        if {[string match short,* $key]} {lappend list [list {*}[lrange [split $key ,] 1 2] $side]}
+    }
+    if {$list eq ""} continue
+    if {$node in $ports} {
+        foreach h $list {lappend short_ports [list $node {*}$h]}
+        continue
+    }
+    if {[llength $list] != 2} {error "short node $node has [llength $list] heads"}
+    lassign [lsort -integer -index 1 [lsort -integer -index 0 $list]] h1 h2
+    lassign $h1 r1 c1 s1
+    lassign $h2 r2 c2 s2
+    if {$r1 == $r2} {
+        # neighbours in a row
+        if {$s1 ne $s2 || abs($c2 - $c1) != 1} {error "short link $node is not between neighbours"}
+        lassign [short_head $r1 $s1] y1 y2
+        rect metal1 [expr {[short_x [expr {min($c1, $c2)}]] + 1.0}] $y1 [expr {[short_x [expr {max($c1, $c2)}]] - 1.0}] $y2
+        continue
+    }
+    # a link between rows, from the lower row's top head to the upper row's bottom head
+    if {$r1 > $r2} {lassign [list $h2 $h1] h1 h2; lassign $h1 r1 c1 s1; lassign $h2 r2 c2 s2}
+    if {$r2 != $r1 + 2 || $c1 != $c2 || $s1 ne "top" || $s2 ne "bottom"} {error "short link $node is not a turn"}
+    set x [short_x $c1]
+    set ya [lindex [short_head $r1 top] 0]
+    set yb [lindex [short_head $r2 bottom] 1]
+    set middle [string index $short_row([expr {$r1 + 1}]) $c1]
+    if {$middle eq "."} {
+        # over a dummy at the end of the row between, on second metal
+        short_land $node $r1 $c1 top metal2
+        short_land $node $r2 $c1 bottom metal2
+        claim metal2 $node [expr {$x - 1.0}] [expr {$ya + 0.35}] [expr {$x + 1.0}] [expr {$yb - 0.35}]
+        continue
+    }
+    # past a full row, along the ring column on third metal
+    set ring [expr {$c1 < $columns / 2 ? -1 : $columns}]
+    set xr [short_x $ring]
+    short_land $node $r1 $c1 top metal3
+    short_land $node $r2 $c1 bottom metal3
+    set y1 [expr {([lindex [short_head $r1 top] 0] + [lindex [short_head $r1 top] 1]) / 2.0}]
+    set y2 [expr {([lindex [short_head $r2 bottom] 0] + [lindex [short_head $r2 bottom] 1]) / 2.0}]
+    claim metal3 $node [expr {min($x, $xr) - 0.9}] [expr {$y1 - 0.4}] [expr {max($x, $xr) + 0.9}] [expr {$y1 + 0.4}]
+    claim metal3 $node [expr {min($x, $xr) - 0.9}] [expr {$y2 - 0.4}] [expr {max($x, $xr) + 0.9}] [expr {$y2 + 0.4}]
+    claim metal3 $node [expr {$xr - 0.5}] $y1 [expr {$xr + 0.5}] $y2
+}
+foreach port $short_ports {
+    lassign $port node r c side
+    set short_port($node,[expr {$r % 2 ? "A" : "B"}]) [list $r $c $side]
+}
+
+# corridor between the amplifier and the block: vmid, u and s1 on fourth metal, s1 from the
+# amplifier's inn on second metal
+set vmid_x 177.6
+set u_x 178.4
+set s1_x 179.2
+set s1_low_x 180.0
+set s1_top 164.5
+set vmid_top 165.3
+
+# s1: Rin1's end in row 1 down over the dummy below, along row 0's bottom heads past Rf1's
+# first unit, to the corridor
+lassign $short_port(s1,A) ra ca sa
+lassign $short_port(s1,B) rb cb sb
+if {$sa ne "bottom" || $sb ne "bottom" || $rb != $ra - 1} {error "s1 ends are not at the bottom left"}
+short_land s1 $ra $ca bottom metal2
+short_land s1 $rb $cb bottom metal2
+lassign [short_head $rb bottom] y1 y2
+set s1_y [expr {($y1 + $y2) / 2.0}]
+claim metal2 s1 [expr {[short_x $ca] - 1.0}] [expr {$s1_y - 0.4}] [expr {[short_x $ca] + 1.0}] [expr {[lindex [short_head $ra bottom] 1] - 0.35}]
+claim metal2 s1 [expr {$s1_x - 0.2}] [expr {$s1_y - 0.4}] [expr {[short_x $cb] + 1.0}] [expr {$s1_y + 0.4}]
+claim metal2 s1 [expr {$s1_x - 0.2}] [expr {$s1_y - 0.4}] [expr {$s1_x + 0.2}] [expr {$s1_top + 0.2}]
+lift s1 metal2 metal4 [expr {$s1_low_x - 0.15}] [expr {$s1_y - 0.15}] [expr {$s1_low_x + 0.15}] [expr {$s1_y + 0.15}]
+
+# in and u leave the block's top for lines along op1's top edge
+set line(u_top) [list [expr {$block_top + 0.35}] [expr {$block_top + 0.95}]]
+set line(in) [list [expr {$block_top + 1.35}] [expr {$block_top + 1.95}]]
+foreach {node letter name} {in A in u B u_top} {
+    lassign $short_port($node,$letter) r c side
+    if {$side ne "top"} {error "$node end is not at the top"}
+    short_land $node $r $c top metal2
+    set x [short_x $c]
+    claim metal2 $node [expr {$x - 1.0}] [expr {[lindex [short_head $r top] 0] + 0.35}] [expr {$x + 1.0}] [lindex $line($name) 1]
+    lift $node metal2 metal3 [expr {$x - 0.8}] [expr {[lindex $line($name) 0] + 0.15}] [expr {$x + 0.8}] [expr {[lindex $line($name) 1] - 0.15}]
+    set end_x($node) [expr {$x + 1.0}]
+}
+claim metal3 in 0 {*}[lindex $line(in) 0] $end_x(in) [lindex $line(in) 1]
+claim metal3 u 0.2 {*}[lindex $line(u_top) 0] $end_x(u) [lindex $line(u_top) 1]
+
+# u: up the left edge from its port line to the top line, and down the corridor to the ladder
+set u_left 0.6
+set u_line_y [line_y u]
+lift u metal3 metal4 [expr {$u_left - 0.15}] [expr {$u_line_y - 0.15}] [expr {$u_left + 0.15}] [expr {$u_line_y + 0.15}]
+set u_top_y [expr {([lindex $line(u_top) 0] + [lindex $line(u_top) 1]) / 2.0}]
+lift u metal3 metal4 [expr {$u_left - 0.15}] [expr {$u_top_y - 0.15}] [expr {$u_left + 0.15}] [expr {$u_top_y + 0.15}]
+claim metal4 u [expr {$u_left - 0.3}] $u_line_y [expr {$u_left + 0.3}] $u_top_y
+lift u metal3 metal4 [expr {$u_x - 0.15}] [expr {$u_top_y - 0.15}] [expr {$u_x + 0.15}] [expr {$u_top_y + 0.15}]
+
+# ladder
+# Each 200 kOhm unit is four strips of 50 um joined end to end, 0.83 um apart, so that
+# every unit and every leg is alike; signoff's LVS merges strips in series. The units stand
+# left to right as the divider's top, then each leg of two units followed by the series
+# unit below it, and the termination last. Every unit starts and ends at a bottom head.
+set strip_l 50
+set ladder_x 178.4
+set ladder_y 72.92
+set strip_half [expr {($strip_l - 0.16) / 2.0 + 2.16}]
+set end_y [expr {$strip_half - 1.08}]
+proc ladder_x {k} {global ladder_x; return [expr {$ladder_x + 0.83 * $k}]}
+set groups {
+    divider_top 4 u ladder5
+    leg5 8 ladder5 leg5 series5 4 ladder5 ladder4
+    leg4 8 ladder4 leg4 series4 4 ladder4 ladder3
+    leg3 8 ladder3 leg3 series3 4 ladder3 ladder2
+    leg2 8 ladder2 leg2 series2 4 ladder2 ladder1
+    leg1 8 ladder1 leg1 series1 4 ladder1 ladder0
+    leg0 8 ladder0 leg0 end 8 ladder0 end
+}
+foreach name {divider_top leg5a leg5b series5 end_a end_b} {
+    if {[ladder_length $name] != 200} {error "$name is not a 200 um unit"}
+}
+set strips 0
+foreach {name count first last} $groups {incr strips $count}
+place sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $strip_l nx $strips guard 0] [expr {([ladder_x 0] + [ladder_x [expr {$strips - 1}]]) / 2.0}] $ladder_y
+set bottom_y [expr {$ladder_y - $end_y}]
+set top_y [expr {$ladder_y + $end_y}]
+proc jump {k y} {
+    rect metal1 [expr {[ladder_x $k] - 0.125}] [expr {$y - 0.4}] [expr {[ladder_x [expr {$k + 1}]] + 0.125}] [expr {$y + 0.4}]
+}
+set bar_y [expr {$bottom_y - 2.0}]
+set k 0
+set previous ""
+foreach {name count first last} $groups {
+    for {set j 0} {$j < $count - 1} {incr j} {
+        jump [expr {$k + $j}] [expr {$j % 2 ? $bottom_y : $top_y}]
+    }
+    # a unit's first node: on from the previous unit, or by the bar from where that node began
+    if {$first eq $previous} {
+        jump [expr {$k - 1}] $bottom_y
+        set node_x($first) [expr {[ladder_x $k] - 0.415}]
+    } elseif {[info exists node_x($first)]} {
+        set x0 $node_x($first)
+        set x1 [ladder_x $k]
+        rect metal1 [expr {$x0 - 0.15}] [expr {$bar_y - 0.3}] [expr {$x1 + 0.125}] [expr {$bar_y + 0.3}]
+        rect metal1 [expr {$x0 - 0.15}] [expr {$bar_y - 0.3}] [expr {$x0 + 0.15}] [expr {$bottom_y - 0.4}]
+        rect metal1 [expr {$x1 - 0.125}] [expr {$bar_y - 0.3}] [expr {$x1 + 0.125}] $bottom_y
     } else {
-        if {[under_span $p $side]} { error "port $node at $p lies under a span" }
-        stack m4 [expr {$x - 2.2}] [expr {$y1 + 0.3}] [expr {$x + 2.2}] [expr {$y2 - 0.3}]
-        R m4 [expr {$x - 2.4}] [expr {$y1 + 0.2}] [expr {$x + 2.4}] [expr {$b1 > 0 ? $b2 : $b1}]
-        V via3 [expr {$x - 2.2}] [expr {$b1 + 0.3}] [expr {$x + 2.2}] [expr {$b2 - 0.3}]
+        set exit_x($first) [ladder_x $k]
     }
-}
-# buses along the row to the left edge
-set XEND [expr {[xs [expr {$nslots - 1}]] + 4}]
-foreach net {s1 u in} { R m3 $XL_EDGE {*}[lindex $BUS($net) 0] $XEND [lindex $BUS($net) 1] }
-R m3 $XL_EDGE [lindex $BUS(s4) 0] [expr {$XJ + 2}] [lindex $BUS(s4) 1]
-# s4: the two tracks meet in a bar, and second metal takes the bar down to the s4 bus
-R m3 [expr {$XJ - 2}] [lindex $T(C,bot) 0] [expr {$XJ + 2}] [lindex $T(D,bot) 1]
-R m2 [expr {$XJ - 1.5}] [lindex $BUS(s4) 0] [expr {$XJ + 1.5}] -52.2
-V via2 [expr {$XJ - 1.3}] -52.8 [expr {$XJ + 1.3}] -52.3 0.1
-V via2 [expr {$XJ - 1.3}] [expr {[lindex $BUS(s4) 0] + 0.3}] [expr {$XJ + 1.3}] [expr {[lindex $BUS(s4) 1] - 0.3}]
-# u: the bus joins R4b's track at the left edge
-R m2 1 [lindex $BUS(u) 0] 4 [lindex $T(D,bot) 1]
-V via2 1.2 [expr {[lindex $BUS(u) 0] + 0.3}] 3.8 [expr {[lindex $BUS(u) 1] - 0.3}]
-V via2 1.2 [expr {[lindex $T(D,bot) 0] + 0.3}] 3.8 [expr {[lindex $T(D,bot) 1] - 0.3}]
-
-# dummies: both heads tied together and to the ring
-set xr1 [expr {[xs 0] - $hw - 1.0}]
-set xr2 [expr {[xs [expr {$nslots - 1}]] + $hw + 1.0}]
-foreach {pa pb} [list 0 1 [expr {$nslots - 2}] [expr {$nslots - 1}]] {
-    foreach side {top bot} {
-        lassign [head_y $pa $side] y1 y2
-        R m1 [expr {[xs $pa] + 2}] $y1 [expr {[xs $pb] - 2}] $y2
-    }
-}
-foreach p [list 0 [expr {$nslots - 1}]] {
-    R m1 [expr {[xs $p] - 1}] [expr {-$ring_in}] [expr {[xs $p] + 1}] $ring_in
-}
-# the p-tap ring at vss around the row
-tap psd $xr1 $ring_in $xr2 $ring_out
-tap psd $xr1 -$ring_out $xr2 -$ring_in
-tap psd [expr {$xr1 - 0.5}] -$ring_out $xr1 $ring_out
-tap psd $xr2 -$ring_out [expr {$xr2 + 0.5}] $ring_out
-
-puts "row: $nslots strips at pitch $P from x [xs 0] to [xs [expr {$nslots - 1}]]"
-
-# trim
-
-# The ladder: horizontal strips at a 2 um pitch, every one starting at x = XH. Each row names its
-# device and which node lies at its left end; nodes that repeat on one side in neighbouring rows
-# are joined by first metal across the heads, others by second metal in the column nearest the
-# heads; legs, the end, u and vmid leave in columns of their own.
-set XH 12.0
-set rows {
-    {divider_bottom ladder5} {divider_top ladder5} {leg5a ladder5} {leg5b leg5} {series5 ladder5}
-    {leg4a leg4_mid} {leg4b leg4_mid} {series4 ladder3} {leg3a ladder3} {leg3b leg3} {series3 ladder3}
-    {leg2a leg2_mid} {leg2b leg2_mid} {series2 ladder1} {leg1a ladder1} {leg1b leg1} {series1 ladder1}
-    {leg0a leg0_mid} {leg0b leg0_mid} {end_a end_mid} {end_b end_mid} {tie vmid}
-}
-set YTOP 52.0
-set column(L,1) [expr {$XH - 1.5}]
-foreach {node n} {leg1 2 leg3 3 leg5 4 vmid 5} { set exitcol(L,$node) [expr {$XH - 1.5 - 2 * ($n - 1)}] }
-set length200 [dict get $ladder_l divider_top]
-set XR [expr {$XH + $length200 - 0.16 + 4.32}]
-set column(R,1) [expr {$XR + 1.5}]
-foreach {node n} {end 2 leg0 3 leg2 4 leg4 5 u 6} { set exitcol(R,$node) [expr {$XR + 1.5 + 2 * ($n - 1)}] }
-set XS1 [expr {$XR + 13.5}]             ;# the column that takes s1 from the switches up to its bus
-
-set r 0
-foreach row $rows {
-    lassign $row name leftnode
-    lassign [regexp -inline -line "^X$name (\\S+) (\\S+) \\S+ \\S+ W=0.35 L=(\\S+)" $text] - a b l
-    if {$a eq ""} { error "no ladder device $name" }
-    set rightnode [expr {$leftnode eq $a ? $b : $a}]
-    set y [expr {$YTOP - 2.0 * $r}]
-    set half [expr {($l - 0.16) / 2.0 + 2.16}]
-    place [narrow $l] [expr {$XH + $half}] $y 90
-    set rowy($r) $y
-    set rnode(L,$r) $leftnode
-    # a short strip's right end lies inside the ladder, not at XR
-    if {abs($l - $length200) < 0.01} {
-        set rnode(R,$r) $rightnode
-    } else {
-        set innerend($rightnode) [list [expr {$XH + 2 * $half - 1.05}] $y]
-    }
-    incr r
-}
-set nrows $r
-
-# joins on each side
-foreach side {L R} {
-    set headx [expr {$side eq "L" ? $XH : $XR}]
-    set dir [expr {$side eq "L" ? -1 : 1}]
-    set seen {}
-    for {set r 0} {$r < $nrows} {incr r} {
-        if {![info exists rnode($side,$r)]} continue
-        set n $rnode($side,$r)
-        set y $rowy($r)
-        if {[dict exists $seen $n]} {
-            set last [dict get $seen $n]
-            if {$last == $r - 1} {
-                # neighbours: a first metal strap across the two heads
-                R m1 [expr {$headx - $dir * 0.6}] $y [expr {$headx - $dir * 1.0}] $rowy($last)
-            } else {
-                # over another row: a stub from each head to the first column, second metal between
-                set cx $column($side,1)
-                foreach rr [list $last $r] {
-                    R m1 [expr {$headx - $dir * 1.5}] [expr {$rowy($rr) - 0.2}] [expr {$cx + $dir * 0.5}] [expr {$rowy($rr) + 0.2}]
-                    cut via1 [expr {$cx - 0.3}] [expr {$rowy($rr) - 0.13}] [expr {$cx + 0.3}] [expr {$rowy($rr) + 0.13}]
-                }
-                R m2 [expr {$cx - 0.4}] [expr {$rowy($last) + 0.3}] [expr {$cx + 0.4}] [expr {$y - 0.3}]
-            }
-        }
-        dict set seen $n $r
-        if {[info exists exitcol($side,$n)]} {
-            set cx $exitcol($side,$n)
-            R m1 [expr {$headx - $dir * 1.5}] [expr {$y - 0.2}] [expr {$cx + $dir * 0.5}] [expr {$y + 0.2}]
-            cut via1 [expr {$cx - 0.3}] [expr {$y - 0.13}] [expr {$cx + 0.3}] [expr {$y + 0.13}]
-            set exity($n) $y
-        }
-    }
+    set node_x($first) [expr {[info exists node_x($first)] ? $node_x($first) : [ladder_x $k]}]
+    set exit_x($last) [ladder_x [expr {$k + $count - 1}]]
+    set previous $last
+    incr k $count
 }
 
-# the switches: x_s(i) for the end switch (i = 0) and the pairs off/on of bits 5 to 0
-set YS -6.5
-set XS0 [expr {$XH + 103.6}]
-proc xsw {i} { return [expr {$::XS0 + 2.2 * $i}] }
+# divider bottom, left of the ladder with its bottom head on the ladder's
+set divider_l [ladder_length divider_bottom]
+set divider_half [expr {($divider_l - 0.16) / 2.0 + 2.16}]
+set divider_x [ladder_x -2]
+set divider_y [expr {$bottom_y - 1.08 + $divider_half}]
+place sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $divider_l nx 1 guard 0] $divider_x $divider_y
+set x0 $node_x(ladder5)
+rect metal1 [expr {$divider_x - 0.125}] [expr {$bar_y - 0.3}] [expr {$x0 + 0.15}] [expr {$bar_y + 0.3}]
+rect metal1 [expr {$divider_x - 0.125}] [expr {$bar_y - 0.3}] [expr {$divider_x + 0.125}] $bottom_y
+set divider_top_y [expr {$divider_y + $divider_half - 1.08}]
+lift vmid metal1 metal2 [expr {$divider_x - 0.13}] [expr {$divider_top_y - 0.4}] [expr {$divider_x + 0.13}] [expr {$divider_top_y + 0.4}]
+claim metal2 vmid [expr {$divider_x - 0.23}] [expr {$divider_top_y - 0.3}] [expr {$vmid_x + 0.2}] [expr {$divider_top_y + 0.3}]
+lift vmid metal2 metal4 [expr {$vmid_x - 0.15}] [expr {$divider_top_y - 0.15}] [expr {$vmid_x + 0.15}] [expr {$divider_top_y + 0.15}]
+
+# the p-well tie, two strips of half its length joined at the top, left of the divider
+set tie_l [expr {[ladder_length tie] / 2.0}]
+set tie_half [expr {($tie_l - 0.16) / 2.0 + 2.16}]
+set tie_y [expr {$bottom_y - 1.08 + $tie_half}]
+place sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $tie_l nx 2 guard 0] [expr {([ladder_x -5] + [ladder_x -4]) / 2.0}] $tie_y
+set tie_top [expr {$tie_y + $tie_half - 1.08}]
+rect metal1 [expr {[ladder_x -5] - 0.125}] [expr {$tie_top - 0.4}] [expr {[ladder_x -4] + 0.125}] [expr {$tie_top + 0.4}]
+lift vmid metal1 metal2 [expr {[ladder_x -4] - 0.13}] [expr {$bottom_y - 0.4}] [expr {[ladder_x -4] + 0.13}] [expr {$bottom_y + 0.4}]
+claim metal2 vmid [expr {[ladder_x -4] - 0.23}] [expr {$bottom_y - 0.5}] [expr {[ladder_x -4] + 0.23}] [expr {$bottom_y + 1.7}]
+claim metal2 vmid [expr {[ladder_x -4] - 0.23}] [expr {$bottom_y + 1.1}] [expr {$vmid_x + 0.2}] [expr {$bottom_y + 1.7}]
+lift vmid metal2 metal4 [expr {$vmid_x - 0.15}] [expr {$bottom_y + 1.25}] [expr {$vmid_x + 0.15}] [expr {$bottom_y + 1.55}]
+set exit_x(pw) [ladder_x -5]
+
+# u lands on the divider's first strip from the corridor
+lift u metal1 metal4 [expr {$u_x - 0.13}] [expr {$bottom_y - 0.4}] [expr {$u_x + 0.13}] [expr {$bottom_y + 0.4}]
+if {abs($exit_x(u) - $u_x) > 0.01} {error "the divider's first strip is not under the u line"}
+claim metal4 u [expr {$u_x - 0.2}] [expr {$bottom_y - 0.5}] [expr {$u_x + 0.2}] $u_top_y
+
+# switches
+# Thirteen switches in their p-well, in deep n-well at vdd, with the drivers below them, at
+# the right of the array and far from the amplifier's bias lines.
+set XS0 225.0
+set YS 29.5
+proc xsw {i} {global XS0; return [expr {$XS0 + 2.2 * $i}]}
+set later {}
+proc later {layer x1 y1 x2 y2} {global later; lappend later [list $layer $x1 $y1 $x2 $y2]}
+set switch [list w 8 l 0.35 nf 1 guard 0 topc 0 botc 1]
 set devices {{end_switch vmid end}}
-foreach bit {5 4 3 2 1 0} { lappend devices [list off$bit vmid leg$bit] [list on$bit leg$bit s1] }
+foreach bit {5 4 3 2 1 0} {lappend devices [list off$bit vmid leg$bit] [list on$bit leg$bit s1]}
 set i 0
 foreach d $devices {
     lassign $d name left right
     set x [xsw $i]
-    place $SWITCH $x $YS
+    place sky130_fd_pr__nfet_01v8 $switch $x $YS
     set sw($name) $i
     # sources onto their buses: vmid below the middle, s1 above it
     foreach {stripe n} [list -1 $left 1 $right] {
@@ -383,172 +434,165 @@ foreach d $devices {
         set xa [expr {$x + $stripe * 0.205}]
         set xb [expr {$x + $stripe * 0.605}]
         set xc [expr {($xa + $xb) / 2}]
-        R m1 $xa $ya $xb $yb
-        R m2 $xa $ya $xb $yb
-        cut via1 [expr {$xc - 0.13}] [expr {$ya + 0.1}] [expr {$xc + 0.13}] [expr {$yb - 0.1}]
-        cut via2 [expr {$xc - 0.14}] [expr {$ya + 0.1}] [expr {$xc + 0.14}] [expr {$yb - 0.1}]
+        rect metal1 $xa $ya $xb $yb
+        claim metal2 $n [expr {min($xa, $xb)}] $ya [expr {max($xa, $xb)}] $yb
+        later via1 [expr {$xc - 0.13}] [expr {$ya + 0.1}] [expr {$xc + 0.13}] [expr {$yb - 0.1}]
+        later via2 [expr {$xc - 0.14}] [expr {$ya + 0.1}] [expr {$xc + 0.14}] [expr {$yb - 0.1}]
     }
     # the gate's contact, widened for a via to the driver's second metal line
-    R m1 [expr {$x - 0.19}] [expr {$YS - 4.55}] [expr {$x + 0.19}] [expr {$YS - 4.005}]
+    rect metal1 [expr {$x - 0.19}] [expr {$YS - 4.55}] [expr {$x + 0.19}] [expr {$YS - 4.005}]
     incr i
 }
-R m3 [expr {$XS0 - 1.5}] [expr {$YS + 1.7}] [expr {$XS1 + 0.5}] [expr {$YS + 3.3}]
-R m3 0 [expr {$YS - 3.3}] [expr {[xsw 12] + 0.8}] [expr {$YS - 1.7}]
-# drains: a strap between each pair, and the end switch's own pad, each reached by a drop
+claim metal3 s1 [expr {$s1_low_x - 0.3}] [expr {$YS + 1.7}] [expr {[xsw 12] + 0.8}] [expr {$YS + 3.3}]
+claim metal3 vmid [expr {$vmid_x - 0.3}] [expr {$YS - 3.3}] [expr {[xsw 12] + 0.8}] [expr {$YS - 1.7}]
+lift s1 metal3 metal4 [expr {$s1_low_x - 0.15}] [expr {$YS + 2.35}] [expr {$s1_low_x + 0.15}] [expr {$YS + 2.65}]
+claim metal4 s1 [expr {$s1_low_x - 0.2}] [expr {$YS + 2.5}] [expr {$s1_low_x + 0.2}] $s1_y
+lift vmid metal3 metal4 [expr {$vmid_x - 0.15}] [expr {$YS - 2.65}] [expr {$vmid_x + 0.15}] [expr {$YS - 2.35}]
+lift vmid metal3 metal4 [expr {$vmid_x - 0.15}] [expr {[line_y vmid] - 0.1}] [expr {$vmid_x + 0.15}] [expr {[line_y vmid] + 0.1}]
+claim metal4 vmid [expr {$vmid_x - 0.2}] [line_y vmid] [expr {$vmid_x + 0.2}] [expr {$vmid_top + 0.2}]
+port_line vmid [expr {$vmid_x + 0.3}]
+
+# drains: a strap between each pair, and the end switch's own pad
 set drop(end) [expr {$XS0 + 0.7}]
-R m1 [expr {$XS0 + 0.205}] [expr {$YS - 0.4}] [expr {$XS0 + 1.0}] [expr {$YS + 0.4}]
+rect metal1 [expr {$XS0 + 0.205}] [expr {$YS - 0.4}] [expr {$XS0 + 1.0}] [expr {$YS + 0.4}]
 foreach bit {5 4 3 2 1 0} {
     set xa [xsw $sw(off$bit)]
     set xb [xsw $sw(on$bit)]
-    R m1 [expr {$xa + 0.205}] [expr {$YS - 0.4}] [expr {$xb - 0.205}] [expr {$YS + 0.4}]
+    rect metal1 [expr {$xa + 0.205}] [expr {$YS - 0.4}] [expr {$xb - 0.205}] [expr {$YS + 0.4}]
     set drop(leg$bit) [expr {($xa + $xb) / 2}]
 }
-# channel: one third metal track for each leg and the end, from its column to its drop
-set kc 0
-foreach n {leg5 leg3 leg1 end leg0 leg2 leg4} {
-    set side [expr {[info exists exitcol(L,$n)] ? "L" : "R"}]
-    set cx $exitcol($side,$n)
-    set ya [expr {8.4 - 1.2 * $kc}]
-    set yb [expr {$ya + 0.6}]
-    R m2 [expr {$cx - 0.4}] $ya [expr {$cx + 0.4}] [expr {$exity($n) + 0.3}]
-    cut via2 [expr {$cx - 0.2}] [expr {$ya + 0.15}] [expr {$cx + 0.2}] [expr {$yb - 0.15}]
-    R m3 [expr {min($cx, $drop($n)) - 0.4}] $ya [expr {max($cx, $drop($n)) + 0.4}] $yb
-    set dx $drop($n)
-    R m2 [expr {$dx - 0.3}] [expr {$YS - 0.4}] [expr {$dx + 0.3}] $yb
-    cut via2 [expr {$dx - 0.15}] [expr {$ya + 0.15}] [expr {$dx + 0.15}] [expr {$yb - 0.15}]
-    cut via1 [expr {$dx - 0.13}] [expr {$YS - 0.3}] [expr {$dx + 0.13}] [expr {$YS + 0.3}]
-    incr kc
+
+# tracks under the ladder, from each leg's last strip and the termination's to its switches,
+# and from the tie to the p-well
+set k 0
+foreach net {pw leg5 leg4 leg3 leg2 end leg1 leg0} {
+    set track_y [expr {$bar_y - 1.2 - 0.8 * (7 - $k)}]
+    set ex $exit_x($net)
+    if {$net eq "pw"} {
+        set dx 221.0
+    } else {
+        set dx $drop($net)
+    }
+    lift $net metal1 metal2 [expr {$ex - 0.13}] [expr {$bottom_y - 0.4}] [expr {$ex + 0.13}] [expr {$bottom_y + 0.4}]
+    claim metal2 $net [expr {$ex - 0.2}] [expr {$track_y - 0.2}] [expr {$ex + 0.2}] [expr {$bottom_y + 0.5}]
+    lift $net metal2 metal3 [expr {$ex - 0.1}] [expr {$track_y - 0.1}] [expr {$ex + 0.1}] [expr {$track_y + 0.1}]
+    claim metal3 $net [expr {min($ex, $dx) - 0.2}] [expr {$track_y - 0.2}] [expr {max($ex, $dx) + 0.2}] [expr {$track_y + 0.2}]
+    lift $net metal2 metal3 [expr {$dx - 0.1}] [expr {$track_y - 0.1}] [expr {$dx + 0.1}] [expr {$track_y + 0.1}]
+    if {$net ne "pw"} {
+        claim metal2 $net [expr {$dx - 0.3}] [expr {$YS - 0.4}] [expr {$dx + 0.3}] [expr {$track_y + 0.2}]
+        later via1 [expr {$dx - 0.13}] [expr {$YS - 0.3}] [expr {$dx + 0.13}] [expr {$YS + 0.3}]
+    }
+    incr k
 }
-# vmid: its column from above the ladder to the vmid bus, fed by the divider's inner end
-set cx $exitcol(L,vmid)
-lassign $innerend(vmid) vx vy
-R m1 [expr {$vx - 0.8}] [expr {$vy - 0.2}] [expr {$vx + 0.8}] [expr {$vy + 0.2}]
-R m2 [expr {$vx - 0.9}] [expr {$vy - 0.3}] [expr {$vx + 0.9}] 54.9
-cut via1 [expr {$vx - 0.8}] [expr {$vy - 0.13}] [expr {$vx + 0.8}] [expr {$vy + 0.13}]
-R m3 [expr {$cx - 0.4}] 54.1 [expr {$vx + 0.9}] 54.8
-cut via2 [expr {$vx - 0.8}] 54.25 [expr {$vx + 0.8}] 54.65
-cut via2 [expr {$cx - 0.2}] 54.25 [expr {$cx + 0.2}] 54.65
-R m2 [expr {$cx - 0.4}] [expr {$YS - 3.3}] [expr {$cx + 0.4}] 54.9
-cut via2 [expr {$cx - 0.2}] [expr {$YS - 3.1}] [expr {$cx + 0.2}] [expr {$YS - 1.9}]
-# u: its column down to the u bus
-set cx $exitcol(R,u)
-R m2 [expr {$cx - 0.4}] [lindex $BUS(u) 0] [expr {$cx + 0.4}] [expr {$exity(u) + 0.3}]
-cut via2 [expr {$cx - 0.2}] [expr {[lindex $BUS(u) 0] + 0.3}] [expr {$cx + 0.2}] [expr {[lindex $BUS(u) 1] - 0.3}]
-# s1: from the switches' bus up to the s1 bus
-R m2 [expr {$XS1 - 0.4}] [expr {$YS + 1.7}] [expr {$XS1 + 0.4}] [lindex $BUS(s1) 1]
-cut via2 [expr {$XS1 - 0.2}] [expr {$YS + 1.9}] [expr {$XS1 + 0.2}] [expr {$YS + 3.1}]
-cut via2 [expr {$XS1 - 0.2}] [expr {[lindex $BUS(s1) 0] + 0.3}] [expr {$XS1 + 0.2}] [expr {[lindex $BUS(s1) 1] - 0.3}]
 
 # the p-well (30 by 12 um), its tap to pw, the deep n-well and the n-well ring at vdd
-set PW [list [expr {$XS0 - 1.8}] [expr {$YS - 6.5}] [expr {$XS0 + 28.2}] [expr {$YS + 5.5}]]
-lassign $PW px1 py1 px2 py2
-R pwell $px1 $py1 $px2 $py2
-R dnwell [expr {$px1 - 1.03}] [expr {$py1 - 1.03}] [expr {$px2 + 1.03}] [expr {$py2 + 1.03}]
+lassign [list [expr {$XS0 - 1.8}] [expr {$YS - 6.5}] [expr {$XS0 + 28.2}] [expr {$YS + 5.5}]] px1 py1 px2 py2
+rect pwell $px1 $py1 $px2 $py2
+rect dnwell [expr {$px1 - 1.03}] [expr {$py1 - 1.03}] [expr {$px2 + 1.03}] [expr {$py2 + 1.03}]
 set o 1.43
-R nwell [expr {$px1 - $o}] [expr {$py1 - $o}] [expr {$px2 + $o}] $py1
-R nwell [expr {$px1 - $o}] $py2 [expr {$px2 + $o}] [expr {$py2 + $o}]
-R nwell [expr {$px1 - $o}] $py1 $px1 $py2
-R nwell $px2 $py1 [expr {$px2 + $o}] $py2
-tap nsd [expr {$px1 - 0.965}] [expr {$py1 - 0.965}] [expr {$px2 + 0.965}] [expr {$py1 - 0.465}]
-tap nsd [expr {$px1 - 0.965}] [expr {$py2 + 0.465}] [expr {$px2 + 0.965}] [expr {$py2 + 0.965}]
-tap nsd [expr {$px1 - 0.965}] [expr {$py1 - 0.465}] [expr {$px1 - 0.465}] [expr {$py2 + 0.465}]
-tap nsd [expr {$px2 + 0.465}] [expr {$py1 - 0.465}] [expr {$px2 + 0.965}] [expr {$py2 + 0.465}]
-tap psd [expr {$px1 + 0.4}] [expr {$py2 - 0.9}] [expr {$px2 - 0.4}] [expr {$py2 - 0.4}]
-# pw: from the tie's inner end down to the tap
-lassign $innerend(pw) wx wy
-set wx [expr {$wx + 0.2}]
-R m1 [expr {$wx - 0.5}] [expr {$wy - 0.2}] [expr {$wx + 0.4}] [expr {$wy + 0.2}]
-R m2 [expr {$wx - 0.4}] [expr {$py2 - 0.9}] [expr {$wx + 0.4}] [expr {$wy + 0.3}]
-cut via1 [expr {$wx - 0.3}] [expr {$wy - 0.13}] [expr {$wx + 0.3}] [expr {$wy + 0.13}]
-cut via1 [expr {$wx - 0.3}] [expr {$py2 - 0.78}] [expr {$wx + 0.3}] [expr {$py2 - 0.52}]
-# and out to its pin, in the channel's fourth track left of the end switch's drop
-set PWPIN {4.8 5.4}
-R m3 0 [lindex $PWPIN 0] [expr {$wx + 0.4}] [lindex $PWPIN 1]
-cut via2 [expr {$wx - 0.2}] [expr {[lindex $PWPIN 0] + 0.15}] [expr {$wx + 0.2}] [expr {[lindex $PWPIN 1] - 0.15}]
+rect nwell [expr {$px1 - $o}] [expr {$py1 - $o}] [expr {$px2 + $o}] $py1
+rect nwell [expr {$px1 - $o}] $py2 [expr {$px2 + $o}] [expr {$py2 + $o}]
+rect nwell [expr {$px1 - $o}] $py1 $px1 $py2
+rect nwell $px2 $py1 [expr {$px2 + $o}] $py2
+tap n [expr {$px1 - 0.965}] [expr {$py1 - 0.965}] [expr {$px2 + 0.965}] [expr {$py1 - 0.465}]
+tap n [expr {$px1 - 0.965}] [expr {$py2 + 0.465}] [expr {$px2 + 0.965}] [expr {$py2 + 0.965}]
+tap n [expr {$px1 - 0.965}] [expr {$py1 - 0.465}] [expr {$px1 - 0.465}] [expr {$py2 + 0.465}]
+tap n [expr {$px2 + 0.465}] [expr {$py1 - 0.465}] [expr {$px2 + 0.965}] [expr {$py2 + 0.465}]
+tap p [expr {$px1 + 0.4}] [expr {$py2 - 0.9}] [expr {$px2 - 0.4}] [expr {$py2 - 0.4}]
+# pw: from the tap out past the ring to its column, and down the column to its port line
+set pw_x 221.0
+set pw_y [expr {$py2 - 0.65}]
+later via1 [expr {$px1 + 0.6}] [expr {$pw_y - 0.13}] [expr {$px1 + 1.0}] [expr {$pw_y + 0.13}]
+claim metal2 pw [expr {$pw_x - 0.2}] [expr {$pw_y - 0.2}] [expr {$px1 + 1.1}] [expr {$pw_y + 0.2}]
+claim metal2 pw [expr {$pw_x - 0.2}] [line_y pw] [expr {$pw_x + 0.2}] [expr {$bar_y - 1.2 - 0.8 * 7 + 0.2}]
+lift pw metal2 metal3 [expr {$pw_x - 0.1}] [expr {[line_y pw] - 0.1}] [expr {$pw_x + 0.1}] [expr {[line_y pw] + 0.1}]
+port_line pw [expr {$pw_x + 0.2}]
 # the end switch's gate to the ring at vdd
-R m1 [expr {$XS0 - 0.19}] [expr {$py1 - 0.5}] [expr {$XS0 + 0.19}] [expr {$YS - 4.2}]
+rect metal1 [expr {$XS0 - 0.19}] [expr {$py1 - 0.5}] [expr {$XS0 + 0.19}] [expr {$YS - 4.2}]
 
 # the inverters, each under the switch it drives: n-fet above, p-fet below, gates joined in the middle
+set inverter_n [list w 1 l 0.15 nf 1 guard 0 topc 0 botc 1]
+set inverter_p [list w 2 l 0.15 nf 1 guard 0 topc 1 botc 0]
 set YI [expr {$YS - 11}]
 set YG [expr {$YI - 1.235}]
 set xl [expr {$XS0 - 1.0}]
 set xr [expr {[xsw 12] + 1.0}]
-tap psd $xl [expr {$YI + 1.2}] $xr [expr {$YI + 1.7}]
-tap nsd $xl [expr {$YI - 5.2}] $xr [expr {$YI - 4.7}]
-R nwell [expr {$xl - 0.4}] [expr {$YI - 5.6}] [expr {$xr + 0.4}] [expr {$YI - 1.5}]
-set tk 0
+tap p $xl [expr {$YI + 1.2}] $xr [expr {$YI + 1.7}]
+tap n $xl [expr {$YI - 5.2}] $xr [expr {$YI - 4.7}]
+rect nwell [expr {$xl - 0.4}] [expr {$YI - 5.6}] [expr {$xr + 0.4}] [expr {$YI - 1.5}]
 foreach bit {5 4 3 2 1 0} {
     foreach {name input} [list off$bit t$bit on$bit off$bit] {
         set xsv [xsw $sw($name)]
         set x [expr {$xsv - 0.625}]
-        place $INV_N $x $YI
-        place $INV_P $x [expr {$YI - 2.99}]
-        R m1 [expr {$x - 0.145}] [expr {$YI - 1.965}] [expr {$x + 0.145}] [expr {$YI - 0.505}]
-        R m1 [expr {$x - 0.19}] [expr {$YG - 0.19}] [expr {$x + 0.19}] [expr {$YG + 0.19}]
-        R m2 [expr {$x - 0.2}] [expr {$YG - 0.2}] [expr {$x + 0.2}] [expr {$YG + 0.2}]
-        cut via1 [expr {$x - 0.13}] [expr {$YG - 0.13}] [expr {$x + 0.13}] [expr {$YG + 0.13}]
+        place sky130_fd_pr__nfet_01v8 $inverter_n $x $YI
+        place sky130_fd_pr__pfet_01v8 $inverter_p $x [expr {$YI - 2.99}]
+        rect metal1 [expr {$x - 0.145}] [expr {$YI - 1.965}] [expr {$x + 0.145}] [expr {$YI - 0.505}]
+        rect metal1 [expr {$x - 0.19}] [expr {$YG - 0.19}] [expr {$x + 0.19}] [expr {$YG + 0.19}]
+        claim metal2 $input [expr {$x - 0.2}] [expr {$YG - 0.2}] [expr {$x + 0.2}] [expr {$YG + 0.2}]
+        later via1 [expr {$x - 0.13}] [expr {$YG - 0.13}] [expr {$x + 0.13}] [expr {$YG + 0.13}]
         # sources to the rails
-        R m1 [expr {$x - 0.335}] [expr {$YI + 0.6}] [expr {$x - 0.105}] [expr {$YI + 1.3}]
-        R m1 [expr {$x - 0.335}] [expr {$YI - 4.8}] [expr {$x - 0.105}] [expr {$YI - 4.1}]
+        rect metal1 [expr {$x - 0.335}] [expr {$YI + 0.6}] [expr {$x - 0.105}] [expr {$YI + 1.3}]
+        rect metal1 [expr {$x - 0.335}] [expr {$YI - 4.8}] [expr {$x - 0.105}] [expr {$YI - 4.1}]
         # drains to the output line, which rises to the switch's gate
         foreach yd [list [expr {$YI + 0.15}] [expr {$YI - 3.25}]] {
-            R m1 [expr {$x + 0.105}] [expr {$yd - 0.25}] [expr {$x + 0.8}] [expr {$yd + 0.25}]
-            cut via1 [expr {$x + 0.495}] [expr {$yd - 0.13}] [expr {$x + 0.755}] [expr {$yd + 0.13}]
+            rect metal1 [expr {$x + 0.105}] [expr {$yd - 0.25}] [expr {$x + 0.8}] [expr {$yd + 0.25}]
+            later via1 [expr {$x + 0.495}] [expr {$yd - 0.13}] [expr {$x + 0.755}] [expr {$yd + 0.13}]
         }
-        R m2 [expr {$xsv - 0.175}] [expr {$YI - 3.5}] [expr {$xsv + 0.175}] [expr {$YS - 4.1}]
-        cut via1 [expr {$xsv - 0.13}] [expr {$YS - 4.48}] [expr {$xsv + 0.13}] [expr {$YS - 4.22}]
+        claim metal2 $name [expr {$xsv - 0.175}] [expr {$YI - 3.5}] [expr {$xsv + 0.175}] [expr {$YS - 4.1}]
+        later via1 [expr {$xsv - 0.13}] [expr {$YS - 4.48}] [expr {$xsv + 0.13}] [expr {$YS - 4.22}]
         if {[string match t* $input]} {
-            # the pin's track below
-            set ya [expr {$YI - 7.4 - 1.2 * $tk}]
-            R m2 [expr {$x - 0.2}] $ya [expr {$x + 0.2}] $YG
-            R m3 0 $ya [expr {$x + 0.3}] [expr {$ya + 0.6}]
-            cut via2 [expr {$x - 0.14}] [expr {$ya + 0.16}] [expr {$x + 0.14}] [expr {$ya + 0.44}]
-            set tracky($input) $ya
-            incr tk
+            # down to the pin's line
+            set ty [line_y $input]
+            claim metal2 $input [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] $YG
+            lift $input metal2 metal3 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+            port_line $input [expr {$x + 0.2}]
         } else {
             # the buffer's input from the driver's output line
             set xo [xsw $sw($input)]
-            R m2 [expr {$xo - 0.175}] [expr {$YG - 0.2}] [expr {$x + 0.2}] [expr {$YG + 0.2}]
+            claim metal2 $input [expr {$xo - 0.175}] [expr {$YG - 0.2}] [expr {$x + 0.2}] [expr {$YG + 0.2}]
         }
     }
 }
-# vdd: ring to the rail to its track; vss: rail to its track, on to the row's ring
-set VDD {-33 -32}; set VSS {-35 -34}
-R m2 [expr {$XS0 - 0.3}] [lindex $VDD 0] [expr {$XS0 + 0.3}] [expr {$py1 - 0.465}]
-cut via1 [expr {$XS0 - 0.2}] [expr {$py1 - 0.845}] [expr {$XS0 + 0.2}] [expr {$py1 - 0.585}]
-cut via1 [expr {$XS0 - 0.2}] [expr {$YI - 5.08}] [expr {$XS0 + 0.2}] [expr {$YI - 4.82}]
-cut via2 [expr {$XS0 - 0.2}] [expr {[lindex $VDD 0] + 0.2}] [expr {$XS0 + 0.2}] [expr {[lindex $VDD 1] - 0.2}]
-R m3 0 {*}[lindex $VDD 0] [expr {$XS0 + 0.4}] [lindex $VDD 1]
-set xv [expr {$XS0 - 0.8}]
-R m2 [expr {$xv - 0.25}] [lindex $VSS 0] [expr {$xv + 0.25}] [expr {$YI + 1.7}]
-cut via1 [expr {$xv - 0.13}] [expr {$YI + 1.32}] [expr {$xv + 0.13}] [expr {$YI + 1.58}]
-cut via2 [expr {$xv - 0.14}] [expr {[lindex $VSS 0] + 0.2}] [expr {$xv + 0.14}] [expr {[lindex $VSS 1] - 0.2}]
-R m3 0 [lindex $VSS 0] [expr {$xr1 - 0.1}] [lindex $VSS 1]
-tap psd [expr {$xr1 - 1.0}] [lindex $VSS 0] $xr1 [lindex $VSS 1]
-V via1 [expr {$xr1 - 0.8}] [expr {[lindex $VSS 0] + 0.2}] [expr {$xr1 - 0.2}] [expr {[lindex $VSS 1] - 0.2}]
-V via2 [expr {$xr1 - 0.8}] [expr {[lindex $VSS 0] + 0.2}] [expr {$xr1 - 0.2}] [expr {[lindex $VSS 1] - 0.2}]
 
-# ports on the left edge
-# third metal at x = 0, in the netlist's order
-set PIN(s1) $BUS(s1); set PIN(in) $BUS(in); set PIN(s4) $BUS(s4)
-set PIN(u) $T(D,bot); set PIN(x) $T(C,bot); set PIN(vmid) [list [expr {$YS - 3.3}] [expr {$YS - 1.7}]]
-foreach t {t0 t1 t2 t3 t4 t5} { set PIN($t) [list $tracky($t) [expr {$tracky($t) + 0.6}]] }
-set PIN(vdd) $VDD; set PIN(vss) $VSS; set PIN(pw) $PWPIN
-regexp -line {^\.subckt ratio_array (.*)$} $text -> portlist
-foreach p $portlist {
-    pin $p m3 0 [lindex $PIN($p) 0] 1 [lindex $PIN($p) 1]
-    puts [format "pin %-5s third metal, x 0 to 1, y %7.2f to %7.2f" $p {*}$PIN($p)]
+# vdd: the ring and the drivers' n-tap down to its line; vss: the drivers' p-tap down to its line
+claim metal2 vdd [expr {$XS0 - 0.3}] [line_y vdd] [expr {$XS0 + 0.3}] [expr {$py1 - 0.465}]
+later via1 [expr {$XS0 - 0.2}] [expr {$py1 - 0.845}] [expr {$XS0 + 0.2}] [expr {$py1 - 0.585}]
+later via1 [expr {$XS0 - 0.2}] [expr {$YI - 5.08}] [expr {$XS0 + 0.2}] [expr {$YI - 4.82}]
+lift vdd metal2 metal3 [expr {$XS0 - 0.1}] [expr {[line_y vdd] - 0.1}] [expr {$XS0 + 0.1}] [expr {[line_y vdd] + 0.1}]
+port_line vdd [expr {$XS0 + 0.3}]
+set xv [expr {$XS0 - 0.8}]
+claim metal2 vss [expr {$xv - 0.2}] [line_y vss] [expr {$xv + 0.2}] [expr {$YI + 1.7}]
+later via1 [expr {$xv - 0.13}] [expr {$YI + 1.32}] [expr {$xv + 0.13}] [expr {$YI + 1.58}]
+lift vss metal2 metal3 [expr {$xv - 0.1}] [expr {[line_y vss] - 0.1}] [expr {$xv + 0.1}] [expr {[line_y vss] + 0.1}]
+port_line vss [expr {$xv + 0.2}]
+# the block's ring to the long row's, and the long row's ring to the vss line at the left
+rect metal1 $long_right [expr {$long_top - 0.5}] $block_left $long_top
+lift vss metal1 metal3 [expr {$long_left + 0.1}] [expr {[line_y vss] - 0.1}] [expr {$long_left + 0.4}] [expr {[line_y vss] + 0.1}]
+rect metal1 $long_left [expr {[line_y vss] - 0.3}] [expr {$long_left + 0.5}] $long_bottom
+
+# ports, at the left edge in the netlist's order, and s1 at the corridor's top
+set index 1
+foreach net $ports {
+    if {$net eq "s1"} {
+        pin s1 metal2 [expr {$s1_x - 0.2}] [expr {$s1_top - 0.2}] [expr {$s1_x + 0.2}] [expr {$s1_top + 0.2}] $index
+    } else {
+        pin $net metal3 0 [lindex $line($net) 0] 1 [lindex $line($net) 1] $index
+    }
+    incr index
 }
 
-# write
-foreach c $::cuts { R {*}$c }
+foreach c $later {rect {*}$c}
+if {$conflicts > 0} {
+    puts "layout not written: $conflicts conflicts"
+    exit 1
+}
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 puts [format "ratio_array: %.2f by %.2f um, from (%.2f, %.2f)" [expr {($bx2 - $bx1) * 0.005}] [expr {($by2 - $by1) * 0.005}] [expr {$bx1 * 0.005}] [expr {$by1 * 0.005}]]
 gds write $out/ratio_array.gds
 set root [pwd]
 cd $out
-foreach sub [cellname list children ratio_array] { load $sub; save $sub }
+foreach sub [cellname list children ratio_array] {load $sub; save $sub}
 load ratio_array
 save ratio_array
 cd $root
