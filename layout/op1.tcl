@@ -25,7 +25,7 @@ foreach net {pw vss vdd pd ibk ib2 ib1 t5 t4 t3 t2 t1 t0 vmid s4} {
 }
 set line(x) {103.755 104.355}
 set line(u) {104.8 105.4}
-set line(in) {197.6 198.2}
+set line(in) {197.745 198.055}
 proc line_middle {net} {
     global line
     return [expr {([lindex $line($net) 0] + [lindex $line($net) 1]) / 2.0}]

@@ -95,18 +95,36 @@ foreach side {top bottom} {
     rect metal1 [expr {[long_x $long_slots] - 2.845}] $y1 $long_right $y2
 }
 
-# Links between long units: neighbours by first metal across the gap, others by a third
-# metal bar over the heads between them, each head landed by one via array of 2.0 by 1.2 um.
-proc long_land {net slot side {dx 0} {half all}} {
+# Every link between long units is a third metal bar over the heads between them, each head
+# landed by one via array of 0.8 by 0.3 um. A bar over three slots runs in the half of the head
+# away from the body, a bar between neighbours in the half next to it, under the other
+# resistor's bars. R4b has five links over three slots and four between neighbours, R4a four
+# and five, so a bar between neighbours is drawn narrower, in the ratio of the lengths between
+# its landings, and every link carries the same resistance: R4b/R4a keeps its drawn ratio in
+# Magic's rc extraction.
+proc long_zone {side zone} {
     lassign [long_head $side] y1 y2
-    switch $half {
-        all {set ya [expr {$y1 + 0.45}]; set yb [expr {$y2 - 0.45}]}
-        lower {set ya [expr {$y1 + 0.25}]; set yb [expr {$y1 + 0.75}]}
-        upper {set ya [expr {$y2 - 0.75}]; set yb [expr {$y2 - 0.25}]}
+    if {$side eq "bottom"} {
+        # the half next to the body is the upper one
+        set zone [dict get {near far far near upper upper lower lower} $zone]
+        if {$zone eq "near"} {return [list [expr {$y2 - 0.6}] [expr {$y2 - 0.1}]]}
+        if {$zone eq "far"} {return [list [expr {$y1 + 0.1}] [expr {$y2 - 0.92}]]}
     }
-    set x [expr {[long_x $slot] + $dx}]
-    lift $net metal1 metal3 [expr {$x - 0.4}] $ya [expr {$x + 0.4}] $yb
+    switch $zone {
+        near {return [list [expr {$y1 + 0.1}] [expr {$y1 + 0.6}]]}
+        far {return [list [expr {$y1 + 0.92}] [expr {$y2 - 0.1}]]}
+        upper {return [list [expr {$y2 - 0.8}] [expr {$y2 - 0.2}]]}
+        lower {return [list [expr {$y1 + 0.2}] [expr {$y1 + 0.8}]]}
+    }
 }
+proc long_land {net slot side zone {dx 0}} {
+    lassign [long_zone $side $zone] ya yb
+    set y [expr {($ya + $yb) / 2.0}]
+    set x [expr {[long_x $slot] + $dx}]
+    lift $net metal1 metal3 [expr {$x - 0.4}] [expr {$y - 0.15}] [expr {$x + 0.4}] [expr {$y + 0.15}]
+}
+set near_width 0.31
+set span_width [expr {$near_width * (3 * $long_pitch - 1.0) / ($long_pitch - 1.0)}]
 set long_ports {}
 foreach node [lsort [array names heads]] {
     set list {}
@@ -124,14 +142,20 @@ foreach node [lsort [array names heads]] {
     lassign $h1 p1 s1
     lassign $h2 p2 s2
     if {$s1 ne $s2} {error "long link $node crosses sides"}
-    lassign [long_head $s1] y1 y2
     if {$p2 == $p1 + 1} {
-        rect metal1 [expr {[long_x $p1] + 2.0}] $y1 [expr {[long_x $p2] - 2.0}] $y2
-        continue
+        set zone near
+        set width $near_width
+    } elseif {$p2 == $p1 + 3} {
+        set zone far
+        set width $span_width
+    } else {
+        error "long link $node is neither between neighbours nor over three slots"
     }
-    long_land $node $p1 $s1
-    long_land $node $p2 $s1
-    claim metal3 $node [expr {[long_x $p1] - 1.0}] [expr {$y1 + 0.35}] [expr {[long_x $p2] + 1.0}] [expr {$y2 - 0.35}]
+    long_land $node $p1 $s1 $zone
+    long_land $node $p2 $s1 $zone
+    lassign [long_zone $s1 $zone] ya yb
+    set middle [expr {($ya + $yb) / 2.0}]
+    claim metal3 $node [expr {[long_x $p1] - 0.5}] [expr {$middle - $width / 2.0}] [expr {[long_x $p2] + 0.5}] [expr {$middle + $width / 2.0}]
 }
 
 # The ports of R4a and R4b are matched: u lands on the right of slot 0's top head and x on
@@ -147,14 +171,14 @@ foreach port $long_ports {
     lappend ports_at($node) $slot
 }
 if {$ports_at(u) != 0 || $ports_at(x) != 1} {error "long ports u and x are not at slots 0 and 1"}
-long_land u 0 top 2.0 upper
+long_land u 0 top upper 2.0
 port_line u [expr {[long_x 0] + 2.5}]
-long_land x 1 top -2.0 lower
+long_land x 1 top lower -2.0
 port_line x [expr {[long_x 1] - 1.5}]
 lassign [lsort -integer $ports_at(s4)] s4a s4b
 if {$s4b != $s4a + 1} {error "the s4 ends are not neighbours"}
-long_land s4 $s4a top 2.0 upper
-long_land s4 $s4b top -2.0 upper
+long_land s4 $s4a top upper 2.0
+long_land s4 $s4b top upper -2.0
 set s4_middle [expr {([long_x $s4a] + [long_x $s4b]) / 2.0}]
 claim metal3 s4 [expr {[long_x $s4a] + 1.5}] [expr {$top2 - 0.8}] [expr {[long_x $s4b] - 1.5}] [expr {$top2 - 0.2}]
 claim metal3 s4 [expr {$s4_middle - 0.3}] [expr {$top1 + 0.2}] [expr {$s4_middle + 0.3}] [expr {$top2 - 0.2}]
@@ -297,8 +321,12 @@ claim metal2 s1 [expr {$s1_x - 0.2}] [expr {$s1_y - 0.4}] [expr {$s1_x + 0.2}] [
 lift s1 metal2 metal4 [expr {$s1_low_x - 0.15}] [expr {$s1_y - 0.15}] [expr {$s1_low_x + 0.15}] [expr {$s1_y + 0.15}]
 
 # in and u leave the block's top for lines along op1's top edge
+# Rf1 carries the longer wiring, up the left edge and along the top, and its links pass the
+# A rows on third metal with more vias, so the in line is drawn narrower, in_width chosen
+# so that the wiring keeps Rf1/Rin1 at 126/125 in Magic's rc extraction at tt.
+set in_width 0.315
 set line(u_top) [list [expr {$block_top + 0.35}] [expr {$block_top + 0.95}]]
-set line(in) [list [expr {$block_top + 1.35}] [expr {$block_top + 1.95}]]
+set line(in) [list [expr {$block_top + 1.65 - $in_width / 2.0}] [expr {$block_top + 1.65 + $in_width / 2.0}]]
 foreach {node letter name} {in A in u B u_top} {
     lassign $short_port($node,$letter) r c side
     if {$side ne "top"} {error "$node end is not at the top"}
