@@ -187,3 +187,14 @@ Sink gates slow after wake-up
 -----------------------------
 
 The first power-down kicked each amplifier's start-up tie at wake-up by returning its capacitor XCT to run in place of vdd. The supply current 250 to 300 us after pd fell was 23 % below that of a normal start (power_down bench at tt, schematic, OP1 from its schematic), because the sink gates sat about 0.1 V under their mirrors and crept up through the bias stack. The tie's diode XMT2 drains the kick into ib2 while ib2 is still held off, so the tie's gate ends near 0.74 V and the tie is almost open. Holding the tie's gate at vdd in power-down drew 11 uA through XMT2, and a slow inverter for run left the figure at -21.6 %. The fix returns the overload hold capacitor XCR to run, so run's edge lifts rearm and the overload tie holds each sink gate on its mirror for its usual 100 us. The same bench then gave -2.0 % and settling within 8.3 us.
+
+Vias below their least size in OP1's array
+------------------------------------------
+
+The first cut of the compacted OP1 passed DRC, but LVS found port u without the amplifier's output, the divider and Rf1, and vmid and the trim inputs without their devices (``signoff run signoff/op1.toml --only lvs``). The via stacks of the array were drawn with cut areas of 0.3 um, under the 0.32 um that a third-metal via needs in Magic, which then writes no cut at all, so no rule saw them. The shared procedure that draws the stacks now grows every cut area to the least size of its via, and op1 passes LVS.
+
+R4b/R4a drawn with unequal links
+--------------------------------
+
+In the first compacted long row, links between neighbours were first metal and the others third metal bars with two via arrays each. R4b has five links over three slots and R4a four, so Magic's rc extraction gave R4b/R4a 55 ppm above its drawn ratio (own run of Magic's extresist on op1 at tt). Every link is now a bar with one via array at each end, and the bars between neighbours are drawn narrower in the ratio of the lengths between their vias, so every link carries the same resistance. The same extraction then gave -2.4 ppm in repeated runs.
+
