@@ -322,8 +322,8 @@ lift s1 metal2 metal4 [expr {$s1_low_x - 0.15}] [expr {$s1_y - 0.15}] [expr {$s1
 
 # in and u leave the block's top for lines along op1's top edge
 # Rf1 carries the longer wiring, up the left edge and along the top, and its links pass the
-# A rows on third metal with more vias, so the in line is drawn narrower, in_width chosen
-# so that the wiring keeps Rf1/Rin1 at 126/125 in Magic's rc extraction at tt.
+# A rows on third metal with more vias, so the in line is drawn narrower. Magic's rc
+# extraction places s1 differently from run to run, so in_width is not yet tuned on it.
 set in_width 0.315
 set line(u_top) [list [expr {$block_top + 0.35}] [expr {$block_top + 0.95}]]
 set line(in) [list [expr {$block_top + 1.65 - $in_width / 2.0}] [expr {$block_top + 1.65 + $in_width / 2.0}]]
