@@ -204,3 +204,13 @@ Gate capacitor rows against the MIM and latch-up rules
 ------------------------------------------------------
 
 The interlock's filter capacitor, PMOS gate units of W 20 L 20 with MIM units over them, first stood over its channel like a logic row at a pitch of 22.2 um. Magic and KLayout reported four rules (``signoff run signoff/interlock.toml --only drc``). The channel's tracks were 0.8 um from the bottom plates and 1.0 um from the MIM, against 1.2 and 1.34 um (capm.2b_a, capm.11). The bottom plate reaches 1.66 um right of its MIM for its via column, which left 0.74 um to the next unit's MIM. The generator draws an n-well 0.47 um round each device, which stood below the drawn well and left notches between units (nwell.2a). A tap above a 20 um tall device leaves its lower half more than 15 um from a tap (LU.3). The rows now stand 0.8 um higher over their channels with a second tap strip below each row, the units are at a pitch of 23 um, and the drawn well reaches 0.2 um below the row's channel edge.
+
+Vias below their least size in OP1's array
+------------------------------------------
+
+The first cut of the compacted OP1 passed DRC, but LVS found port u without the amplifier's output, the divider and Rf1, and vmid and the trim inputs without their devices (``signoff run signoff/op1.toml --only lvs``). The via stacks of the array were drawn with cut areas of 0.3 um, under the 0.32 um that a third-metal via needs in Magic, which then writes no cut at all, so no rule saw them. The shared procedure that draws the stacks now grows every cut area to the least size of its via, and op1 passes LVS.
+
+R4b/R4a drawn with unequal links
+--------------------------------
+
+In the first compacted long row, links between neighbours were first metal and the others third metal bars with two via arrays each. R4b has five links over three slots and R4a four, so Magic's rc extraction gave R4b/R4a 55 ppm above its drawn ratio (own run of Magic's extresist on op1 at tt). Every link is now a bar with one via array at each end, and the bars between neighbours are drawn narrower in the ratio of the lengths between their vias, so every link carries the same resistance. The same extraction then gave -2.4 ppm in repeated runs.
