@@ -49,7 +49,6 @@ build/layout/interlock.gds: layout/paint.tcl
 
 # the datasheet's pictures of the layouts
 layout_images: layout
-	klayout -zz -r doc/layout_png.py -rd gds=build/layout/ratio_array.gds -rd png=doc/ratio_array_layout.png
 	LAYOUT_GDS=build/layout/ota_neutralized.gds LAYOUT_PNG=doc/ota_neutralized_layout.png klayout -zz -r doc/layout_image.py
 	LAYOUT_GDS=build/layout/op1.gds LAYOUT_PNG=doc/op1_layout.png klayout -zz -r doc/layout_image.py
 

@@ -9,7 +9,7 @@ A 53 pF capacitor across OP4's 75 kOhm feedback resistor places a pole at 40 kHz
 
 The four amplifiers are two-stage folded cascodes with an NMOS input pair in weak inversion, Miller compensation with a nulling resistor and a push-pull output stage. They come in three cells. ``ota`` serves OP2 and OP3, ``ota_summer`` serves OP4 with twice the first-stage current and its own compensation, and ``ota_neutralized`` serves OP1. The tail cascode of OP1's amplifier is neutralized by an auxiliary device biased at I_K, which returns part of the cascode's gate-drain current into its source to extend the CMRR bandwidth. A bias block mirrors the 5 uA ibias into the bias currents of each amplifier (ib1, ib2, and ibk for OP1 alone). An interlock block holds every other block in power-down while the pin pd is high, and while vmid, the bias or vin's DC level is wrong, so that no DC flows through the tissue. OP1 inverts the excitation through a common-centroid resistor array that also holds OP4's two input resistors and a 6-bit trim of OP1's gain. The macro holds no clocked or synthesised logic. The trim pins are static and drive transistor inverters inside the array.
 
-Every figure below names the run that made it and its source. "Extracted" marks a run in which OP1 is simulated from the netlist that Magic extracts from its layout, and the bias bank and OP2 to OP4 from their schematics with estimated wire loads between blocks. Every bench of the project runs so. "Model" marks a figure of the Python model, whose parameters come from block runs at the same corner. Unless a figure says otherwise it comes from one run of ``.ci/run``, which runs ``signoff run`` on ``signoff/mamdera.toml``, ``signoff/review.toml`` and ``signoff/op1.toml``. signoff's report calls such a run "on the schematic" because not every block is drawn. The curves drawn by ``make plots`` come from the same benches' decks at tt, and the figures read from those runs are in ``doc/plots_tt.txt``.
+Every figure below names the run that made it and its source. "Extracted" marks a run in which every block is simulated from the netlist that Magic extracts from its layout, with estimated wire loads on the nets between blocks. Every bench of the project runs so. "Model" marks a figure of the Python model, whose parameters come from block runs at the same corner. Unless a figure says otherwise it comes from one run of ``.ci/run``, which runs ``signoff run`` on ``signoff/mamdera.toml``, ``signoff/review.toml`` and the five block configurations. The curves drawn by ``make plots`` come from the same benches' decks at tt, and the figures read from those runs are in ``doc/plots_tt.txt``. They were drawn before the blocks other than OP1 were drawn and before OP1 was compacted, with OP1 extracted and the other blocks on their schematics, and have not been drawn again. The pin table from ``make pins`` dates from the same design.
 
 Pins
 ----
@@ -127,7 +127,7 @@ The output amplitude is not a straight line in CM, because the tissue current fo
 Characteristics
 ---------------
 
-The worst value is over the corners tt (1.80 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, 0 and 70 C, resistors and capacitors high) and ff_cold (ff, 1.98 V, 0 C, low). Rows with 20 seeds are the worst of 20 mismatch samples at each corner. The source column names the bench, each run with OP1 extracted, and the model's row compares the model with the macro.
+The worst value is over the corners tt (1.80 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, 0 and 70 C, resistors and capacitors high) and ff_cold (ff, 1.98 V, 0 C, low). Rows with 20 seeds are the worst of 20 mismatch samples at each corner. The source column names the bench, each run with every block extracted, and the model's row compares the model with the macro.
 
 .. list-table::
    :header-rows: 1
@@ -381,9 +381,7 @@ The DC across the tissue is 2 (vin - vmid), so the interlock holds every block i
      - vin's DC level stands more than 31 to 41 mV above or below vmid
      - a weak-inversion gm-C filter of about 15 pF returned to vmid, and two comparators whose threshold comes from a 2 to 5 ratio of their input pairs
 
-The filter's pair is odd-symmetric, so the 100 mV excitation cancels on its capacitor. With vin at vmid the filtered level stays within 9.7 mV of vmid at 1 and 10 kHz, and off never rose at any corner or in 20 mismatch samples at tt. A 50 mV step of vin's level trips the window after 2.5 to 6.4 ms at the four corners. Because the capacitor returns to vmid, the filtered level starts at vmid at power-up, and the interlock releases the blocks within about a microsecond of the supply ramp's end. These figures come from the interlock bench, the block alone on the bias bank, in the CI run. signoff notes that one operating point of that bench converged only through ngspice's transient fallback. That point gives the leakage into the filtered node, 0.30 to 0.42 % of the filter's tail current.
-
-The interlock bench's filter figure, the leakage into the filtered node against its tail current, reads the devices by their schematic names.
+The filter's pair is odd-symmetric, so the 100 mV excitation cancels on its capacitor. With vin at vmid the filtered level stays within 9.7 mV of vmid at 1 and 10 kHz, and off never rose at any corner or in 20 mismatch samples at tt. A 50 mV step of vin's level trips the window after 2.5 to 6.4 ms at the four corners. Because the capacitor returns to vmid, the filtered level starts at vmid at power-up, and the interlock releases the blocks within about a microsecond of the supply ramp's end. These figures come from the interlock bench, the block alone on the bias bank, in the CI run. The leakage into the filtered node comes from an operating point of its own, the interlock_leakage bench, which finds the filter's devices in the extracted netlist by their nets, since the extraction renumbers them.
 
 DC tissue current
 ~~~~~~~~~~~~~~~~~
@@ -893,23 +891,70 @@ Both are within 0.003 % of the tissue. M is 0.68 here, so a phase error of 1 mra
 Layout
 ------
 
-OP1 is drawn as one cell, op1, 2133 by 168 um, from the Magic scripts ``layout/ratio_array.tcl``, ``layout/ota_neutralized.tcl`` and ``layout/op1.tcl``, which use the kit's device generators. It passes Magic's full DRC and the kit's KLayout deck, and LVS with 435 devices and 18 ports (``signoff/op1.toml``).
+Every block is drawn as a cell of its own by a Magic script in ``layout/``, from the kit's device generators and the painting procedures that the scripts share (``layout/paint.tcl``), with no router. Each cell has an analog configuration in ``signoff/`` that runs Magic's full DRC, the kit's KLayout deck, LVS, extraction and one row on the block alone, and every bench of the macro simulates each block from the netlist that Magic extracts from its layout. The nets between blocks still carry estimated wire loads, which the drawn top cell will replace. The sizes below are the bounding boxes that the scripts print, and the areas are signoff's area figures from the CI run.
 
-The ratio array, 1950 by 135 um, places the 255 strips of Rin1, Rf1, R4a and R4b in one row in the common-centroid order that ``ip/ratio_array.py`` writes, with two dummies at each end. R4a and R4b each take one third-metal track above the row and one below, in swapped positions, and meet at one point for s4, so their wiring is matched in length, width and vias (50126.02 and 50126.05 Ohm in Magic's RC extraction at tt). The trim switches sit in one p-well of 30 by 12 um in deep n-well with an n-well ring at vdd. Magic extracts the p-well's junction to the deep n-well only as a capacitance, so the p-well is the port pw and ``ip/mamdera.spice`` places the junction on it.
+.. list-table::
+   :header-rows: 1
 
-The amplifier, 172.5 by 86.8 um, has its input pair in ABBA order, the NMOS mirror and the folding sources interdigitated, and the neutralizer's reference, auxiliary device and DC sinks in one row, each with dummies. Its ten power-down devices match nothing and sit at the free ends of the rows, so the cell kept its size.
+   * - cell
+     - blocks
+     - size
+     - area
+     - configuration and its row
+   * - op1
+     - OP1, with the ratio array and the trim
+     - 273.4 by 197.8 um
+     - 0.0541 mm2
+     - ``signoff/op1.toml``, inverting gain at code 32 and area
+   * - ota
+     - OP2 and OP3
+     - 150.2 by 84.3 um
+     - 0.0127 mm2
+     - ``signoff/ota.toml``, follower gain at 10 kHz
+   * - ota_summer
+     - OP4
+     - 172.4 by 99.4 um
+     - 0.0172 mm2
+     - ``signoff/ota_summer.toml``, follower gain at 10 kHz
+   * - bias
+     - bias bank
+     - 86.8 by 52.0 um
+     - 0.0045 mm2
+     - ``signoff/bias.toml``, output current of ib1_1
+   * - interlock
+     - interlock
+     - 97.6 by 112.4 um
+     - 0.0110 mm2
+     - ``signoff/interlock.toml``, vin's window
+
+The blocks sum to 0.0995 mm2. The feedback networks of OP2 to OP4 are not drawn yet. Their MIM capacitors, 2 x 70.6 by 70.6 um and 163 by 163 um, may sit over devices in the top cell.
+
+Amplifiers
+~~~~~~~~~~
+
+Each amplifier has its input pair in common centroid (ABBA in OP1's cell, ABBAABBA in ota and ABBA four times in ota_summer), the NMOS mirror and the folding sources interdigitated with their reference, and dummies at the ends of every matched row. The pair's row of ota and ota_summer has a tap strip above and below it, since its 20 um devices would otherwise stand more than 15 um from a tap. The power-down devices match nothing and sit at the free ends of the rows. The Miller, sink coupling, start-up and hold capacitors stand beside the rows or, in ota_summer, over the ends of the PMOS rows where no third-metal wire runs.
+
+Bias bank and interlock
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias bank has its input diode, the sink and the cascode-gate units in one common-centroid row, and its PMOS outputs in two tiers with each unit's cascode below it, placed so that every output's centroid lies at the array's centre. The interlock has each comparator's two units against five in a common-centroid row, its filter and mirror pairs interdigitated, and its long narrow stacks in columns of up to four. Its seven W 20 L 20 gate capacitors stand in their own well at vmid with the MIM units over them.
+
+OP1
+~~~
+
+OP1 is one block of 273.4 by 197.8 um, an aspect of 1.38. The ratio array is two-dimensional. R4a and R4b take one row of their own, 20 long units of 5.73 by 87 um in the order DCCDDCCDDC and its mirror between two dummies, so both centroids sit on the row's centre. Every link between their units is a bar with one via array at each end, and the bars between neighbours are narrower in the ratio of their lengths, so every link has the same resistance. Rin1 and Rf1 take a block of 11 rows of 25 units inside a ring of dummies, with rows of Rf1 and of Rin1 taking turns, so both centroids lie on the block's centre in both directions. Their units are 2.85 by 2.31 um, about 400 Ohm at tt, narrower than R4a and R4b's because their mismatch is trimmed out. The ladder is drawn as strips of 50 um joined end to end, four to each 200 kOhm unit. The trim switches and their drivers stand in their p-well of deep n-well at the bottom right, more than 48 um from the amplifier's ibk line. The amplifier sits above the long row in the space the short block leaves, and its output reaches u through a short third-metal stub.
+
+Six runs of Magic's resistance extraction of op1 at tt, made while drawing it and not part of CI, put the wiring's share of R4b/R4a at -2.4 ppm in every run. The wiring of Rin1 and Rf1 is not tuned to their ratio of 126 to 125, because the same six runs read 85 to 737 ppm above it, with the point taken as s1 moving from run to run. The benches use Magic's capacitance extraction without wire resistance. The difference moves only the trimmed code, by up to three steps.
+
+Magic extracts the p-well's junction to the deep n-well only as a capacitance, so the p-well is the port pw and ``ip/mamdera.spice`` places the junction on it.
 
 .. figure:: op1_layout.png
 
-   OP1, the amplifier at the left and the ratio array to its right, drawn by ``make layout_images``.
+   OP1, drawn by ``make layout_images``. The amplifier is at the top left, the short units of Rin1 and Rf1 at the top right, R4a and R4b at the bottom left, the ladder below the short units and the trim switches at the bottom right.
 
 .. figure:: ota_neutralized_layout.png
 
    OP1's amplifier, drawn by ``make layout_images``.
-
-.. figure:: ratio_array_layout.png
-
-   The ratio array, whole above and its left 450 um below, drawn by ``make layout_images``.
 
 Changes from the plan
 ---------------------

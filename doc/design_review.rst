@@ -160,8 +160,8 @@ The plan of the macro was reviewed before any design work, by working concrete c
    * - RV4
      - OP1 is drawn 2133 by 168 um, an aspect of 12.7. Its array is one row of 275 strips in which every short unit takes a slot as tall as the 87 um long units, so most of the array is empty. No floorplan takes a strip 2 mm long, and its common centroid spans 2 mm of gradient.
      - the macro cannot be placed
-     - The array becomes a two-dimensional common-centroid block with the long units in rows of their own and the short units packed, and the whole macro is drawn as one cell with an aspect of at most 2, within the areas of RP4.
-     - not built yet; the floorplan work adds OP1's area figure and the whole macro's analog configuration (area, LEF)
+     - The array becomes a two-dimensional common-centroid block with the long units in rows of their own and the short units packed, and the whole macro is drawn as one cell with an aspect of at most 2, within the areas of RP4. As built, R4a and R4b take one row of 20 long units between dummies, Rin1 and Rf1 a block of 11 rows of 25 in a ring of dummies, and OP1 is 273.4 by 197.8 um, an aspect of 1.38.
+     - row op1_area of ``signoff/op1.toml`` (at most 0.08 mm2) and the size that ``layout/op1.tcl`` prints; the whole macro's aspect, area and LEF come with the drawn top cell, which is still listed in ``signoff/pending``
    * - RV5
      - With vmid 50 us late, the macro drives 90.6 uA of DC through the tissue at ss_cold, with elb clipped at vss while ela holds vin. The project's row judges this against 350 uA, a bound meant for the tissue current at 10 kHz, but a device on skin is held to the patient auxiliary current of IEC 60601-1, 10 uA DC in normal condition. Any moment with vin present and vmid or the bias missing does the same.
      - patient safety
@@ -175,8 +175,8 @@ The plan of the macro was reviewed before any design work, by working concrete c
    * - RV7
      - The cmrr bench holds the trim switches' p-well at AC ground with a 1 F capacitor. In the macro the p-well sits on its poly tie to vmid and its junction to the deep n-well, so it follows vmid in the common-mode run, and in the drawn cell it couples to the ibk line. Without the capacitor the review's five seeds at tt gave a mean bandwidth ratio of 2.55 against 2.68.
      - minor, the stretch row reads about 5 % high
-     - The bench leaves the p-well on its tie and well diode as the macro does, and the compact OP1 keeps the p-well clear of the ibk line or shields it.
-     - not built yet; the bench still holds the capacitor, and the item stands in ``signoff/pending`` until the cmrr bench and the compact OP1 take the fix
+     - The bench leaves the p-well on its tie and well diode as the macro does, and the compact OP1 keeps the p-well clear of the ibk line or shields it. As built, the capacitor is gone from the bench, and the switches' p-well stands more than 48 um from the ibk line.
+     - cmrr bench at 20 seeds at tt, stretch row cmrr_bandwidth, in the CI run that the README's table gives
    * - RP1
      - The DC across the tissue is 2 (vin - vmid). With vin's DC level at 0.9 V and vmid held at 0.6 V by a slow or filtered source, an interlock that compares vmid with half its nominal value lets the macro run. OP1 then asks for u of 0.3 V, below OP3's input range, and 20 to 90 uA flows through R1 and RE. A vin 50 mV off vmid in operation gives 10 uA. The sequencing benches ramp vmid in 10 us and never see this.
      - blocks the DC tissue current row
@@ -195,8 +195,8 @@ The plan of the macro was reviewed before any design work, by working concrete c
    * - RP4
      - At the unit sizes of ip/ratio_array.py the parts of OP1 already sum to 0.0606 square millimetres before taps, buses, the tracks of R4a and R4b and the power-down devices, so an OP1 of 0.06 square millimetres cannot be drawn.
      - blocks the area budget
-     - OP1 takes at most 0.08 and the whole macro at most 0.25 square millimetres. Narrower Rin1 and Rf1 units, whose mismatch is trimmed out, and MIM capacitors over devices recover area.
-     - not built yet; the floorplan work adds OP1's and the whole macro's area figures
+     - OP1 takes at most 0.08 and the whole macro at most 0.25 square millimetres. Narrower Rin1 and Rf1 units, whose mismatch is trimmed out, and MIM capacitors over devices recover area. As built, Rin1 and Rf1 use units of 2.85 by 2.31 um, and OP1 is 0.0541 mm2. The trim still holds over 20 seeds at every corner (trim bench, rows op1_gain_error and trim_range).
+     - row op1_area of ``signoff/op1.toml`` and the trim bench in the CI run; the whole macro's area comes with the drawn top cell
 
 Crossings of the ranges
 -----------------------

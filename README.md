@@ -15,36 +15,36 @@ Mamdera is a skin-impedance front end for a wearable dermatology sensor, built a
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone, that is `signoff run` on `signoff/mamdera.toml` (the specification's rows), `signoff/op1.toml` (OP1's layout) and `signoff/review.toml` (the project's own rows). Each is the worst over the corners tt, ss_cold, ss_hot and ff_cold, and over 20 mismatch seeds where a seed count is given. Every bench simulates transistors: OP1 from the netlist that Magic extracts from its layout, and the bias bank and the amplifiers OP2 to OP4 from their schematics with estimated wire loads between blocks. signoff's report calls such a run "on the schematic", because not every block is drawn. The model's row compares the Python model, with its parameters from block runs at the same corner, against the macro on transistors.
+The figures below come from one run of `.ci/run` in a clean clone, that is `signoff run` on `signoff/mamdera.toml` (the specification's rows), `signoff/review.toml` (the project's own rows) and the five block configurations `signoff/op1.toml`, `signoff/ota.toml`, `signoff/ota_summer.toml`, `signoff/bias.toml` and `signoff/interlock.toml` (each block's layout). Each is the worst over the corners tt, ss_cold, ss_hot and ff_cold, and over 20 mismatch seeds where a seed count is given. Every bench simulates transistors, each block from the netlist that Magic extracts from its layout, with estimated wire loads on the nets between blocks until the top cell is drawn. The model's row compares the Python model, with its parameters from block runs at the same corner, against the macro on transistors.
 
 | row | figure | limit | worst corner | source |
 |---|---|---|---|---|
-| THD at vout, CM 1500 pF | -91.1 dBc | at most -60 dBc | ff_cold | OP1 extracted |
-| THD at vout, CM 3500 pF | -85.9 dBc | at most -60 dBc | ff_cold | OP1 extracted |
-| sensitivity at tt | 56.34 uV/pF | at least 40 uV/pF | tt | OP1 extracted |
-| proportionality error | 0.032 % | at most 1 % | ss_hot | OP1 extracted |
-| dynamic range | 66.7 dB | at least 66 dB | tt at 70 C (67.3 dB at 27 C) | OP1 extracted, .noise estimate |
-| OTA CMRR at 20 kHz, 20 seeds | 74.1 dB | at least 60 dB | ss_cold | OP1 extracted |
-| CMRR bandwidth ratio (stretch), mean of 20 seeds | 2.85 | at least 2.5 | tt | OP1 extracted |
-| neutralizer margin, 20 seeds | 1.24 | at least 1.2 | ss_cold | OP1 extracted |
-| loop gain at DC, worst loop | 89.4 dB (OP2) | at least 80 dB | ff_cold | OP1 extracted |
-| loop gain at 10 kHz, worst loop | 41.9 dB (OP4) | at least 40 dB | ss_hot | OP1 extracted |
-| phase margin, worst loop | 59.5 degrees (OP4) | at least 55 degrees | ff_cold | OP1 extracted |
-| start-up settling | 8.6 us | at most 100 us | ss_cold | OP1 extracted |
-| OP1 gain error after trim, 20 seeds | 0.128 % | at most 0.2 % | ss_cold | OP1 extracted |
-| quiescent power at tt | 336.4 uW | at most 400 uW | tt | OP1 extracted |
-| model against transistors | 0.107 % | at most 1 % | ff_cold | model and OP1 extracted |
+| THD at vout, CM 1500 pF | -91.1 dBc | at most -60 dBc | ff_cold | extracted |
+| THD at vout, CM 3500 pF | -85.9 dBc | at most -60 dBc | ff_cold | extracted |
+| sensitivity at tt | 56.34 uV/pF | at least 40 uV/pF | tt | extracted |
+| proportionality error | 0.032 % | at most 1 % | ss_hot | extracted |
+| dynamic range | 66.7 dB | at least 66 dB | tt at 70 C (67.3 dB at 27 C) | extracted, .noise estimate |
+| OTA CMRR at 20 kHz, 20 seeds | 74.1 dB | at least 60 dB | ss_cold | extracted |
+| CMRR bandwidth ratio (stretch), mean of 20 seeds | 2.85 | at least 2.5 | tt | extracted |
+| neutralizer margin, 20 seeds | 1.24 | at least 1.2 | ss_cold | extracted |
+| loop gain at DC, worst loop | 89.4 dB (OP2) | at least 80 dB | ff_cold | extracted |
+| loop gain at 10 kHz, worst loop | 41.9 dB (OP4) | at least 40 dB | ss_hot | extracted |
+| phase margin, worst loop | 59.5 degrees (OP4) | at least 55 degrees | ff_cold | extracted |
+| start-up settling | 8.6 us | at most 100 us | ss_cold | extracted |
+| OP1 gain error after trim, 20 seeds | 0.128 % | at most 0.2 % | ss_cold | extracted |
+| quiescent power at tt | 336.4 uW | at most 400 uW | tt | extracted |
+| model against transistors | 0.107 % | at most 1 % | ff_cold | model and extracted |
 | OP1's inverting gain at code 32 | 0.99995 | 0.99 to 1.01 | tt | extracted |
-| tail capacitance ratio of the neutralizer | 3.30 | at least 2.5 | ss_hot | OP1 extracted, project row |
-| CM extracted with R1 recorded, 177 tissues with phase-error gain at most 10 | 0.83 % | at most 1 % | ss_hot | procedure on the macro's phasors, OP1 extracted, project row |
-| CM extracted with R1 measured, 129 tissues with phase-error gain at most 3 | 0.82 % | at most 1 % | ss_hot | procedure on the macro's phasors, OP1 extracted, project row |
-| supply current in power-down, ibias off | 2.9 nA at tt, 11.3 nA at ff_cold | at most 100 nA at tt, 1 uA at every corner | ff_cold | OP1 extracted, project row |
-| settling after pd falls | 9.3 us | at most 100 us | ss_cold | OP1 extracted, project row |
-| supply 250 to 300 us after wake-up against a power-up | -4.6 % | within 5 % | ss_cold | OP1 extracted, project row |
-| THD at vout, CM 3500 pF, 1 ms after a 200 us power-down | -85.7 dBc | at most -60 dBc | ff_cold | OP1 extracted, project row |
-| DC tissue current, power-down and every case of vmid, vin or the bias wrong | 0.54 uA | at most 10 uA | ss_cold, ibias late | OP1 extracted, project rows |
-| DC tissue current in operation, 20 seeds | 0.67 uA | at most 10 uA | tt | OP1 extracted, project row |
-| interlock's window on vin's DC level | 31 to 41 mV | 25 to 50 mV | ff_cold, ss_hot | interlock block on its schematic with the bias bank, project rows |
+| tail capacitance ratio of the neutralizer | 3.30 | at least 2.5 | ss_hot | extracted, project row |
+| CM extracted with R1 recorded, 177 tissues with phase-error gain at most 10 | 0.83 % | at most 1 % | ss_hot | procedure on the macro's phasors, extracted, project row |
+| CM extracted with R1 measured, 129 tissues with phase-error gain at most 3 | 0.82 % | at most 1 % | ss_hot | procedure on the macro's phasors, extracted, project row |
+| supply current in power-down, ibias off | 2.9 nA at tt, 11.3 nA at ff_cold | at most 100 nA at tt, 1 uA at every corner | ff_cold | extracted, project row |
+| settling after pd falls | 9.3 us | at most 100 us | ss_cold | extracted, project row |
+| supply 250 to 300 us after wake-up against a power-up | -4.6 % | within 5 % | ss_cold | extracted, project row |
+| THD at vout, CM 3500 pF, 1 ms after a 200 us power-down | -85.7 dBc | at most -60 dBc | ff_cold | extracted, project row |
+| DC tissue current, power-down and every case of vmid, vin or the bias wrong | 0.54 uA | at most 10 uA | ss_cold, ibias late | extracted, project rows |
+| DC tissue current in operation, 20 seeds | 0.67 uA | at most 10 uA | tt | extracted, project row |
+| interlock's window on vin's DC level | 31 to 41 mV | 25 to 50 mV | ff_cold, ss_hot | interlock block with the bias bank, extracted, project rows |
 
 OP1 passes DRC (Magic's full rules and the kit's KLayout deck) and LVS with 435 devices and 18 ports. The four planted faults, a missing via in OP1's layout, a mistyped gate diode in its neutralizer, a halved Miller capacitor in OP4, which moves the model's OP4, and OP4's first-stage output switch gated by the wrong phase of pd, were caught in the same run. The open items, with their reasons, are listed in `signoff/pending` and printed at the end of every test run. The datasheet is `doc/datasheet.rst`, the review of the plan is `doc/design_review.rst` and the failures met in design are in `doc/failures.rst`.
 
@@ -54,7 +54,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Use
 
-The main job draws OP1's layout where it is not built yet, then runs the chain at the typical corner with OP1 extracted and prints THD and sensitivity:
+The main job draws the blocks' layouts where they are not built yet, then runs the chain at the typical corner with every block extracted and prints THD and sensitivity:
 
     make chain
 
@@ -84,7 +84,7 @@ It prints `re_ohm`, `cm_pf`, `r1_ohm` where R1 is measured, the tissue's phase-e
 | path | contents |
 |---|---|
 | ip/ | the blocks as hand-written SPICE subcircuits, and the script that types out the ratio array |
-| layout/ | Magic scripts that draw ratio_array, ota_neutralized and op1 into build/layout/ (`make layout`) |
+| layout/ | Magic scripts that draw op1 (with ratio_array and ota_neutralized), ota, ota_summer, bias and interlock into build/layout/, and the painting procedures they share (`make layout`) |
 | benches/ | ngspice decks and the command benches for loops, trim and the model |
 | mamdera/ | the production tester procedure, the tissue extraction with its typical model, the model of the macro, its fits and its records |
 | signoff/ | the configurations, the copy of the specification's limits, and the pending list |
