@@ -1,6 +1,4 @@
 chain with the tissue at 1500 and 3500 pF
-* KLU solves the extracted netlists about a third faster; it must not serve .noise.
-.option klu
 .include ip/ota.spice
 .include ip/ota_summer.spice
 .include ip/ota_neutralized.spice

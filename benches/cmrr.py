@@ -181,8 +181,6 @@ def deck(header, netlist, vdd):
     return "\n".join([
         "common-mode rejection of op1's amplifier from its output current, ik on and off",
         f".include {header}",
-        # KLU solves the extracted netlists about a third faster; it must not serve .noise.
-        ".option klu",
         broken_op1(netlist.read_text(), sense_probe),
         f".include {netlist}",
         "",

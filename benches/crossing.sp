@@ -1,6 +1,4 @@
 open-loop gain of one ota at the low end of its input common mode
-* KLU solves the extracted netlists about a third faster; it must not serve .noise.
-.option klu
 .include ip/ota.spice
 .include ip/bias.spice
 

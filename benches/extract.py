@@ -171,8 +171,7 @@ def main():
     # The tester run leaves the header's temperature and supply for the tester's conditions,
     # trims there, and returns to the corner's own, which it takes from SIGNOFF_VDD and
     # SIGNOFF_TEMP. The sweep runs at the header's own, with the code on the trim pins.
-    # KLU solves the extracted netlists about a third faster; it must not serve .noise.
-    levels = [f".include {header}", ".option klu", f".include {netlist}", f".include {root / 'ip' / 'op1.spice'}",
+    levels = [f".include {header}", f".include {netlist}", f".include {root / 'ip' / 'op1.spice'}",
               f".include {root / 'ip' / 'mamdera.spice'}", ""]
     tissue = TISSUE.format(lifted=f"{LIFTED_OHMS:g}")
 

@@ -1,6 +1,4 @@
 interlock alone, with the bias bank on its ibias pin
-* KLU solves the extracted netlists about a third faster; it must not serve .noise.
-.option klu
 .include ip/bias.spice
 .include ip/interlock.spice
 

@@ -1,6 +1,4 @@
 neutralizer of op1's amplifier, tail capacitance against ik
-* KLU solves the extracted netlists about a third faster; it must not serve .noise.
-.option klu
 .include ip/ota_neutralized.spice
 .include ip/bias.spice
 .include ip/ratio_array.spice

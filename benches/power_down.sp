@@ -1,6 +1,4 @@
 power-down current after a long drift, and wake-up against a normal start
-* KLU solves the extracted netlists about a third faster; it must not serve .noise.
-.option klu
 .include ip/ota.spice
 .include ip/ota_summer.spice
 .include ip/ota_neutralized.spice

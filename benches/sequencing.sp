@@ -1,6 +1,4 @@
 power sequencing, vmid before vdd and ibias late
-* KLU solves the extracted netlists about a third faster; it must not serve .noise.
-.option klu
 .include ip/ota.spice
 .include ip/ota_summer.spice
 .include ip/ota_neutralized.spice

@@ -1,6 +1,4 @@
 dc tissue current in power-down and with vmid or the bias missing
-* KLU solves the extracted netlists about a third faster; it must not serve .noise.
-.option klu
 .include ip/ota.spice
 .include ip/ota_summer.spice
 .include ip/ota_neutralized.spice

@@ -1,6 +1,4 @@
 dc tissue current with vin's dc level off vmid, which the interlock's window catches
-* KLU solves the extracted netlists about a third faster; it must not serve .noise.
-.option klu
 .include ip/ota.spice
 .include ip/ota_summer.spice
 .include ip/ota_neutralized.spice

@@ -198,8 +198,6 @@ def main():
     deck = "\n".join([
         "mamdera gain trim",
         f".include {header}",
-        # KLU solves the extracted netlists about a third faster; it must not serve .noise.
-        ".option klu",
         f".include {netlist}",
         *(f".include {level}" for level in levels),
         "",
