@@ -358,7 +358,7 @@ ibias may stay on during power-down. Its current then flows to vss through the b
 
 Wake-up is a start-up without a supply ramp. The inverted power-down line in each amplifier lifts the overload tie's hold node when pd falls, and the tie holds the sink gate on its mirror for about 100 us while the loops settle. The sink gate then settles on its bias stack with a time constant of 0.2 to 0.6 ms. At ss_cold the supply current 250 to 300 us after wake-up is 4.6 % below that of a power-up at the same time, and both are below the value reached after some milliseconds, so the supply settles more slowly than the outputs in the slow corner.
 
-The fault summer_output_switch_phase of ``signoff/mamdera.toml`` gates OP4's first-stage output switch by pd in place of its inverse, a slip in the power-down wiring. OP4's output device is then off in operation, and the startup bench catches it at every corner in CI.
+The fault summer_output_switch_phase of ``signoff/mamdera.toml`` gates OP4's first-stage output switch by pd in place of its inverse, in the netlist and in the layout alike, a slip in the power-down wiring. OP4's output device is then off in operation, so vout settles only after 291 us at tt against the row's 100 us (startup bench with the patch applied, extracted), and CI runs it at every corner.
 
 The interlock
 ~~~~~~~~~~~~~
@@ -722,7 +722,7 @@ The output-against-CM record (Operation) takes the model at tt from 500 to 5000 
 Planted fault
 ~~~~~~~~~~~~~
 
-The fault summer_miller_halved of ``signoff/mamdera.toml`` types OP4's three Miller capacitor units as 26 by 13 um in place of 26 by 26 um. In the model it moves OP4's dominant pole from 20.7 to 41.1 Hz and its second pole from 1.93 to 1.57 MHz at tt, which doubles OP4's gain at 10 kHz from 579 to 1148 (model bench with the patch applied, tt). The model still agrees with the transistors, within 0.095 %, because it follows the circuit. The fault is caught by OP4's loop bench, whose phase margin falls to 33.1, 41.3, 41.4 and 23.5 degrees at tt, ss_cold, ss_hot and ff_cold against the specification's 55 (``signoff sim signoff/mamdera.toml loop_op4`` with the patch applied, each corner), and CI runs it at every corner.
+The fault summer_miller_halved of ``signoff/mamdera.toml`` types and draws OP4's three Miller capacitor units as 13 by 26 um in place of 26 by 26 um, in the netlist and in the layout alike, so LVS still matches. In the model it moves OP4's dominant pole from 20.7 to 41.1 Hz and its second pole from 1.93 to 1.57 MHz at tt, which doubles OP4's gain at 10 kHz from 579 to 1148 (model bench with the patch applied, tt, run while OP4 was still simulated from its schematic). The model still agrees with the transistors, within 0.095 %, because it follows the circuit. The fault is caught by OP4's loop bench, whose phase margin falls to 28.5 degrees at tt and 19.8 degrees at ff_cold against the specification's 55 (``signoff sim signoff/mamdera.toml loop_op4`` with the patch applied, OP4 extracted), and CI runs it at every corner.
 
 Tissue extraction
 -----------------
@@ -1019,6 +1019,6 @@ The noise bench prints these shares as op1_share_pct to op4_share_pct, resistor_
 Open items
 ----------
 
-The open items are listed in ``signoff/pending``. Every row of the specification and of the project is met, the stretch rows included, so the list holds only the parts of the plan not built yet: the layouts of ota, ota_summer, bias and the interlock with a compacted OP1, the drawn top cell with its LEF, and the cmrr bench's p-well, which the bench still holds at AC ground where the macro leaves it on its tie (review finding RV7), so the CMRR bandwidth ratio reads about 5 % high.
+The open items are listed in ``signoff/pending``. Every row of the specification and of the project is met, and the list holds only the part of the plan not built yet, the drawn top cell with its LEF. Until it is drawn, the nets between blocks carry estimated wire loads.
 
-The records of ``make pins``, ``make plots``, ``make records`` and ``make mismatch`` were taken before the power-down devices and the interlock were added, and have not been run again. Their figures in this datasheet describe the macro without them.
+The records of ``make pins`` and ``make plots`` were taken before the power-down devices and the interlock were added and before the blocks other than OP1 were drawn, and have not been run again. Their figures in this datasheet describe that earlier macro.

@@ -213,4 +213,9 @@ The first cut of the compacted OP1 passed DRC, but LVS found port u without the 
 R4b/R4a drawn with unequal links
 --------------------------------
 
-In the first compacted long row, links between neighbours were first metal and the others third metal bars with two via arrays each. R4b has five links over three slots and R4a four, so Magic's rc extraction gave R4b/R4a 55 ppm above its drawn ratio (own run of Magic's extresist on op1 at tt). Every link is now a bar with one via array at each end, and the bars between neighbours are drawn narrower in the ratio of the lengths between their vias, so every link carries the same resistance. The same extraction then gave -2.4 ppm in repeated runs.
+In the first compacted long row, links between neighbours were first metal and the others third metal bars with two via arrays each. R4b has five links over three slots and R4a four, so Magic's rc extraction gave R4b/R4a 55 ppm above its drawn ratio (a run of Magic's extresist on op1 at tt, made while drawing it and not part of CI). Every link is now a bar with one via array at each end, and the bars between neighbours are drawn narrower in the ratio of the lengths between their vias, so every link carries the same resistance. The same extraction then gave -2.4 ppm in repeated runs.
+
+False operating point under KLU
+-------------------------------
+
+With every block extracted the benches took about a quarter longer, and ngspice's KLU solver, tried on the long benches, was about a third faster than its default sparse solver with the same figures on a trim run at tt. In the CI run that followed, one of the 60 trim runs (tt, sample 5) found an operating point at 1.98 V and 70 C in which the interlock's filter node sat 74 mV below vin, the window tripped and every block was powered down, so the bench read a gain error of 45.8 %. The same deck under the default solver found the filter node at vin, the blocks running and a gain within 0.04 % of the others. The solver is therefore left at ngspice's default in every bench.

@@ -46,11 +46,11 @@ The figures below come from one run of `.ci/run` in a clean clone, that is `sign
 | DC tissue current in operation, 20 seeds | 0.67 uA | at most 10 uA | tt | extracted, project row |
 | interlock's window on vin's DC level | 31 to 41 mV | 25 to 50 mV | ff_cold, ss_hot | interlock block with the bias bank, extracted, project rows |
 
-OP1 passes DRC (Magic's full rules and the kit's KLayout deck) and LVS with 435 devices and 18 ports. The four planted faults, a missing via in OP1's layout, a mistyped gate diode in its neutralizer, a halved Miller capacitor in OP4, which moves the model's OP4, and OP4's first-stage output switch gated by the wrong phase of pd, were caught in the same run. The open items, with their reasons, are listed in `signoff/pending` and printed at the end of every test run. The datasheet is `doc/datasheet.rst`, the review of the plan is `doc/design_review.rst` and the failures met in design are in `doc/failures.rst`.
+Every block passes DRC (Magic's full rules and the kit's KLayout deck) and LVS in its own configuration, and OP1 takes 0.0541 mm2 with an aspect of 1.38. The five planted faults were caught in the same run: a missing via in OP1's layout and a pair device's drain on the wrong folding node in ota's layout, both by LVS, a mistyped gate diode in OP1's neutralizer, a halved Miller capacitor in OP4, which moves the model's OP4, and OP4's first-stage output switch gated by the wrong phase of pd, the last three typed and drawn alike so that LVS still matches. The open items, with their reasons, are listed in `signoff/pending` and printed at the end of every test run. The datasheet is `doc/datasheet.rst`, the review of the plan is `doc/design_review.rst` and the failures met in design are in `doc/failures.rst`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list. In this release all three configurations, `signoff/mamdera.toml`, `signoff/op1.toml` and `signoff/review.toml`, end SIGNOFF PASS. No row is unmet, and the pending list holds only the parts of the plan not built yet: the layouts of the other blocks and the top cell, and the cmrr bench's p-well tie of review finding RV7.
+The project needs `signoff`, the sign-off command installed on the design machines, and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list. In this release every configuration, `signoff/mamdera.toml`, `signoff/review.toml` and the five block configurations, ends SIGNOFF PASS. No row is unmet, and the pending list holds only the part of the plan not built yet, the drawn top cell with its LEF.
 
 ## Use
 
