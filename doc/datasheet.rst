@@ -140,31 +140,31 @@ The worst value is over the corners tt (1.80 V, 27 C), ss_cold and ss_hot (ss, 1
      - specification
      - source
    * - THD at vout, CM 1500 pF (dBc)
-     - -94.6
-     - -98.4
-     - -94.9
-     - -91.1
+     - -93.3
+     - -98.0
+     - -94.2
+     - -90.3
      - at most -60
      - chain bench, extracted
    * - THD at vout, CM 3500 pF (dBc)
-     - -89.9
-     - -95.9
-     - -91.9
-     - -85.9
+     - -88.8
+     - -92.6
+     - -90.8
+     - -85.5
      - at most -60
      - chain bench, extracted
    * - sensitivity (uV/pF)
-     - 56.34
+     - 56.36
      -
      -
      -
      - at least 40 at tt
      - chain bench, extracted
    * - proportionality error (%)
+     - 0.023
      - 0.027
-     - 0.032
-     - 0.032
-     - 0.021
+     - 0.027
+     - 0.019
      - at most 1
      - chain bench, extracted
    * - dynamic range, 27 and 70 C (dB)
@@ -175,87 +175,87 @@ The worst value is over the corners tt (1.80 V, 27 C), ss_cold and ss_hot (ss, 1
      - at least 66 at tt
      - noise bench, extracted, .noise estimate
    * - OTA CMRR at 20 kHz, 20 seeds (dB)
-     - 75.0
-     - 74.1
-     - 74.4
-     - 75.2
+     - 72.2
+     - 72.5
+     - 71.8
+     - 72.4
      - at least 60
      - cmrr bench, extracted
    * - CMRR bandwidth ratio, mean of 20 seeds
-     - 2.85
+     - 2.55
      -
      -
      -
      - at least 2.5 at tt, stretch
      - cmrr bench, extracted
    * - neutralizer margin, 20 seeds
-     - 1.28
-     - 1.24
-     - 1.31
-     - 1.28
+     - 1.27
+     - 1.23
+     - 1.30
+     - 1.27
      - at least 1.2
      - neutral bench, extracted
    * - DC loop gain, worst loop (dB)
      - 91.3 (OP2)
-     - 92.7 (OP2)
+     - 92.8 (OP2)
      - 91.1 (OP2)
-     - 89.4 (OP2)
+     - 89.5 (OP2)
      - at least 80
      - loop benches, extracted
    * - loop gain at 10 kHz, worst (dB)
-     - 43.5 (OP4)
-     - 43.3 (OP4)
-     - 41.9 (OP4)
-     - 44.9 (OP4)
+     - 43.1 (OP4)
+     - 43.0 (OP4)
+     - 41.5 (OP4)
+     - 44.4 (OP4)
      - at least 40
      - loop benches, extracted
    * - phase margin, worst loop (degrees)
-     - 68.4 (OP4)
-     - 76.1 (OP4)
-     - 75.5 (OP4)
-     - 59.5 (OP4)
+     - 65.2 (OP4)
+     - 72.3 (OP4)
+     - 71.9 (OP4)
+     - 57.0 (OP4)
      - at least 55
      - loop benches, extracted
    * - start-up settling (us)
-     - 7.4
-     - 8.6
      - 8.2
-     - 6.7
+     - 8.2
+     - 8.7
+     - 7.6
      - at most 100
      - startup bench, extracted
    * - OP1 gain error after trim, 20 seeds (%)
-     - 0.124
-     - 0.128
+     - 0.138
+     - 0.121
      -
-     - 0.119
+     - 0.127
      - at most 0.2
      - trim bench, extracted
    * - quiescent power (uW)
-     - 336.4
+     - 327.1
      -
      -
      -
      - at most 400 at tt
      - power bench, extracted
    * - model against transistors (%)
-     - 0.096
-     - 0.082
      - 0.086
-     - 0.107
+     - 0.071
+     - 0.075
+     - 0.097
      - at most 1
      - model bench, model and extracted
    * - CM extracted with R1 recorded, phase-error gain at most 10 (%)
-     - 0.015
-     - 0.21
-     - 0.83
-     - 0.48
-     - at most 1, project row
+     - 0.013
+     - 0.46
+     - 1.005
+     - 0.54
+     - at most 1, project row, missed at ss_hot
      - extraction bench, procedure on extracted phasors
    * - CM extracted with R1 measured, phase-error gain at most 3 (%)
-     - 0.040
-     - 0.43
-     - 0.82
-     - 0.47
+     - 0.018
+     - 0.61
+     - 0.96
+     - 0.55
      - at most 1, project row
      - extraction bench, procedure on extracted phasors
 
@@ -265,7 +265,7 @@ The report of each configuration, ``build/signoff/NAME/spec/table.md``, gives th
 
    Loop gain of OP2 and OP4 at tt on skin with CM 3500 pF, OP1 extracted, drawn by ``make plots`` from the loop bench's deck (Tian's method).
 
-The margins include OP2 and OP3 with both electrodes lifted (68.5 degrees at ff_cold, the worst). Each phase margin is taken at the last 0 dB crossing of the loop gain, and the gain margin is the smallest margin at a -180 degree crossing above it. OP4 has the lowest phase margin, because the capacitor across R4f raises its feedback factor to about 0.9 above 1 MHz. OP1's loop is broken inside its extracted cell, between the transistors and nulling resistor of its amplifier and the rest of the net u.
+The margins include OP2 and OP3 with both electrodes lifted (66.4 degrees at ff_cold, the worst). Each phase margin is taken at the last 0 dB crossing of the loop gain, and the gain margin is the smallest margin at a -180 degree crossing above it. OP4 has the lowest phase margin, because the capacitor across R4f raises its feedback factor to about 0.9 above 1 MHz. OP1's loop is broken inside its extracted cell, between the transistors and nulling resistor of its amplifier and the rest of the net u.
 
 The dynamic range is a .noise estimate, the rms output amplitude at CM 3500 pF over the output noise integrated from 100 Hz to 100 kHz, 67.3 dB at 27 C and 66.7 dB at 70 C at tt.
 
@@ -273,9 +273,9 @@ The dynamic range is a .noise estimate, the rms output amplitude at CM 3500 pF o
 
    Output noise density at vout at tt and 27 C with CM 3500 pF, OP1 extracted, with the share of each amplifier and of the resistors grouped as the noise bench groups them, drawn by ``make plots`` from the noise bench's deck.
 
-The CMRR of OP1's amplifier is taken at its own pins, vmid and the summing node s1 inside the cell. The cmrr bench moves the amplifier's devices off u onto a node of their own, as the loop bench does, and reads the amplifier's output current through a zero-volt source. Three runs give its Norton form i_out = Gd vd + Gc vc - Yo v_out at each frequency: a common-mode run with vmid, vin and the array's far ends driven together, a differential run with vin alone, and a current into u. The CMRR is Gd/Gc in magnitude, with I_K on and off in one netlist and one mismatch draw, and the load that Rf1 puts on the output falls out with Yo. The worst CMRR at 20 kHz over the four corners and 20 seeds is 74.7 dB (ss_hot).
+The CMRR of OP1's amplifier is taken at its own pins, vmid and the summing node s1 inside the cell. The cmrr bench moves the amplifier's devices off u onto a node of their own, as the loop bench does, and reads the amplifier's output current through a zero-volt source. Three runs give its Norton form i_out = Gd vd + Gc vc - Yo v_out at each frequency: a common-mode run with vmid, vin and the array's far ends driven together, a differential run with vin alone, and a current into u. The CMRR is Gd/Gc in magnitude, with I_K on and off in one netlist and one mismatch draw, and the load that Rf1 puts on the output falls out with Yo. The worst CMRR at 20 kHz over the four corners and 20 seeds is 71.8 dB (ss_hot).
 
-With nominal devices the amplifier's only common-mode path is the residual asymmetry of its mirror, and its CMRR of 123.4 dB has a corner near 17 kHz, the same with I_K on and off (tt, no mismatch). A nominal curve therefore cannot show the neutralizer. Mismatch sets the CMRR of a typical part, 75 to 100 dB at tt, and there the tail pole sets the corner, between 0.17 and 1.03 MHz with I_K off and between 0.31 and 2.31 MHz with I_K on. The stretch row takes the ratio of the two corners as the mean of 20 seeds at tt, 2.85 against a goal of 2.5 (median 2.82). One of the 20 seeds, at 97.4 dB, has almost the same corner with I_K on (0.32 MHz) as off (0.31 MHz). These figures come from the cmrr bench with OP1 extracted, at tt with no mismatch and over the 20 seeds that CI runs.
+With nominal devices the amplifier's only common-mode path is the residual asymmetry of its mirror, and its CMRR of 123.4 dB has a corner near 17 kHz, the same with I_K on and off (an earlier run of the cmrr bench at tt with no mismatch, before the other blocks were drawn). A nominal curve therefore cannot show the neutralizer. Mismatch sets the CMRR of a typical part, 72 to 110 dB at 20 kHz over the 20 seeds at tt, and there the tail pole sets the corner in most seeds, between 0.36 and 0.84 MHz with I_K off and between 1.09 and 2.17 MHz with I_K on. The stretch row takes the ratio of the two corners as the mean of 20 seeds at tt, 2.55 against a goal of 2.5 (median 2.75). In two of the 20 seeds, at 110.3 and 103.3 dB, the mirror's residual sets the corner, near 0.2 MHz or below, and their ratios are 0.30 and 0.86. These figures come from the cmrr bench of the CI run, every block extracted.
 
 .. figure:: cmrr_tt.png
 
@@ -298,17 +298,17 @@ return factor K                                 5.00    5.38    5.02    4.86
 latch ratio                                     1.43    1.40    1.44    1.44
 =============================================== ======= ======= ======= ======= ===============
 
-Over 20 seeds the latch ratio is at least 1.24 (ss_cold), against the specification's 1.2, and the tail capacitance ratio at least 2.57 (ff_cold). A kick of 1 pC into the tail at the chosen I_K moves it by 43 to 50 mV and leaves less than 0.004 % of that after 30 us (kick bench, every corner).
+Over 20 seeds the latch ratio is at least 1.23 (ss_cold), against the specification's 1.2, and the tail capacitance ratio at least 2.71 (ff_cold). A kick of 1 pC into the tail at the chosen I_K moves it by 43 to 50 mV and leaves less than 0.004 % of that after 30 us (kick bench, every corner).
 
 Power-up and sequencing
 -----------------------
 
-vdd, vmid and ibias may ramp together, and the macro settles within 8.6 us of vdd reaching 90 % (startup bench, worst at ss_cold, excitation held at vmid). The supply current at the end of that bench is 185.8 uA at tt, within 5 % of the power bench's figure, so no block is left in a wrong bias state.
+vdd, vmid and ibias may ramp together, and the macro settles within 8.7 us of vdd reaching 90 % (startup bench, worst at ss_hot, excitation held at vmid). The supply current at the end of that bench is 181.8 uA at tt, within 5 % of the power bench's figure, so no block is left in a wrong bias state.
 
 Power-down
 ~~~~~~~~~~
 
-The pin pd, high, puts every block in power-down. The bias bank's PMOS gate line goes to vdd, which turns off every output and its reference. In each amplifier ib1, ib2 (and ibk in OP1) go to vss and the PMOS reference to vdd, the first-stage output goes to vdd and the sink gate to vss, so both output devices are off, and the overload detector's output goes to vdd and its hold node to vss. Every node that gates a current path has a defined level, and u, x, y, vout and both electrodes are left at high impedance. With no DC path they rest at vin's level, within 13 uV in the power_down bench at every corner, so no DC flows through the tissue even with the excitation running (at most 15 pA, tissue_dc bench).
+The pin pd, high, puts every block in power-down. The bias bank's PMOS gate line goes to vdd, which turns off every output and its reference. In each amplifier ib1, ib2 (and ibk in OP1) go to vss and the PMOS reference to vdd, the first-stage output goes to vdd and the sink gate to vss, so both output devices are off, and the overload detector's output goes to vdd and its hold node to vss. Every node that gates a current path has a defined level, and u, x, y, vout and both electrodes are left at high impedance. With no DC path they rest at vin's level, within 12 uV in the power_down bench at every corner, so no DC flows through the tissue even with the excitation running (at most 15 pA, tissue_dc bench).
 
 The switches on the high-impedance sink gate and hold node are W 0.42 L 8. In operation at 70 C the sink gate's switch leaks 0.13 pA at ss and 0.34 pA with the ff models at 1.62 V, against the 100 pA of the sink gate's bias stack (the CI run's startup deck at ss_hot, run again with the device currents printed, once as it was and once with the ff models).
 
@@ -322,10 +322,10 @@ The switches on the high-impedance sink gate and hold node are W 0.42 L 8. In op
      - ff_cold
      - limit
    * - supply current in power-down, ibias off (nA)
-     - 2.91
-     - 0.32
-     - 2.72
-     - 11.32
+     - 2.92
+     - 0.33
+     - 2.74
+     - 11.33
      - at most 100 at tt, 1000 at every corner
    * - supply current in power-down, ibias on, its 5 uA included (uA)
      - 7.49
@@ -334,29 +334,29 @@ The switches on the high-impedance sink gate and hold node are W 0.42 L 8. In op
      - 7.71
      - printed only
    * - settling after pd falls (us)
-     - 8.6
-     - 9.3
-     - 8.5
-     - 7.7
+     - 8.8
+     - 5.8
+     - 6.2
+     - 8.0
      - at most 100
    * - supply 250 to 300 us after wake-up over that of a power-up (%)
-     - -0.9
-     - -4.6
-     - -3.4
-     - -0.8
-     - within 5
+     - 0.8
+     - -1.9
+     - -17.1
+     - -1.0
+     - within 5, missed at ss_hot
    * - THD at vout, CM 3500 pF, 1 ms after a 200 us power-down (dBc)
-     - -88.3
-     - -94.4
-     - -90.7
-     - -85.7
+     - -87.4
+     - -92.7
+     - -87.6
+     - -85.1
      - at most -60
 
 The figures come from the power_down and pd_toggle benches of ``signoff/review.toml`` in the CI run, OP1 extracted. The power-down current is the mean from 18 to 20 ms after pd rose, with ibias off from 20 us after it, so that a floating node would have drifted. A run of that bench at tt with the overload detector's two switches taken out drew 3.5 nA 2 ms after pd rose and 280 nA after 10 ms.
 
 ibias may stay on during power-down. Its current then flows to vss through the bank's input diode, the pin keeps its operating voltage, and the bank's reference branches and the interlock draw about 2.5 uA more. The interlock keeps watching vin while ibias is on, so a wake-up into a wrong vin level never starts the amplifiers.
 
-Wake-up is a start-up without a supply ramp. The inverted power-down line in each amplifier lifts the overload tie's hold node when pd falls, and the tie holds the sink gate on its mirror for about 100 us while the loops settle. The sink gate then settles on its bias stack with a time constant of 0.2 to 0.6 ms. At ss_cold the supply current 250 to 300 us after wake-up is 4.6 % below that of a power-up at the same time, and both are below the value reached after some milliseconds, so the supply settles more slowly than the outputs in the slow corner.
+Wake-up is a start-up without a supply ramp. The inverted power-down line in each amplifier lifts the overload tie's hold node when pd falls, and the tie holds the sink gate on its mirror for about 100 us while the loops settle. The sink gate then settles on its bias stack with a time constant of 0.2 to 0.6 ms. At ss_hot the supply current 250 to 300 us after wake-up is 17.1 % below that of a power-up started at the same moment, which misses the project's row of 5 %. The woken macro draws 152.6 uA there, close to the 151.8 and 154.8 uA that both starts draw at ss_cold, while the power-up draws 184.1 uA. The power-up therefore leaves the sink gates higher at ss_hot with every block extracted, and they are still settling on their bias stacks 300 us after the start. The row is listed in ``signoff/pending``. It was met at every corner, at -4.6 % or better, while only OP1 was extracted.
 
 The fault summer_output_switch_phase of ``signoff/mamdera.toml`` gates OP4's first-stage output switch by pd in place of its inverse, in the netlist and in the layout alike, a slip in the power-down wiring. OP4's output device is then off in operation, so vout settles only after 291 us at tt against the row's 100 us (startup bench with the patch applied, extracted), and CI runs it at every corner.
 
@@ -381,7 +381,7 @@ The DC across the tissue is 2 (vin - vmid), so the interlock holds every block i
      - vin's DC level stands more than 31 to 41 mV above or below vmid
      - a weak-inversion gm-C filter of about 15 pF returned to vmid, and two comparators whose threshold comes from a 2 to 5 ratio of their input pairs
 
-The filter's pair is odd-symmetric, so the 100 mV excitation cancels on its capacitor. With vin at vmid the filtered level stays within 9.7 mV of vmid at 1 and 10 kHz, and off never rose at any corner or in 20 mismatch samples at tt. A 50 mV step of vin's level trips the window after 2.5 to 6.4 ms at the four corners. Because the capacitor returns to vmid, the filtered level starts at vmid at power-up, and the interlock releases the blocks within about a microsecond of the supply ramp's end. These figures come from the interlock bench, the block alone on the bias bank, in the CI run. The leakage into the filtered node comes from an operating point of its own, the interlock_leakage bench, which finds the filter's devices in the extracted netlist by their nets, since the extraction renumbers them.
+The filter's pair is odd-symmetric, so the 100 mV excitation cancels on its capacitor. With vin at vmid the filtered level stays within 14.0 mV of vmid at 1 and 10 kHz, and off never rose at any corner or in 20 mismatch samples at tt. A 50 mV step of vin's level trips the window after 2.5 to 6.4 ms at the four corners. Because the capacitor returns to vmid, the filtered level starts at vmid at power-up, and the interlock releases the blocks within about a microsecond of the supply ramp's end. These figures come from the interlock bench, the block alone on the bias bank, in the CI run. The leakage into the filtered node comes from an operating point of its own, the interlock_leakage bench, which finds the filter's devices in the extracted netlist by their nets, since the extraction renumbers them.
 
 DC tissue current
 ~~~~~~~~~~~~~~~~~
@@ -396,26 +396,26 @@ IEC 60601-1 allows 10 uA of DC patient auxiliary current in normal condition. Th
    * - power-down, excitation running
      - 15 pA
    * - vmid at 0 V, vin at 0.9 V
-     - 17 pA
+     - 10 pA
    * - vmid held at 0.6 V, vin at 0.9 V
-     - 20 pA
+     - 15 pA
    * - vmid held at 0.8 V, vin at 0.9 V
-     - 19 pA
+     - 16 pA
    * - vin's DC level 50 mV above or below vmid
-     - 18 pA
+     - 22 pA
    * - largest current while ibias is 50 us late
      - 0.54 uA
    * - largest current while vmid is 50 us late, vin at 0.9 V
-     - 0.18 uA
+     - 0.17 uA
    * - operation, worst of 20 mismatch samples at tt
-     - 0.67 uA
+     - 0.83 uA
 
-vmid held at 0.8 V and a vin level 50 mV off are caught by the window alone, which needs up to 7.5 ms after power-up (tissue_window bench, worst corner). Until then the macro runs and the tissue carries up to 20 uA for 0.8 V and 10 uA for 50 mV. Holding pd high through power-up avoids that, since the filter settles while the blocks are off. A fault inside the macro is not covered, and the single-fault condition of the standard, 50 uA, needs DC-blocking capacitors at the electrodes in the system.
+vmid held at 0.8 V and a vin level 50 mV off are caught by the window alone, which needs up to 7.8 ms after power-up (tissue_window bench, worst corner). Until then the macro runs and the tissue carries up to 20 uA for 0.8 V and 10 uA for 50 mV. Holding pd high through power-up avoids that, since the filter settles while the blocks are off. A fault inside the macro is not covered, and the single-fault condition of the standard, 50 uA, needs DC-blocking capacitors at the electrodes in the system.
 
 Sequencing
 ~~~~~~~~~~
 
-The p-well of the trim switches is tied to vmid through 100 kOhm, so vmid arriving 50 us before vdd draws at most 8.9 uA from vmid, and the macro settles within 8.4 us after vdd arrives. With ibias arriving 50 us after vdd it settles within 5.5 us after ibias. When vmid arrives 50 us after vdd and ibias with vin already at 0.9 V, the interlock holds the blocks off until vmid passes about 0.75 V, the macro settles within 9.3 us of vmid arriving, and 300 us later the supply current is within 2.0 % of a normal start. These are the worst of the four corners in the sequencing and vmid_late benches of ``signoff/review.toml``.
+The p-well of the trim switches is tied to vmid through 100 kOhm, so vmid arriving 50 us before vdd draws at most 8.8 uA from vmid, and the macro settles within 9.3 us after vdd arrives. With ibias arriving 50 us after vdd it settles within 6.7 us after ibias. When vmid arrives 50 us after vdd and ibias with vin already at 0.9 V, the interlock holds the blocks off until vmid passes about 0.75 V, the macro settles within 9.5 us of vmid arriving, and 300 us later the supply current is within 2.1 % of a normal start. These are the worst of the four corners in the sequencing and vmid_late benches of ``signoff/review.toml``.
 
 Every amplifier has an overload tie. A replica of its sink at 1/38 of the width lifts the hold node when the sink carries more than about ten times its quiescent current in OP2 and OP3, and five times in OP1 and OP4, whose loads draw little current. The hold node closes a second tie of the sink gate to its mirror for about 100 us, because an overload couples the sink gate high and its bias stack alone would take milliseconds to bring it back. The tie stays open in normal operation up to the largest excitation given under operation.
 
@@ -462,24 +462,24 @@ Trim figures
      - specification
      - source
    * - gain error after trim, worst
-     - 0.128 % (ss_cold)
+     - 0.138 % (tt)
      - at most 0.2 %
      - trim bench, extracted
    * - gain error before trim, largest
-     - 0.201 % (ss_cold)
+     - 0.431 % (ff_cold)
      - reported only
      - trim bench, extracted
    * - ideal code, mean plus and minus 3 sigma
-     - 21.5 to 41.8 over the three corners
+     - 8.6 to 57.4 over the three corners
      - within 0 to 63, stretch
      - trim bench, extracted
 
-The gain error after trim is the worst over 1.62 and 1.98 V and 0 and 70 C with the code found at 27 C and 1.8 V. Untrimmed, OP1's extracted gain at code 32 is 0.99995 at tt (op1_gain bench of ``signoff/op1.toml``).
+The gain error after trim is the worst over 1.62 and 1.98 V and 0 and 70 C with the code found at 27 C and 1.8 V. Untrimmed, OP1's extracted gain at code 32 is 1.00003 at tt (op1_gain bench of ``signoff/op1.toml``). The narrower units of Rin1 and Rf1 in the compacted OP1 widen the spread of the ideal code. It was 21.5 to 41.8 with the earlier units of 5.73 um, and it now uses most of the trim range.
 
 Trim yield
 ~~~~~~~~~~
 
-``make records`` applies the tester procedure to 10000 draws of the model at each of tt, ss_cold and ff_cold. Each draw starts from the parameters of that corner's model bench and adds normal deviations to OP1's inverting ratio at code 32, its code step, the ratio R4b/R4a and the drift of OP1's ratio at the four points of supply and temperature. Their standard deviations come from 100 mismatch samples of the model bench's block runs at tt (``signoff sim signoff/review.toml model_spread --samples 100``, extracted), and the draws are independent of each other. For each draw the model gives both tester phasors, the procedure gives the code, and the gain error after trim is the worst over the four points.
+The records below were made by ``make records`` before the power-down devices were added, before the blocks other than OP1 were drawn and before OP1 was compacted, and have not been made again. ``make records`` applies the tester procedure to 10000 draws of the model at each of tt, ss_cold and ff_cold. Each draw starts from the parameters of that corner's model bench and adds normal deviations to OP1's inverting ratio at code 32, its code step, the ratio R4b/R4a and the drift of OP1's ratio at the four points of supply and temperature. Their standard deviations come from 100 mismatch samples of the model bench's block runs at tt (``signoff sim signoff/review.toml model_spread --samples 100``, extracted), and the draws are independent of each other. For each draw the model gives both tester phasors, the procedure gives the code, and the gain error after trim is the worst over the four points.
 
 .. list-table::
    :header-rows: 1
@@ -518,7 +518,7 @@ The standard deviation of R4b/R4a over the 100 samples is 0.045 %, above the pla
 Mismatch with 100 samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make mismatch`` repeats the trim, cmrr and neutral benches with 100 mismatch samples at each of their corners, with OP1 extracted. It took 26 minutes on 8 cores. Its run on this design gave the figures below, and every row that CI judges at 20 samples held at 100.
+``make mismatch`` repeats the trim, cmrr and neutral benches with 100 mismatch samples at each of their corners, with OP1 extracted. It took 26 minutes on 8 cores. Its last run was made before the power-down devices were added, before the blocks other than OP1 were drawn and before OP1 was compacted, and it has not been made again. That run gave the figures below, and every row that CI judges at 20 samples held at 100.
 
 .. list-table::
    :header-rows: 1
@@ -817,12 +817,12 @@ The arithmetic is exact, but its error gain is not small. A relative error e of 
 
 At 10 kHz M is 0.68 at the specification's tissue (R1 2 kOhm, RE 8 kOhm, CM 2.5 nF) and 477 at R1 10 kOhm, RE 2 kOhm and CM 0.1 nF. After calibration the die still differs from the typical model in ways that its two points cannot show, chiefly the gain-bandwidth of the amplifiers at another supply and temperature, and that residue enters CM through M. The accuracy is therefore stated over the tissues whose M is at most 10 with R1 recorded, and at most 3 with R1 measured, the bounds inside which the worst corner keeps CM within 1 %.
 
-The extraction bench of ``signoff/review.toml`` simulates the tester's four points at 27 C and 1.8 V, trims with the tester procedure, and runs 225 tissues at each corner's own supply and temperature: R1 of 0.5, 1, 2, 5 and 10 kOhm, RE of 2, 5, 8, 20 and 50 kOhm and CM of 0.1, 0.2, 0.5, 1, 1.5, 2.5, 3.5, 5 and 10 nF, each at 1 and 10 kHz. It applies the procedure to every phasor and compares with the tissue it simulated. Each run is an AC analysis of the macro with OP1 extracted, so the figures assume an excitation small enough to keep every output within its swing. At 100 mV peak that is a tissue of at least 3.3 kOhm at 10 kHz (vout within 0.52 V at 1.62 V), and a lower tissue needs a smaller excitation.
+The extraction bench of ``signoff/review.toml`` simulates the tester's four points at 27 C and 1.8 V, trims with the tester procedure, and runs 225 tissues at each corner's own supply and temperature: R1 of 0.5, 1, 2, 5 and 10 kOhm, RE of 2, 5, 8, 20 and 50 kOhm and CM of 0.1, 0.2, 0.5, 1, 1.5, 2.5, 3.5, 5 and 10 nF, each at 1 and 10 kHz. It applies the procedure to every phasor and compares with the tissue it simulated. Each run is an AC analysis of the macro with every block extracted, so the figures assume an excitation small enough to keep every output within its swing. At 100 mV peak that is a tissue of at least 3.3 kOhm at 10 kHz (vout within 0.52 V at 1.62 V), and a lower tissue needs a smaller excitation.
 
 .. list-table::
    :header-rows: 1
 
-   * - extraction bench, OP1 extracted
+   * - extraction bench, every block extracted
      - tt
      - ss_cold
      - ss_hot
@@ -830,63 +830,65 @@ The extraction bench of ``signoff/review.toml`` simulates the tester's four poin
      - limit
    * - code found by the tester procedure
      - 32
-     - 31
-     - 31
+     - 32
+     - 32
      - 33
      -
    * - die scales, resistors and capacitors
      - 1.000, 1.000
      - 1.123, 1.123
      - 1.123, 1.123
-     - 0.865, 0.883
+     - 0.865, 0.884
      -
    * - CM error, R1 recorded, 177 tissues with M at most 10
-     - 0.015 %
-     - 0.21 %
-     - 0.83 %
-     - 0.48 %
-     - at most 1 %, project row
+     - 0.013 %
+     - 0.46 %
+     - 1.005 %
+     - 0.54 %
+     - at most 1 %, project row, missed at ss_hot
    * - RE error, same tissues
-     - 0.32 %
-     - 1.88 %
-     - 2.64 %
-     - 1.01 %
+     - 0.30 %
+     - 2.92 %
+     - 1.75 %
+     - 1.17 %
      - reported
    * - CM error, R1 measured, 129 tissues with M at most 3
-     - 0.040 %
-     - 0.43 %
-     - 0.82 %
-     - 0.47 %
+     - 0.018 %
+     - 0.61 %
+     - 0.96 %
+     - 0.55 %
      - at most 1 %, project row
    * - R1 error, same tissues
-     - 0.22 %
-     - 7.00 %
-     - 2.98 %
-     - 1.55 %
+     - 0.11 %
+     - 6.40 %
+     - 2.42 %
+     - 1.87 %
      - reported
    * - CM error over all 225 tissues, R1 recorded
-     - 0.19 %
-     - 11.0 %
-     - 18.3 %
-     - 5.1 %
+     - 0.013 %
+     - 17.2 %
+     - 14.9 %
+     - 5.6 %
      - reported
 
-RE is less certain than CM where CM dominates the tissue's admittance, up to 2.6 % inside the range. R1 measured from two frequencies is the weakest figure. It separates from RE only through the change of the tissue's phase between 1 and 10 kHz, which is small when RE CM is short, and one tissue of the sweep (R1 0.5 kOhm, RE 2 kOhm, CM 0.1 nF) is refused with R1 measured at ss_cold and at ss_hot. The rows are extraction_cm_error and extraction_cm_error_r1_measured of ``signoff/review.toml``.
+With every block extracted and the typical model written again from the drawn blocks, the CM error with R1 recorded reaches 1.005 % at ss_hot, which misses the project's row of 1 % by a hair and stands in ``signoff/pending``. It was 0.83 % while only OP1 was extracted. The stated range has not been narrowed for it, and no attempt has yet been made to close it.
+
+RE is less certain than CM where CM dominates the tissue's admittance, up to 2.9 % inside the range. R1 measured from two frequencies is the weakest figure. It separates from RE only through the change of the tissue's phase between 1 and 10 kHz, which is small when RE CM is short, and one tissue of the sweep (R1 0.5 kOhm, RE 2 kOhm, CM 0.1 nF) is refused with R1 measured at ss_cold and at ss_hot. The rows are extraction_cm_error and extraction_cm_error_r1_measured of ``signoff/review.toml``.
 
 .. figure:: extraction_accuracy.png
 
-   Worst CM error with R1 recorded at each R1/RE and CM of the sweep, over the tissues that share them, at each corner. A cross marks a point where any of them lies outside the stated range. Drawn by ``doc/extraction_plot.py``, the plot of ``make extraction_map``, from the extraction bench of the CI run, OP1 extracted.
+   Worst CM error with R1 recorded at each R1/RE and CM of the sweep, over the tissues that share them, at each corner. A cross marks a point where any of them lies outside the stated range. Drawn by ``doc/extraction_plot.py``, the plot of ``make extraction_map``, from the extraction bench of an earlier CI run, with only OP1 extracted, and not drawn again.
 
 Worked example
 ~~~~~~~~~~~~~~
 
-The specification's tissue at 2.5 nF, at tt (extraction bench of the CI run, OP1 extracted, with the procedure's intermediate values computed from that run's files). The tester's points give B of -16049.5 + j4425.8 Ohm at 10 kHz and -17173.7 + j471.5 Ohm at 1 kHz, so the die scales are 1.00001 and 0.99987. At 10 kHz the offset is -0.00058 - j0.00203 and the scale 1.0000 - j0.00006. With R1 of 2 kOhm recorded, the procedure runs as follows.
+The specification's tissue at 2.5 nF, at tt (extraction bench of an earlier CI run, with only OP1 extracted, and the procedure's intermediate values computed from that run's files). The tester's points give B of -16049.5 + j4425.8 Ohm at 10 kHz and -17173.7 + j471.5 Ohm at 1 kHz, so the die scales are 1.00001 and 0.99987. At 10 kHz the offset is -0.00058 - j0.00203 and the scale 1.0000 - j0.00006. With R1 of 2 kOhm recorded, the procedure runs as follows.
 
 1. The measured H at code 32 is -2.41501 - j0.98414. Taken back to the model, it is -2.41436 - j0.98225.
 2. The model at code 32 and 27 C gives a = -0.00227 - j0.00851, b = -16070.6 + j4353.1 Ohm and c = 0.61 + j33.20 Ohm. Inverting gives Y = 1.23766e-4 + j9.45558e-5 S, so Zt = 5101.90 - j3897.80 Ohm, against the 5101.81 - j3897.85 Ohm of the tissue.
 3. Y' = 1/(Zt - 2000) = 1.25003e-4 + j1.57077e-4 S, so RE is 7999.8 Ohm and CM is 2.49995 nF.
 
-Both are within 0.003 % of the tissue. M is 0.68 here, so a phase error of 1 mrad would move CM by 0.07 %.
+Both are within 0.003 % of the tissue. M is 0.68 here, so a phase error of 1 mrad would move CM by 0.07 %. In the CI run with every block extracted the same tissue gives Zt = 5102 - j3898 Ohm at tt, with CM within 0.001 % and RE within 0.003 %, and CM within 0.05 % at every corner (example figures of the extraction bench).
 
 Layout
 ------
@@ -1021,4 +1023,6 @@ Open items
 
 The open items are listed in ``signoff/pending``. Every row of the specification and of the project is met, and the list holds only the part of the plan not built yet, the drawn top cell with its LEF. Until it is drawn, the nets between blocks carry estimated wire loads.
 
-The records of ``make pins`` and ``make plots`` were taken before the power-down devices and the interlock were added and before the blocks other than OP1 were drawn, and have not been run again. Their figures in this datasheet describe that earlier macro.
+The records of ``make pins``, ``make plots``, ``make records`` and ``make mismatch`` were taken before the power-down devices and the interlock were added, before the blocks other than OP1 were drawn and before OP1 was compacted, and have not been run again on this design. Their figures in this datasheet describe that earlier macro. The trim bench of the CI run, over 20 seeds at three corners on the compacted OP1, is the only record of the trim with the narrower units of Rin1 and Rf1.
+
+A CI run now takes about an hour on 8 cores, against the half hour that the plan allows, because every bench simulates the extracted blocks. The figures are under "Use" in the README.

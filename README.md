@@ -19,31 +19,36 @@ The figures below come from one run of `.ci/run` in a clean clone, that is `sign
 
 | row | figure | limit | worst corner | source |
 |---|---|---|---|---|
-| THD at vout, CM 1500 pF | -91.1 dBc | at most -60 dBc | ff_cold | extracted |
-| THD at vout, CM 3500 pF | -85.9 dBc | at most -60 dBc | ff_cold | extracted |
+| THD at vout, CM 1500 pF | -90.3 dBc | at most -60 dBc | ff_cold | extracted |
+| THD at vout, CM 3500 pF | -85.5 dBc | at most -60 dBc | ff_cold | extracted |
 | sensitivity at tt | 56.34 uV/pF | at least 40 uV/pF | tt | extracted |
-| proportionality error | 0.032 % | at most 1 % | ss_hot | extracted |
+| proportionality error | 0.027 % | at most 1 % | ss_cold | extracted |
 | dynamic range | 66.7 dB | at least 66 dB | tt at 70 C (67.3 dB at 27 C) | extracted, .noise estimate |
-| OTA CMRR at 20 kHz, 20 seeds | 74.1 dB | at least 60 dB | ss_cold | extracted |
-| CMRR bandwidth ratio (stretch), mean of 20 seeds | 2.85 | at least 2.5 | tt | extracted |
-| neutralizer margin, 20 seeds | 1.24 | at least 1.2 | ss_cold | extracted |
-| loop gain at DC, worst loop | 89.4 dB (OP2) | at least 80 dB | ff_cold | extracted |
-| loop gain at 10 kHz, worst loop | 41.9 dB (OP4) | at least 40 dB | ss_hot | extracted |
-| phase margin, worst loop | 59.5 degrees (OP4) | at least 55 degrees | ff_cold | extracted |
-| start-up settling | 8.6 us | at most 100 us | ss_cold | extracted |
-| OP1 gain error after trim, 20 seeds | 0.128 % | at most 0.2 % | ss_cold | extracted |
-| quiescent power at tt | 336.4 uW | at most 400 uW | tt | extracted |
-| model against transistors | 0.107 % | at most 1 % | ff_cold | model and extracted |
-| OP1's inverting gain at code 32 | 0.99995 | 0.99 to 1.01 | tt | extracted |
+| OTA CMRR at 20 kHz, 20 seeds | 71.8 dB | at least 60 dB | ss_hot | extracted |
+| CMRR bandwidth ratio (stretch), mean of 20 seeds | 2.55 | at least 2.5 | tt | extracted |
+| neutralizer margin, 20 seeds | 1.23 | at least 1.2 | ss_cold | extracted |
+| loop gain at DC, worst loop | 89.5 dB (OP2) | at least 80 dB | ff_cold | extracted |
+| loop gain at 10 kHz, worst loop | 41.5 dB (OP4) | at least 40 dB | ss_hot | extracted |
+| phase margin, worst loop | 57.0 degrees (OP4) | at least 55 degrees | ff_cold | extracted |
+| start-up settling | 8.7 us | at most 100 us | ss_hot | extracted |
+| OP1 gain error after trim, 20 seeds | 0.138 % | at most 0.2 % | tt | extracted |
+| quiescent power at tt | 327.1 uW | at most 400 uW | tt | extracted |
+| model against transistors | 0.097 % | at most 1 % | ff_cold | model and extracted |
+| OP1's inverting gain at code 32 | 1.00003 | 0.99 to 1.01 | tt | extracted |
+| OP1's area | 0.0541 mm2 | at most 0.08 mm2 | | drawn cell |
+| OP2 and OP3's amplifier as a follower at 10 kHz | 0.999995 | 0.99 to 1.01 | tt | extracted ota alone |
+| OP4's amplifier as a follower at 10 kHz | 1.000004 | 0.99 to 1.01 | tt | extracted ota_summer alone |
+| bias bank's ib1_1 output | 2.000 uA | 1.8 to 2.2 uA | tt | extracted bias alone |
+| interlock's upper window on vin, plain diode at ibias | 34.1 mV | 25 to 50 mV | tt | extracted interlock alone |
 | tail capacitance ratio of the neutralizer | 3.30 | at least 2.5 | ss_hot | extracted, project row |
-| CM extracted with R1 recorded, 177 tissues with phase-error gain at most 10 | 0.83 % | at most 1 % | ss_hot | procedure on the macro's phasors, extracted, project row |
-| CM extracted with R1 measured, 129 tissues with phase-error gain at most 3 | 0.82 % | at most 1 % | ss_hot | procedure on the macro's phasors, extracted, project row |
+| CM extracted with R1 recorded, 177 tissues with phase-error gain at most 10 | 1.005 %, not met | at most 1 % | ss_hot | procedure on the macro's phasors, extracted, project row |
+| CM extracted with R1 measured, 129 tissues with phase-error gain at most 3 | 0.96 % | at most 1 % | ss_hot | procedure on the macro's phasors, extracted, project row |
 | supply current in power-down, ibias off | 2.9 nA at tt, 11.3 nA at ff_cold | at most 100 nA at tt, 1 uA at every corner | ff_cold | extracted, project row |
-| settling after pd falls | 9.3 us | at most 100 us | ss_cold | extracted, project row |
-| supply 250 to 300 us after wake-up against a power-up | -4.6 % | within 5 % | ss_cold | extracted, project row |
-| THD at vout, CM 3500 pF, 1 ms after a 200 us power-down | -85.7 dBc | at most -60 dBc | ff_cold | extracted, project row |
+| settling after pd falls | 8.8 us | at most 100 us | tt | extracted, project row |
+| supply 250 to 300 us after wake-up against a power-up | -17.1 %, not met | within 5 % | ss_hot | extracted, project row |
+| THD at vout, CM 3500 pF, 1 ms after a 200 us power-down | -85.1 dBc | at most -60 dBc | ff_cold | extracted, project row |
 | DC tissue current, power-down and every case of vmid, vin or the bias wrong | 0.54 uA | at most 10 uA | ss_cold, ibias late | extracted, project rows |
-| DC tissue current in operation, 20 seeds | 0.67 uA | at most 10 uA | tt | extracted, project row |
+| DC tissue current in operation, 20 seeds | 0.83 uA | at most 10 uA | tt | extracted, project row |
 | interlock's window on vin's DC level | 31 to 41 mV | 25 to 50 mV | ff_cold, ss_hot | interlock block with the bias bank, extracted, project rows |
 
 Every block passes DRC (Magic's full rules and the kit's KLayout deck) and LVS in its own configuration, and OP1 takes 0.0541 mm2 with an aspect of 1.38. The five planted faults were caught in the same run: a missing via in OP1's layout and a pair device's drain on the wrong folding node in ota's layout, both by LVS, a mistyped gate diode in OP1's neutralizer, a halved Miller capacitor in OP4, which moves the model's OP4, and OP4's first-stage output switch gated by the wrong phase of pd, the last three typed and drawn alike so that LVS still matches. The open items, with their reasons, are listed in `signoff/pending` and printed at the end of every test run. The datasheet is `doc/datasheet.rst`, the review of the plan is `doc/design_review.rst` and the failures met in design are in `doc/failures.rst`.
