@@ -59,7 +59,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Use
 
-The main job draws the blocks' layouts where they are not built yet, then runs the chain at the typical corner with every block extracted and prints THD and sensitivity:
+The main job draws the blocks' layouts where they are not built yet, then runs the chain at the typical corner with OP1 extracted and prints THD and sensitivity:
 
     make chain
 
