@@ -1021,7 +1021,7 @@ The noise bench prints these shares as op1_share_pct to op4_share_pct, resistor_
 Open items
 ----------
 
-The open items are listed in ``signoff/pending``. Every row of the specification is met. The list holds only the part of the plan not built yet, the drawn top cell with its LEF. Until the top cell is drawn, the nets between blocks carry estimated wire loads.
+The open items are listed in ``signoff/pending``. Every row of the specification is met. The list holds the parts of the plan not built yet, the drawn top cell with its LEF and the macro's benches on the extracted ota, ota_summer, bias and interlock. Until the top cell is drawn, the nets between blocks carry estimated wire loads.
 
 The records of ``make pins``, ``make plots``, ``make records`` and ``make mismatch`` were taken before the power-down devices and the interlock were added, before the blocks other than OP1 were drawn and before OP1 was compacted, and have not been run again on this design. Their figures in this datasheet describe that earlier macro. The trim bench of the CI run, over 20 seeds at three corners on the compacted OP1, is the only record of the trim with the narrower units of Rin1 and Rf1.
 

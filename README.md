@@ -55,7 +55,7 @@ Every block passes DRC (Magic's full rules and the kit's KLayout deck) and LVS i
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list. In the CI run of commit 62bec61, with every block extracted, the five block configurations and `signoff/mamdera.toml` ended SIGNOFF PASS and `signoff/review.toml` SIGNOFF FAIL on two project rows, pd_wake_supply (-17.1 % at ss_hot against 5 %) and extraction_cm_error (1.005 % at ss_hot against 1 %). Both were met while only OP1 was extracted. With the four blocks on their schematics again and the typical model written again to match, runs of the power_down and extraction benches at ss_hot gave -3.3 % and 0.88 %, so both rows are met in the present configuration, and the pending list holds only the drawn top cell with its LEF.
+The project needs `signoff`, the sign-off command installed on the design machines, and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list. In the CI run of commit 62bec61, with every block extracted, the five block configurations and `signoff/mamdera.toml` ended SIGNOFF PASS and `signoff/review.toml` SIGNOFF FAIL on two project rows, pd_wake_supply (-17.1 % at ss_hot against 5 %) and extraction_cm_error (1.005 % at ss_hot against 1 %). Both were met while only OP1 was extracted. With the four blocks on their schematics again and the typical model written again to match, runs of the power_down and extraction benches at ss_hot gave -3.3 % and 0.88 %, so both rows are met in the present configuration. The pending list holds the drawn top cell with its LEF and the macro's benches on the four extracted blocks.
 
 ## Use
 
