@@ -9,7 +9,7 @@ A 53 pF capacitor across OP4's 75 kOhm feedback resistor places a pole at 40 kHz
 
 The four amplifiers are two-stage folded cascodes with an NMOS input pair in weak inversion, Miller compensation with a nulling resistor and a push-pull output stage. They come in three cells. ``ota`` serves OP2 and OP3, ``ota_summer`` serves OP4 with twice the first-stage current and its own compensation, and ``ota_neutralized`` serves OP1. The tail cascode of OP1's amplifier is neutralized by an auxiliary device biased at I_K, which returns part of the cascode's gate-drain current into its source to extend the CMRR bandwidth. A bias block mirrors the 5 uA ibias into the bias currents of each amplifier (ib1, ib2, and ibk for OP1 alone). An interlock block holds every other block in power-down while the pin pd is high, and while vmid, the bias or vin's DC level is wrong, so that no DC flows through the tissue. OP1 inverts the excitation through a common-centroid resistor array that also holds OP4's two input resistors and a 6-bit trim of OP1's gain. The macro holds no clocked or synthesised logic. The trim pins are static and drive transistor inverters inside the array.
 
-Every figure below names the run that made it and its source. "Extracted" marks a run in which every block is simulated from the netlist that Magic extracts from its layout, with estimated wire loads on the nets between blocks. The CI run of commit 62bec61 ran every bench so. It took 94 minutes and 690 minutes of CPU time on 8 cores, so the configurations now simulate ota, ota_summer, bias and interlock from their schematics and only OP1 from its extraction, and no CI run has yet been made in that form. "Model" marks a figure of the Python model, whose parameters come from block runs at the same corner. Unless a figure says otherwise it comes from one run of ``.ci/run``, which runs ``signoff run`` on ``signoff/mamdera.toml``, ``signoff/review.toml`` and the five block configurations. The curves drawn by ``make plots`` come from the same benches' decks at tt, and the figures read from those runs are in ``doc/plots_tt.txt``. They were drawn before the blocks other than OP1 were drawn and before OP1 was compacted, with OP1 extracted and the other blocks on their schematics, and have not been drawn again. The pin table from ``make pins`` dates from the same design.
+Every figure below names the run that made it and its source. "Extracted" marks a run in which every block is simulated from the netlist that Magic extracts from its layout, with estimated wire loads on the nets between blocks. The CI run of commit 62bec61 ran every bench so. It took 94 minutes and 690 minutes of CPU time on 8 cores, so the configurations now simulate ota, ota_summer, bias and interlock from their schematics and only OP1 from its extraction. The CI run of commit 5ea2356 ran them so, in 49 minutes and 353 minutes of CPU time on 8 cores, and every configuration ended SIGNOFF PASS. A figure from that run names it. "Model" marks a figure of the Python model, whose parameters come from block runs at the same corner. Unless a figure says otherwise it comes from the CI run of commit 62bec61, in which ``.ci/run`` runs ``signoff run`` on ``signoff/mamdera.toml``, ``signoff/review.toml`` and the five block configurations. The curves drawn by ``make plots`` come from the same benches' decks at tt, and the figures read from those runs are in ``doc/plots_tt.txt``. They were drawn before the blocks other than OP1 were drawn and before OP1 was compacted, with OP1 extracted and the other blocks on their schematics, and have not been drawn again. The pin table from ``make pins`` dates from the same design.
 
 Pins
 ----
@@ -40,8 +40,8 @@ Pins
    * - vmid
      - analog reference
      - input
-     - 0.80 to 1.00 V tested, 0.9 V nominal, never above vdd in use
-     - mid-rail reference of every signal, draws below 1 nA, and the vout amplitude moves by at most 0.007 % over the tested range
+     - 0.80 to 1.00 V tested, 0.9 V nominal, never above vdd in use, from a source of at most 100 Ohm
+     - mid-rail reference of every signal, draws below 1 nA at DC, and the vout amplitude moves by at most 0.007 % over the tested range. It must be driven from a source of at most 100 Ohm, as in every bench, because the trim divider and the ladder return OP1's output into vmid, where a source resistance adds positive feedback to OP1's loop.
    * - vin
      - analog
      - input
@@ -216,7 +216,7 @@ The worst value is over the corners tt (1.80 V, 27 C), ss_cold and ss_hot (ss, 1
      - 57.0 (OP4)
      - at least 55
      - loop benches, extracted
-   * - start-up settling (us)
+   * - start-up settling to within 50 mV of vmid (us)
      - 8.2
      - 8.2
      - 8.7
@@ -303,7 +303,7 @@ Over 20 seeds the latch ratio is at least 1.23 (ss_cold), against the specificat
 Power-up and sequencing
 -----------------------
 
-vdd, vmid and ibias may ramp together, and the macro settles within 8.7 us of vdd reaching 90 % (startup bench, worst at ss_hot, excitation held at vmid). The supply current at the end of that bench is 181.8 uA at tt, within 5 % of the power bench's figure, so no block is left in a wrong bias state.
+vdd, vmid and ibias may ramp together, and the macro settles within 8.7 us of vdd reaching 90 % (startup bench, worst at ss_hot). Settling runs until u, x, y and vout stay within 50 mV of vmid, with the excitation held at vmid. The supply current from 280 to 300 us, at the end of that bench, is 181.8 uA at tt, within 5 % of the power bench's figure, and the project's row judges it at tt alone. With every block extracted the output stages' sink gates at the slow corners are still settling on their bias stacks at the end of that bench, as after wake-up, so the supply current reaches its operating value later. A power-up at ss_cold then draws 154.8 uA from 250 to 300 us (Power-down). With only OP1 extracted the start-up bench ends at 187.2 uA at ss_cold (CI run of commit 5ea2356), and no operating point at ss_cold has been run to set that against.
 
 Power-down
 ~~~~~~~~~~
@@ -333,7 +333,7 @@ The switches on the high-impedance sink gate and hold node are W 0.42 L 8. In op
      - 7.33
      - 7.71
      - printed only
-   * - settling after pd falls (us)
+   * - settling after pd falls, to within 50 mV of vmid (us)
      - 8.8
      - 5.8
      - 6.2

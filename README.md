@@ -15,7 +15,7 @@ Mamdera is a skin-impedance front end for a wearable dermatology sensor, built a
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone, that is `signoff run` on `signoff/mamdera.toml` (the specification's rows), `signoff/review.toml` (the project's own rows) and the five block configurations `signoff/op1.toml`, `signoff/ota.toml`, `signoff/ota_summer.toml`, `signoff/bias.toml` and `signoff/interlock.toml` (each block's layout). Each is the worst over the corners tt, ss_cold, ss_hot and ff_cold, and over 20 mismatch seeds where a seed count is given. The figures come from the CI run of commit 62bec61, in which every bench simulated transistors, each block from the netlist that Magic extracts from its layout, with estimated wire loads on the nets between blocks. That run took 94 minutes and 690 minutes of CPU time on 8 cores, far more than CI allows, so the configurations now take ota, ota_summer, bias and interlock from their schematics again and only OP1 from its extraction. No CI run has yet been made on that last change. The model's row compares the Python model, with its parameters from block runs at the same corner, against the macro on transistors.
+The figures below come from one run of `.ci/run` in a clean clone, that is `signoff run` on `signoff/mamdera.toml` (the specification's rows), `signoff/review.toml` (the project's own rows) and the five block configurations `signoff/op1.toml`, `signoff/ota.toml`, `signoff/ota_summer.toml`, `signoff/bias.toml` and `signoff/interlock.toml` (each block's layout). Each is the worst over the corners tt, ss_cold, ss_hot and ff_cold, and over 20 mismatch seeds where a seed count is given. The figures come from the CI run of commit 62bec61, in which every bench simulated transistors, each block from the netlist that Magic extracts from its layout, with estimated wire loads on the nets between blocks. That run took 94 minutes and 690 minutes of CPU time on 8 cores, far more than CI allows, so the configurations now take ota, ota_summer, bias and interlock from their schematics again and only OP1 from its extraction. The CI run of commit 5ea2356 ran them so, and Sign-off below gives its verdicts. The model's row compares the Python model, with its parameters from block runs at the same corner, against the macro on transistors.
 
 | row | figure | limit | worst corner | source |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ The figures below come from one run of `.ci/run` in a clean clone, that is `sign
 | loop gain at DC, worst loop | 89.5 dB (OP2) | at least 80 dB | ff_cold | extracted |
 | loop gain at 10 kHz, worst loop | 41.5 dB (OP4) | at least 40 dB | ss_hot | extracted |
 | phase margin, worst loop | 57.0 degrees (OP4) | at least 55 degrees | ff_cold | extracted |
-| start-up settling | 8.7 us | at most 100 us | ss_hot | extracted |
+| start-up settling to within 50 mV of vmid | 8.7 us | at most 100 us | ss_hot | extracted |
 | OP1 gain error after trim, 20 seeds | 0.138 % | at most 0.2 % | tt | extracted |
 | quiescent power at tt | 327.1 uW | at most 400 uW | tt | extracted |
 | model against transistors | 0.097 % | at most 1 % | ff_cold | model and extracted |
@@ -44,7 +44,7 @@ The figures below come from one run of `.ci/run` in a clean clone, that is `sign
 | CM extracted with R1 recorded, 177 tissues with phase-error gain at most 10 | 1.005 %, not met (0.88 % with the four blocks on their schematics) | at most 1 % | ss_hot | procedure on the macro's phasors, extracted, project row |
 | CM extracted with R1 measured, 129 tissues with phase-error gain at most 3 | 0.96 % | at most 1 % | ss_hot | procedure on the macro's phasors, extracted, project row |
 | supply current in power-down, ibias off | 2.9 nA at tt, 11.3 nA at ff_cold | at most 100 nA at tt, 1 uA at every corner | ff_cold | extracted, project row |
-| settling after pd falls | 8.8 us | at most 100 us | tt | extracted, project row |
+| settling after pd falls, to within 50 mV of vmid | 8.8 us | at most 100 us | tt | extracted, project row |
 | supply 250 to 300 us after wake-up against a power-up | -17.1 %, not met (-3.3 % with the four blocks on their schematics) | within 5 % | ss_hot | extracted, project row |
 | THD at vout, CM 3500 pF, 1 ms after a 200 us power-down | -85.1 dBc | at most -60 dBc | ff_cold | extracted, project row |
 | DC tissue current, power-down and every case of vmid, vin or the bias wrong | 0.54 uA | at most 10 uA | ss_cold, ibias late | extracted, project rows |
@@ -55,7 +55,7 @@ Every block passes DRC (Magic's full rules and the kit's KLayout deck) and LVS i
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list. In the CI run of commit 62bec61, with every block extracted, the five block configurations and `signoff/mamdera.toml` ended SIGNOFF PASS and `signoff/review.toml` SIGNOFF FAIL on two project rows, pd_wake_supply (-17.1 % at ss_hot against 5 %) and extraction_cm_error (1.005 % at ss_hot against 1 %). Both were met while only OP1 was extracted. With the four blocks on their schematics again and the typical model written again to match, runs of the power_down and extraction benches at ss_hot gave -3.3 % and 0.88 %, so both rows are met in the present configuration. The pending list holds the drawn top cell with its LEF and the macro's benches on the four extracted blocks.
+The project needs `signoff`, the sign-off command installed on the design machines, and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list. In the CI run of commit 62bec61, with every block extracted, the five block configurations and `signoff/mamdera.toml` ended SIGNOFF PASS and `signoff/review.toml` SIGNOFF FAIL on two project rows, pd_wake_supply (-17.1 % at ss_hot against 5 %) and extraction_cm_error (1.005 % at ss_hot against 1 %). Both were met while only OP1 was extracted. With the four blocks on their schematics again and the typical model written again to match, runs of the power_down and extraction benches at ss_hot gave -3.3 % and 0.88 %, so both rows are met in the present configuration. In the CI run of commit 5ea2356 every configuration ended SIGNOFF PASS, with pd_wake_supply at -4.3 % (ss_cold) and extraction_cm_error at 0.88 % (ss_hot). The pending list holds the drawn top cell with its LEF and the macro's benches on the four extracted blocks.
 
 ## Use
 
@@ -82,7 +82,7 @@ It prints `re_ohm`, `cm_pf`, `r1_ohm` where R1 is measured, the tissue's phase-e
 
 `make records` runs the model bench at tt, ss_cold and ff_cold and the spread of OP1's array over 100 mismatch samples at tt, then writes the model's records: the output against CM (`doc/model_fit_tt.txt`) and the trim yield of 10000 model draws at each of those corners (`doc/trim_yield.txt`), with their two plots. It took about 7 minutes with eight runs at a time, the default of `RECORD_JOBS`, and needs matplotlib. `make plots` extracts OP1 from its layout and draws the datasheet's curves at tt from the benches' decks, and the CMRR figure from the cmrr and neutral benches over six mismatch seeds, with the figures read from those runs in `doc/plots_tt.txt`. It needs matplotlib from PyPI. `make pins` measures each pin's levels, currents and ranges and the output swing at the four corners with OP1 extracted, and writes `doc/pins.txt`, from which the datasheet's pin table comes. `make layout_images` draws the pictures of the layouts with KLayout. `make mismatch` runs the trim, cmrr and neutral benches with 100 mismatch samples, longer than CI allows (26 minutes on 8 cores), and its results are recorded in the datasheet.
 
-`.ci/run` installs what the tests use and runs `make test`. It needs make, python3, ngspice, rsync, Magic, Netgen and KLayout, which it installs from the distribution where they are missing. The last CI run with only OP1 extracted took 28 minutes on 8 cores and 200 minutes of CPU time (the user time of `time .ci/run`), so a two-core machine needs about 100 minutes. The run with every block extracted took 94 minutes and 690 minutes of CPU time.
+`.ci/run` installs what the tests use and runs `make test`. It needs make, python3, ngspice, rsync, Magic, Netgen and KLayout, which it installs from the distribution where they are missing. The CI run of commit 5ea2356, with only OP1 extracted in the macro's benches and every block checked in its own configuration, took 49 minutes on 8 cores and 353 minutes of CPU time (the user time of `time .ci/run`), so a two-core machine needs about three hours. The run with every block extracted took 94 minutes and 690 minutes of CPU time.
 
 ## Layout of the repository
 
