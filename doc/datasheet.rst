@@ -40,8 +40,8 @@ Pins
    * - vmid
      - analog reference
      - input
-     - 0.80 to 1.00 V tested, 0.9 V nominal, never above vdd in use, from a source of at most 100 Ohm
-     - mid-rail reference of every signal, draws below 1 nA at DC, and the vout amplitude moves by at most 0.007 % over the tested range. It must be driven from a source of at most 100 Ohm, as in every bench, because the trim divider and the ladder return OP1's output into vmid, where a source resistance adds positive feedback to OP1's loop.
+     - 0.80 to 1.00 V tested, 0.9 V nominal, never above vdd in use, from a source of at most 100 Ohm as in every bench
+     - mid-rail reference of every signal, draws below 1 nA at DC, and the vout amplitude moves by at most 0.007 % over the tested range. The trim divider and the ladder return OP1's output into vmid, so a source resistance there adds positive feedback to OP1's loop.
    * - vin
      - analog
      - input
@@ -303,7 +303,7 @@ Over 20 seeds the latch ratio is at least 1.23 (ss_cold), against the specificat
 Power-up and sequencing
 -----------------------
 
-vdd, vmid and ibias may ramp together, and the macro settles within 8.7 us of vdd reaching 90 % (startup bench, worst at ss_hot). Settling runs until u, x, y and vout stay within 50 mV of vmid, with the excitation held at vmid. The supply current from 280 to 300 us, at the end of that bench, is 181.8 uA at tt, within 5 % of the power bench's figure, and the project's row judges it at tt alone. With every block extracted the output stages' sink gates at the slow corners are still settling on their bias stacks at the end of that bench, as after wake-up, so the supply current reaches its operating value later. A power-up at ss_cold then draws 154.8 uA from 250 to 300 us (Power-down). With only OP1 extracted the start-up bench ends at 187.2 uA at ss_cold (CI run of commit 5ea2356), and no operating point at ss_cold has been run to set that against.
+vdd, vmid and ibias may ramp together, and the macro settles within 8.7 us of vdd reaching 90 % (startup bench, worst at ss_hot). Settling runs until u, x, y and vout stay within 50 mV of vmid, with the excitation held at vmid. The supply current from 280 to 300 us, at the end of that bench, is 181.8 uA at tt, within 5 % of the power bench's figure, and the project's row judges it at tt alone. With every block extracted the output stages' sink gates at the slow corners are still settling on their bias stacks at the end of that bench, as after wake-up, so the supply current reaches its operating value later. A power-up at ss_cold then draws 154.8 uA from 250 to 300 us (Power-down). With only OP1 extracted the start-up bench ends at 187.2 uA at ss_cold (CI run of commit 5ea2356), and no operating point of the present design has been run at ss_cold to set that against, since the power bench runs at tt alone.
 
 Power-down
 ~~~~~~~~~~
