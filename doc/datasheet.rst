@@ -509,7 +509,7 @@ The records below were made by ``make records`` before the power-down devices we
      - 0
      - 0
 
-The standard deviation of R4b/R4a over the 100 samples is 0.045 %, above the plan's budget of 0.04 %, and 0.030 % over the 20 samples that the CI run on the drawn blocks made (the stretch row summer_resistor_matching of ``signoff/review.toml``). The gain error after trim stays within the specification's 0.2 % in every draw.
+The standard deviation of R4b/R4a over the 100 samples is 0.045 %, above the plan's budget of 0.04 %, 0.030 % over the 20 samples of the CI run of commit 62bec61 and 0.045 % over those of the CI run of commit 5ea2356 (the stretch row summer_resistor_matching of ``signoff/review.toml``, listed in ``signoff/pending``). The gain error after trim stays within the specification's 0.2 % in every draw.
 
 .. figure:: trim_yield_tt.png
 
